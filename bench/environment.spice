@@ -1,0 +1,44 @@
+* moina bench environment: supplies, reference, enable and the mixer input
+
+.include ../spice/moina.spice
+.param vdd=1.2
+
+xdut rf_p rf_n out_p out_n iref en vdd vss moina
+
+* supply, moina alone on its own bond wires (1 nH, Q 20 at 5.5 GHz)
+vsup vdd_board 0 {vdd}
+lbw_vdd vdd_board bw_vdd 1n
+rbw_vdd bw_vdd vdd 1.728
+lbw_vss vss bw_vss 1n
+rbw_vss bw_vss 0 1.728
+
+* reference generator, a PMOS mirror from vdd fed by 100 uA
+* The generator has a supply source of its own, so that vsup carries moina alone
+* and vref_meter the reference branch that moina sinks.
+vref_supply vdd_ref 0 {vdd}
+iref_ideal ref_diode 0 100u
+xmp_ref_diode ref_diode ref_diode vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.5u ng=2
+vref_meter vdd_ref ref_src 0
+xmp_ref_out iref ref_diode ref_src ref_src sg13_lv_pmos w=8u l=0.5u ng=2
+
+* enable, driven through 1 kohm; each bench sets ven
+ren en_drive en 1k
+
+* mixer input on its own supply: coupling, bias and the RF pair into a static quad
+vmix vdd_mix 0 {vdd}
+xcc_p out_p mix_g_p cap_cmim w=25.8u l=25.8u
+xcc_n out_n mix_g_n cap_cmim w=25.8u l=25.8u
+xrmb_p mix_bias mix_g_p 0 rppd w=0.5u l=19.2u
+xrmb_n mix_bias mix_g_n 0 rppd w=0.5u l=19.2u
+imix_bias vdd_mix mix_bias 100u
+xmmix_bias mix_bias mix_bias 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xmrf_p mix_s_p mix_g_p 0 0 sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+xmrf_n mix_s_n mix_g_n 0 0 sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
+vlo_p lo_p 0 1.0
+vlo_n lo_n 0 1.0
+xmq_1 mix_o_p lo_p mix_s_p 0 sg13_lv_nmos w=10u l=0.13u ng=5
+xmq_2 mix_o_n lo_n mix_s_p 0 sg13_lv_nmos w=10u l=0.13u ng=5
+xmq_3 mix_o_n lo_p mix_s_n 0 sg13_lv_nmos w=10u l=0.13u ng=5
+xmq_4 mix_o_p lo_n mix_s_n 0 sg13_lv_nmos w=10u l=0.13u ng=5
+xrml_p vdd_mix mix_o_p 0 rppd w=2u l=2u
+xrml_n vdd_mix mix_o_n 0 rppd w=2u l=2u

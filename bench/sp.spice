@@ -1,0 +1,27 @@
+* moina sp bench: stability over 0.1 to 20 GHz, differential and common mode
+
+.include environment.spice
+
+ven en_drive 0 {vdd}
+
+* Four 50 ohm ports, each AC-coupled so that no port moves the operating point.
+* The ports are the only terminations at rf_p and rf_n, and the pads keep their
+* DC path through a bias-tee choke.
+vport_1 port_1 0 dc 0 ac 1 portnum 1 z0 50
+cport_1 port_1 rf_p 10n
+lchoke_1 rf_p 0 1m
+vport_2 port_2 0 dc 0 ac 1 portnum 2 z0 50
+cport_2 port_2 rf_n 10n
+lchoke_2 rf_n 0 1m
+vport_3 port_3 0 dc 0 ac 1 portnum 3 z0 50
+cport_3 port_3 out_p 10n
+vport_4 port_4 0 dc 0 ac 1 portnum 4 z0 50
+cport_4 port_4 out_n 10n
+
+.control
+op
+let isupply_sp_ma = -i(vsup) * 1000
+print isupply_sp_ma
+sp lin 200 0.1e9 20e9
+write sp.raw all
+.endc

@@ -1,0 +1,70 @@
+Design notes
+============
+
+These are the failures we met while designing moina, each with its cause and
+the fix. Figures are from ``signoff sim`` at tt on the schematic unless a note
+says otherwise.
+
+Input match at the plan's sizes
+-------------------------------
+
+The first cut used the plan's values, 48 instances a side for M1 (Cgs about
+250 fF), Ls 0.8 nH and Lg 2.4 nH. S11 was -8.7 dB, and the input impedance
+was 51 ohm differential, half of what it should be. The cause is the kit's
+gate-drain capacitance. The tables give Cgd as 0.3 of Cgg at L = 0.13 um, so
+Cgd plus Cn, the shunt that neutralization leaves at each gate, is as large
+as Cgs and cuts the real part of the input impedance to about a quarter of
+wT Ls. We moved to 26 instances a side at 22 uA/um (fT 19 GHz instead of
+13 GHz), 1.3 nH for Ls and 4.3 nH for Lg. S11 is now -14.6 dB with the match
+centred near 5.5 GHz. The gate resistance is 2.60 ohm a side, 0.1 ohm over
+the plan's 2.5 ohm budget, and we kept it because NF is 2.59 dB.
+
+iref switch
+-----------
+
+An NMOS alone in the iref path dropped 0.27 V, because vb sits at 0.63 V and
+left it only 0.57 V of gate drive. The reference mirror then ran out of
+headroom and gave 90 uA. The switch is now a transmission gate.
+
+Common-mode stability
+---------------------
+
+K of the common-mode two-port was 0.87 at 1.3 GHz. The two 1 nH bond wires
+and the 10 pF of supply decoupling ring there, and the pseudo-differential
+core has as much common-mode gain as differential gain. The damping rppd in
+series with each 5 pF device went from about 10 ohm to 29 ohm, so the pair
+gives about 14 ohm, close to sqrt(2 nH / 10 pF). K_cm is now 1.12 at its
+lowest, at 20 GHz.
+
+Reference generator on the wrong supply
+---------------------------------------
+
+The first function bench read 100 uA with EN low. The bench's reference
+diode was fed from the same source as moina, so its 100 uA was counted as
+moina's. The reference generator now has a supply source of its own, and
+only its output branch (vref_meter) is counted. With EN low the draw is
+2.9 nA at tt.
+
+Noise analysis with one point
+-----------------------------
+
+A .noise run with one frequency point makes no integrated plot (noise2), and
+the measurement reads both. The noise bench sweeps three points from 5.49 to
+5.51 GHz and takes the one at 5.5 GHz.
+
+Cgd in the device tables
+------------------------
+
+Taking Cgd as -Im(Id/Vg)/w gives the transcapacitance Cdg, which reads 1.6 to
+2 times the Miller capacitance in saturation. The tables take Cgd from the
+gate current with the drain driven.
+
+Gain spread over the corners
+----------------------------
+
+At the signed-off corners the gain runs from 13.99 dB (ff_hot, lowest in the
+band) to 20.29 dB (ss_cold, highest in the band), and the crossings give 13.6
+to 20.7 dB. The bias current hardly matters. The spread comes from the load
+rppd and the trim MIM, which follow the passive corner together, and from the
+inductor loss over temperature. This is still open and stands on the pending
+list as gain_min and gain_max.

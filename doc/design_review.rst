@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work, and a second reading of the plan
+added one more case. Each finding below names the case that failed, what was
+changed, and the run that covers it. Figures are from ``signoff sim`` on the
+schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With rfmode=1 the kit adds 40 ohm of gate resistance to every instance,
+       so one 40-finger M1 would carry about 41 ohm and spoil S11 and NF.
+     - high
+     - Fixed. M1 and M2 are 26 repeated two-finger instances a side. The kit's
+       formula gives 67.5 ohm an instance, 2.60 ohm a side, written beside M1
+       in moina_input. The device tables use the same instance.
+     - ac and noise benches at tt: S11 -14.6 dB, NF 2.59 dB. The schematic
+       against extracted comparison waits for the drawn core (pending
+       core-layout).
+   * - 2
+     - Once the core is drawn, the IIP3 row runs on the extracted netlist,
+       not the schematic that the specification names.
+     - low
+     - Kept, since the extracted netlist is the stricter case. The datasheet
+       will give the schematic figure beside it.
+     - iip3 row; datasheet (pending).
+   * - 3
+     - With iref shunted to vss when EN is low, the disabled draw is the
+       whole 100 uA reference.
+     - high
+     - Fixed. EN low opens the iref path with a transmission gate and grounds
+       vb and vcas. The bench reference is a PMOS mirror whose output stops
+       when the pin rises, on a supply source of its own, and the mixer has
+       its own supply.
+     - disabled_current row at every corner (2.9 nA at tt, 0.17 uA at
+       ff_hot) and the power row (5.90 mW at tt).
+   * - 4
+     - Constant-current bias was said to spread the gain beyond 15 to 20 dB.
+     - reported high
+     - Not confirmed for gm: the port-referred gain barely follows the bias.
+       The crossings show a spread all the same, from the rppd load and MIM
+       trim corners and the inductor loss over temperature. It is open.
+     - ``make crossings`` (doc/crossings.rst: 13.6 to 20.7 dB, three of four
+       crossings outside), gain_min and gain_max rows (pending).
+   * - 5
+     - With the cascode gates at vdd the replica copies the Vds of M1 only at
+       low supply, and the mirror runs 30% high at ff_hot.
+     - medium
+     - Fixed. vcas is a 1:26 copy of M2 above 0.3 V of rppd, and the replica
+       is the whole stack at that vcas.
+     - power bench, core current a side: 2.28 mA at tt.
+   * - 6
+     - sp ports at DC 0 on the outputs would draw 22 mA a side and judge K at
+       a false operating point.
+     - medium
+     - Fixed. Every port is AC-coupled, and the pads keep DC through a
+       bias-tee choke.
+     - The sp bench prints 4.818 mA beside the ac bench's 4.818 mA at tt.
+   * - 7
+     - The gain budget missed the 2 Cgd gate shunt, the cascode node and the
+       mixer coupling.
+     - high
+     - Fixed by simulation rather than by the budget. The shunt is larger on
+       this kit than planned (Cgd is 0.3 of Cgg), so M1 is smaller and
+       denser, Ls is 1.3 nH and Lg 4.3 nH.
+     - gain_min and gain_max at tt: 16.40 and 18.39 dB.
+   * - 8
+     - The noise budget underrated the cascode and the M1 term.
+     - medium
+     - Fixed. The noise bench prints the five largest contributors, grouped
+       over repeated instances.
+     - nf row at every corner: 2.59 dB at tt, 3.44 dB at ss_hot.
+   * - 9
+     - A function transient that carries a tone through the whole start-up
+       would take 6 to 13 minutes a corner.
+     - medium
+     - Fixed. The function bench settles for 1 us with no tone and takes
+       start-up from the supply current. The 20 ns tone is a repeated PWL
+       period, whose breakpoints hold the time step only while it runs.
+     - Bench times in the README.
+   * - 10
+     - One 10 pF decoupling MIM breaks MIM.g (5625 um2 at most).
+     - low
+     - Fixed. Two 5.0 pF devices of 57.7 by 57.7 um (3329 um2).
+     - DRC of the drawn core (pending core-layout).
+   * - 11
+     - The 100 ohm source stayed across the S-parameter ports, a 20 mS shunt
+       a side that would hide a differential K below 1 out of band.
+     - high
+     - Fixed. The RF source is bench/rf_source.spice, which only the ac,
+       noise, iip3, power and function benches include. In the sp bench the
+       four ports are the only terminations at rf_p and rf_n.
+     - sp bench and its stability rows.

@@ -1,0 +1,1 @@
+"""Measurement of the moina LNA benches from ngspice raw files."""

@@ -1,0 +1,30 @@
+import sys
+
+from . import ac, function, noise, sp, tones
+from .errors import MeasureError
+
+COMMANDS = {
+    "ac": ac.measure,
+    "noise": noise.measure,
+    "sp": sp.measure,
+    "iip3": tones.measure,
+    "function": function.measure,
+}
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in COMMANDS:
+        print(f"usage: python3 -m moina {{{'|'.join(COMMANDS)}}} RUN_FOLDER", file=sys.stderr)
+        return 2
+    command, folder = arguments
+    try:
+        report = COMMANDS[command](folder)
+    except MeasureError as error:
+        print(f"moina {command}: {error}", file=sys.stderr)
+        return 1
+    report.emit()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A run folder that cannot give a trustworthy figure."""

@@ -1,0 +1,125 @@
+import os
+
+import numpy as np
+
+from . import rawfile
+from .errors import MeasureError
+from .report import Report
+from .tones import SILENT_V, distinct_times, resample, around
+
+TONE_HZ = 5.5e9
+GAIN_WINDOW_S = 55 / TONE_HZ
+TONE_THRESHOLD_V = 1e-6
+DISABLED_FROM_S = 10e-9
+DISABLED_GUARD_S = 5e-9
+FINAL_WINDOW_S = 100e-9
+SETTLE_BAND = 0.01
+SAMPLES = 4096
+
+
+def rising_crossing(time, values, level):
+    """First time values rise through level, linearly interpolated."""
+    above = values >= level
+    if above[0]:
+        raise MeasureError("EN starts above half its high level")
+    index = int(np.argmax(above))
+    if not above[index]:
+        raise MeasureError("EN never rises through half its high level")
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def mean_over(time, values, start, stop):
+    """Time-weighted mean between start and stop."""
+    if stop <= start:
+        raise MeasureError("averaging window is empty")
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inner], [stop]])
+    samples = np.interp(grid, time, values)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def settle_time(time, values, start, stop, final):
+    """Last time within start..stop that values lie outside the settling band."""
+    band = SETTLE_BAND * abs(final)
+    span = (time >= start) & (time <= stop)
+    outside = np.flatnonzero(span & (np.abs(values - final) > band))
+    if outside.size == 0:
+        raise MeasureError("supply current never leaves 1% of its final value "
+                           "after EN rises, so EN has no effect")
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > stop:
+        raise MeasureError("supply current has not settled when the tone starts")
+
+    # Interpolate to where the trace enters the band
+    t0, t1 = time[last], time[last + 1]
+    v0, v1 = values[last], values[last + 1]
+    edge = final + np.sign(v0 - final) * band
+    return t0 + (edge - v0) * (t1 - t0) / (v1 - v0)
+
+
+def tone_amplitude(time, values, start, stop):
+    """Peak amplitude at TONE_HZ by least squares on sine, cosine and offset."""
+    part_time, part_values = around(time, values, start, stop)
+    samples = resample(part_time, part_values, start, stop, SAMPLES)
+    grid = start + (stop - start) * np.arange(SAMPLES) / SAMPLES
+    phase = 2 * np.pi * TONE_HZ * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(SAMPLES)])
+    coefficients, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def measure(folder):
+    path = os.path.join(folder, "function.raw")
+    names = ["time", "en", "isupply", "iref", "vemf", "vin_d", "vout_d"]
+    plot = rawfile.plot_with(path, names)
+    vectors = {name: plot.vector(name, real=True) for name in names}
+    keep = distinct_times(vectors["time"], path)
+    vectors = {name: values[keep] for name, values in vectors.items()}
+    time = vectors["time"]
+    en = vectors["en"]
+    current = vectors["isupply"] + vectors["iref"]
+
+    try:
+        # EN edge
+        high = en[-1]
+        if high <= 0:
+            raise MeasureError(f"EN ends at {high:g} V, not high")
+        enable = rising_crossing(time, en, high / 2)
+
+        # Tone start
+        loud = np.flatnonzero(np.abs(vectors["vemf"]) > TONE_THRESHOLD_V)
+        if loud.size == 0:
+            raise MeasureError("vemf never exceeds 1 uV, no tone found")
+        tone = time[loud[0]]
+        if tone - FINAL_WINDOW_S <= enable:
+            raise MeasureError("the tone starts less than 100 ns after EN rises")
+
+        # Currents
+        if enable - DISABLED_GUARD_S <= DISABLED_FROM_S:
+            raise MeasureError("EN rises before 15 ns, no disabled window")
+        disabled = mean_over(time, current, DISABLED_FROM_S, enable - DISABLED_GUARD_S)
+        final = mean_over(time, current, tone - FINAL_WINDOW_S, tone)
+        if final <= 0:
+            raise MeasureError(f"enabled current {final:g} A is not positive")
+        settled = settle_time(time, current, enable, tone, final)
+
+        # Gain
+        stop = time[-1]
+        start = stop - GAIN_WINDOW_S
+        if start < tone:
+            raise MeasureError("less than 10 ns of tone at the end of the record")
+        vin = tone_amplitude(time, vectors["vin_d"], start, stop)
+        vout = tone_amplitude(time, vectors["vout_d"], start, stop)
+        if vin < SILENT_V or vout < SILENT_V:
+            raise MeasureError("no 5.5 GHz tone at vin_d or vout_d")
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    report = Report()
+    report.figure("disabled_ua", disabled * 1e6)
+    report.figure("enabled_ua", final * 1e6)
+    report.figure("startup_ns", (settled - enable) * 1e9)
+    report.figure("gain_db", 20 * np.log10(vout / vin))
+    return report

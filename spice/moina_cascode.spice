@@ -1,0 +1,76 @@
+* moina_cascode: cascode pair, tank trim and load
+
+.subckt moina_cascode d1_p d1_n out_p out_n vcas vdd vss
+
+* M2p, M2n: 26 instances of 2 x 2 um fingers, 104 um a side, the density of M1
+* 22 uA/um: vgs 0.60 V, gm/ID 10.1 /V, gm2 about 23 mS, fT 19.2 GHz
+* (sg13_lv_nmos_l0p13.csv at vds 0.60 V)
+* repeat 26: xm2p_{i} out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_1 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_2 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_3 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_4 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_5 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_6 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_7 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_8 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_9 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_10 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_11 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_12 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_13 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_14 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_15 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_16 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_17 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_18 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_19 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_20 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_21 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_22 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_23 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_24 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_25 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2p_26 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* end repeat
+* repeat 26: xm2n_{i} out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_1 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_2 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_3 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_4 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_5 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_6 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_7 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_8 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_9 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_10 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_11 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_12 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_13 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_14 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_15 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_16 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_17 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_18 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_19 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_20 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_21 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_22 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_23 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_24 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_25 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* end repeat
+
+* tank trim, 370 fF, centres Ld and the mixer input near 5.6 GHz
+xct_p out_p vss cap_cmim w=15.5u l=15.5u
+xct_n out_n vss cap_cmim w=15.5u l=15.5u
+
+* load, about 500 ohm beside the 520 ohm loss of Ld
+xrl_p vdd out_p vss rppd w=2u l=3.5u
+xrl_n vdd out_n vss rppd w=2u l=3.5u
+
+* vcas decoupling, 2.0 pF
+xcvcas vcas vss cap_cmim w=36.5u l=36.5u
+
+.ends moina_cascode

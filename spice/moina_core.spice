@@ -1,0 +1,33 @@
+* moina_core: the drawn core of moina
+
+.include moina_input.spice
+.include moina_neutral.spice
+.include moina_cascode.spice
+.include moina_bias.spice
+
+.subckt moina_core in_p in_n s_p s_n out_p out_n iref en vdd vss
+
+xinput in_p in_n g_p g_n s_p s_n d1_p d1_n vb vss moina_input
+xneutral g_p g_n d1_p d1_n moina_neutral
+xcascode d1_p d1_n out_p out_n vcas vdd vss moina_cascode
+xbias iref en vb vcas vdd vss moina_bias
+
+* supply decoupling, 2 x 5.0 pF, each damped by its own rppd
+* The two bond wires and 10 pF ring near 1.6 GHz in common mode. About 29 ohm
+* a branch, 14 ohm together, is close to sqrt(2 nH / 10 pF) and keeps K_cm above 1.
+xcdec_1 vdd dec_1 cap_cmim w=57.7u l=57.7u
+xrdec_1 dec_1 vss vss rppd w=7u l=0.5u
+xcdec_2 vdd dec_2 cap_cmim w=57.7u l=57.7u
+xrdec_2 dec_2 vss vss rppd w=7u l=0.5u
+
+* wire load estimates, deleted once the core is extracted
+cwire_g_p g_p vss 15f
+cwire_g_n g_n vss 15f
+cwire_d1_p d1_p vss 10f
+cwire_d1_n d1_n vss 10f
+cwire_out_p out_p vss 20f
+cwire_out_n out_n vss 20f
+cwire_s_p s_p vss 10f
+cwire_s_n s_n vss 10f
+
+.ends moina_core

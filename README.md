@@ -1,0 +1,109 @@
+# moina
+
+moina is a differential low-noise amplifier hard macro for the 5.15 to
+5.85 GHz receiver of an IEEE 802.11ac chip on IHP SG13G2. It takes a 100 ohm
+differential antenna port and drives the RF pair of an on-chip active mixer.
+The core is an inductively source-degenerated cascode pair with cross-coupled
+MIM capacitors that neutralize the gate-drain capacitance of the input pair.
+A mirror replica of the input stack biases it from a 100 uA reference, and an
+enable pin shuts the whole macro down to a few nA.
+
+```
+                          vdd
+                           |
+                Ld_p               Ld_n              lumped, Q 10
+                 |                   |
+  out_p <--------+   moina_cascode   +--------> out_n    to the mixer RF pair
+                 |    M2p     M2n    |  <-- vcas
+            d1_p +   moina_neutral   + d1_n          Cn: g_p to d1_n, g_n to d1_p
+                 |    M1p     M1n    |
+  rf_p -Lg_p- Cin -g_p  moina_input  g_n- Cin -Lg_n- rf_n    Lg lumped, Q 30
+                 |                   |
+                Ls_p               Ls_n              lumped, Q 10
+                 +---------+---------+
+                           |
+                          vss
+
+  iref, en --> moina_bias --Rb--> g_p, g_n   and   vcas --> M2 gates
+```
+
+## Results
+
+Every figure below comes from `signoff sim signoff/moina.toml BENCH --corner tt`
+on the schematic (no layout is drawn yet), at 1.2 V and 27 C. The corner
+figures are from the same command at each corner. Only `signoff run` judges
+the rows, and its last line is the verdict.
+
+| Row | Limit | tt, schematic | Worst corner, schematic | Bench |
+|---|---|---|---|---|
+| S11 over the band | -10 dB at most | -14.56 dB | -12.95 dB (ss_hot) | ac |
+| Gain, lowest in the band | 15 dB at least | 16.40 dB | 13.99 dB (ff_hot), missed | ac |
+| Gain, highest in the band | 20 dB at most | 18.39 dB | 20.29 dB (ss_cold), missed | ac |
+| NF at 5.5 GHz | 4 dB at most (stretch 3 dB at tt) | 2.59 dB | 3.44 dB (ss_hot) | noise |
+| IIP3, 5.50 and 5.52 GHz | -12 dBm at least | IIP3_TT | IIP3_WORST | iip3 |
+| K, differential mode | above 1 | 134.6 | 83.9 (ff_cold) | sp |
+| abs(delta), differential mode | below 1 | 0.950 | 0.959 (ss_cold) | sp |
+| K, common mode | above 1 | 1.125 | 1.116 (ss_cold) | sp |
+| abs(delta), common mode | below 1 | 0.730 | 0.743 (ss_cold) | sp |
+| Supply power, reference branch included | 8 mW at most | 5.90 mW | tt only | power |
+| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.04 dB | 15.82 dB (ff_hot) | function |
+| Start-up, EN to supply current within 1% | 1000 ns at most | 333 ns | 412 ns (ss_cold) | function |
+| Current with EN low, vdd and reference | 10 uA at most | 0.0029 uA | 0.17 uA (ff_hot) | function |
+
+The mismatch rows run ten fixed-seed samples of the sp bench at tt. The core
+draws 2.28 mA a side at tt (power bench), and the sp bench's supply current
+(4.818 mA) equals the ac bench's, so the AC-coupled ports leave the operating
+point alone. The behavioural model, its IIP3 agreement row and the SFDR
+stretch row are not built yet. Everything not met or not built stands in
+`signoff/pending`, which CI prints.
+
+## Tools
+
+The project needs:
+
+- `signoff`, the sign-off command of this machine. Only a run whose last line
+  is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is on the pending list.
+- ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
+- Python 3.11 with numpy and scikit-rf (mixed-mode conversion), and pytest for
+  the tests (requirements.txt).
+
+## Commands
+
+`make run` installs the Python packages and runs every bench at tt, then
+prints the figures and each bench's CPU time. `make check` runs the tests and
+`signoff run` on each configuration in signoff/. CI (.ci/run) calls
+`make check`.
+
+Other targets are `make tables` (the gm/ID and fT tables of sg13_lv_nmos in
+tables/), `make netlists` (types out the repeated device instances with
+spice/repeat.py) and `make crossings` (the ac bench at four crossings of the
+specification's ranges, written to doc/crossings.rst, outside CI).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_inductors, moina |
+| bench/ | ngspice decks, the bench environment and the RF source |
+| moina/ | measurement code: raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence |
+| tables/ | device tables and their generator |
+| signoff/ | the configuration, the locked limits (a copy) and the pending list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | design review table, design notes, crossings record |
+
+## CPU time
+
+Each bench's CPU time at tt on the schematic, from `make run` on this 8-core
+machine:
+
+| Bench | CPU time |
+|---|---|
+| ac | AC_CPU |
+| noise | NOISE_CPU |
+| sp (one run) | SP_CPU |
+| power | POWER_CPU |
+| function | FUNCTION_CPU |
+| iip3 | IIP3_CPU |
+
+A whole CI run (`bash .ci/run`) took CI_WALL of wall time.

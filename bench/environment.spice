@@ -25,6 +25,8 @@ xmp_ref_out iref ref_diode ref_src ref_src sg13_lv_pmos w=8u l=0.5u ng=2
 ren en_drive en 1k
 
 * mixer input on its own supply: coupling, bias and the RF pair into a static quad
+* The bias diode sets 0.9 mA in each RF device, and the quad's gates sit at
+* 1.2 V so that the RF pair keeps 0.45 V across it.
 vmix vdd_mix 0 {vdd}
 xcc_p out_p mix_g_p cap_cmim w=25.8u l=25.8u
 xcc_n out_n mix_g_n cap_cmim w=25.8u l=25.8u
@@ -34,8 +36,8 @@ imix_bias vdd_mix mix_bias 100u
 xmmix_bias mix_bias mix_bias 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
 xmrf_p mix_s_p mix_g_p 0 0 sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
 xmrf_n mix_s_n mix_g_n 0 0 sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-vlo_p lo_p 0 1.0
-vlo_n lo_n 0 1.0
+vlo_p lo_p 0 1.2
+vlo_n lo_n 0 1.2
 xmq_1 mix_o_p lo_p mix_s_p 0 sg13_lv_nmos w=10u l=0.13u ng=5
 xmq_2 mix_o_n lo_n mix_s_p 0 sg13_lv_nmos w=10u l=0.13u ng=5
 xmq_3 mix_o_n lo_p mix_s_n 0 sg13_lv_nmos w=10u l=0.13u ng=5

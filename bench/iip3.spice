@@ -9,8 +9,10 @@ vrf_2 tone_2 0 sin(0 28.28m 5.52e9)
 ven en_drive 0 {vdd}
 
 * 10 ns to settle, then one 50 ns beat period for the FFT.
-* The tighter tolerances keep Newton's error well under the IM3 products.
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-14
+* trtol=50 keeps every time step at the 2 ps maximum. Steps that follow the
+* signal made IM3 of their own, 8 dB above the circuit's. With even steps,
+* 1 and 2 ps agree within 0.05 dB, and so do reltol 1e-5 and 1e-6.
+.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
 tran 2p 60n

@@ -43,7 +43,7 @@ The first function bench read 100 uA with EN low. The bench's reference
 diode was fed from the same source as moina, so its 100 uA was counted as
 moina's. The reference generator now has a supply source of its own, and
 only its output branch (vref_meter) is counted. With EN low the draw is
-2.9 nA at tt.
+3.0 nA at tt.
 
 Noise analysis with one point
 -----------------------------
@@ -59,6 +59,18 @@ Taking Cgd as -Im(Id/Vg)/w gives the transcapacitance Cdg, which reads 1.6 to
 2 times the Miller capacitance in saturation. The tables take Cgd from the
 gate current with the drain driven.
 
+Two-tone IIP3 and the time step
+-------------------------------
+
+The first iip3 runs gave +1.8 dBm at reltol 1e-5 and -2.3 dBm at 1e-6, and
+-2.0 dBm at a 2 ps step against +1.7 dBm at 1 ps. The time steps were not
+even. The truncation-error control cut about half of them, by amounts that
+follow the signal, and that sampling made IM3 products of its own at about
+-56 dBc, 8 dB above the circuit's. With trtol=50 every step stays at the 2 ps
+maximum, and the figure settles. At tt it is +1.72 dBm, and 1 ps, 2 ps,
+reltol 1e-5 and reltol 1e-6 agree within 0.05 dB (IM3 at -63.4 dBc with
+-30 dBm tones). The run takes about 3 minutes a corner.
+
 Gain spread over the corners
 ----------------------------
 
@@ -68,3 +80,13 @@ to 20.7 dB. The bias current hardly matters. The spread comes from the load
 rppd and the trim MIM, which follow the passive corner together, and from the
 inductor loss over temperature. This is still open and stands on the pending
 list as gain_min and gain_max.
+
+Core current under the replica ratio
+------------------------------------
+
+The core carries 88 uA an instance where the replica carries 97 uA, so each
+side draws 2.28 mA rather than 2.52 mA. The sources of M1 sit 19 mV above
+ground, from the loss of Ls and the shared vss bond wire, while the replica's
+source sits at 8 mV. The gap is within the plan's 2.2 to 2.6 mA a side, and a
+degeneration resistor under the replica is left for the corners work, since
+the loss of Ls and an rppd do not track over temperature.

@@ -40,7 +40,7 @@ schematic unless a row says otherwise.
        vb and vcas. The bench reference is a PMOS mirror whose output stops
        when the pin rises, on a supply source of its own, and the mixer has
        its own supply.
-     - disabled_current row at every corner (2.9 nA at tt, 0.17 uA at
+     - disabled_current row at every corner (3.0 nA at tt, 0.17 uA at
        ff_hot) and the power row (5.90 mW at tt).
    * - 4
      - Constant-current bias was said to spread the gain beyond 15 to 20 dB.
@@ -56,14 +56,15 @@ schematic unless a row says otherwise.
      - medium
      - Fixed. vcas is a 1:26 copy of M2 above 0.3 V of rppd, and the replica
        is the whole stack at that vcas.
-     - power bench, core current a side: 2.28 mA at tt.
+     - power bench, core current a side: 2.28 mA at tt and 2.09 to 2.39 mA
+       at the other corners (signoff sim power at each).
    * - 6
      - sp ports at DC 0 on the outputs would draw 22 mA a side and judge K at
        a false operating point.
      - medium
      - Fixed. Every port is AC-coupled, and the pads keep DC through a
        bias-tee choke.
-     - The sp bench prints 4.818 mA beside the ac bench's 4.818 mA at tt.
+     - The sp bench prints 4.818 mA beside the ac bench's 4.818 mA at tt, and both print it at every corner.
    * - 7
      - The gain budget missed the 2 Cgd gate shunt, the cascode node and the
        mixer coupling.
@@ -71,7 +72,7 @@ schematic unless a row says otherwise.
      - Fixed by simulation rather than by the budget. The shunt is larger on
        this kit than planned (Cgd is 0.3 of Cgg), so M1 is smaller and
        denser, Ls is 1.3 nH and Lg 4.3 nH.
-     - gain_min and gain_max at tt: 16.40 and 18.39 dB.
+     - gain_min and gain_max at tt: 16.39 and 18.40 dB.
    * - 8
      - The noise budget underrated the cascode and the M1 term.
      - medium

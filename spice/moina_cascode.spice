@@ -3,8 +3,9 @@
 .subckt moina_cascode d1_p d1_n out_p out_n vcas vdd vss
 
 * M2p, M2n: 26 instances of 2 x 2 um fingers, 104 um a side, the density of M1
-* 22 uA/um: vgs 0.60 V, gm/ID 10.1 /V, gm2 about 23 mS, fT 19.2 GHz
-* (sg13_lv_nmos_l0p13.csv at vds 0.60 V)
+* 22 uA/um: vgs 0.60 V, gm/ID 10.1 /V, gm2 about 22 mS, fT 19.2 GHz
+* (sg13_lv_nmos_l0p13.csv at vds 0.60 V, the nearest to its 0.85 V)
+* Gate resistance 67.5 ohm an instance, 2.60 ohm a side, into the decoupled vcas
 * repeat 26: xm2p_{i} out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2p_1 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2p_2 out_p vcas d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1

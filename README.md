@@ -29,33 +29,40 @@ enable pin shuts the whole macro down to a few nA.
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/moina.toml BENCH --corner tt`
-on the schematic (no layout is drawn yet), at 1.2 V and 27 C. The corner
-figures are from the same command at each corner. Only `signoff run` judges
-the rows, and its last line is the verdict.
+Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`
+on the schematic (no layout is drawn yet). The tt column is 1.2 V and 27 C.
+The last column gives the worst of the four other corners and names it. Only
+`signoff run` judges the rows, and its last line is the verdict.
 
-| Row | Limit | tt, schematic | Worst corner, schematic | Bench |
+| Row | Limit | signoff sim, tt, schematic | signoff sim, worst corner, schematic | Bench |
 |---|---|---|---|---|
 | S11 over the band | -10 dB at most | -14.56 dB | -12.95 dB (ss_hot) | ac |
-| Gain, lowest in the band | 15 dB at least | 16.40 dB | 13.99 dB (ff_hot), missed | ac |
-| Gain, highest in the band | 20 dB at most | 18.39 dB | 20.29 dB (ss_cold), missed | ac |
-| NF at 5.5 GHz | 4 dB at most (stretch 3 dB at tt) | 2.59 dB | 3.44 dB (ss_hot) | noise |
-| IIP3, 5.50 and 5.52 GHz | -12 dBm at least | IIP3_TT | IIP3_WORST | iip3 |
-| K, differential mode | above 1 | 134.6 | 83.9 (ff_cold) | sp |
-| abs(delta), differential mode | below 1 | 0.950 | 0.959 (ss_cold) | sp |
-| K, common mode | above 1 | 1.125 | 1.116 (ss_cold) | sp |
-| abs(delta), common mode | below 1 | 0.730 | 0.743 (ss_cold) | sp |
+| Gain, lowest in the band | 15 dB at least | 16.39 dB | 13.99 dB (ff_hot), missed | ac |
+| Gain, highest in the band | 20 dB at most | 18.40 dB | 20.31 dB (ss_cold), missed | ac |
+| NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.59 dB | 3.44 dB (ss_hot) | noise |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +1.72 dBm | -0.83 dBm (ss_cold) | iip3 |
+| K, differential mode | above 1 | 134.4 | 83.7 (ff_cold) | sp |
+| abs(delta), differential mode | below 1 | 0.951 | 0.959 (ss_cold) | sp |
+| K, common mode | above 1 | 1.124 | 1.116 (ss_cold) | sp |
+| abs(delta), common mode | below 1 | 0.731 | 0.743 (ss_cold) | sp |
+| K and abs(delta), ten mismatch samples at tt | as above | K_dm 122.4, K_cm 1.123, delta_dm 0.951, delta_cm 0.733 (worst samples) | | sp |
 | Supply power, reference branch included | 8 mW at most | 5.90 mW | tt only | power |
-| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.04 dB | 15.82 dB (ff_hot) | function |
+| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.05 dB | 15.83 dB (ff_hot) | function |
 | Start-up, EN to supply current within 1% | 1000 ns at most | 333 ns | 412 ns (ss_cold) | function |
-| Current with EN low, vdd and reference | 10 uA at most | 0.0029 uA | 0.17 uA (ff_hot) | function |
+| Current with EN low, vdd and reference | 10 uA at most | 0.0030 uA | 0.17 uA (ff_hot) | function |
 
-The mismatch rows run ten fixed-seed samples of the sp bench at tt. The core
-draws 2.28 mA a side at tt (power bench), and the sp bench's supply current
-(4.818 mA) equals the ac bench's, so the AC-coupled ports leave the operating
-point alone. The behavioural model, its IIP3 agreement row and the SFDR
-stretch row are not built yet. Everything not met or not built stands in
-`signoff/pending`, which CI prints.
+The core draws 2.28 mA a side at tt, and 2.09 to 2.39 mA a side over the
+other corners (power bench). The sp bench's supply current (4.818 mA at tt)
+equals the ac bench's, so the AC-coupled ports leave the operating point
+alone. The largest noise contributors at tt are the input pair (15% a side),
+the cascode pair (10% a side) and the load rppd (8% a side), so the kit's
+rppd model makes thermal noise (tests/test_kit_noise.py checks it against
+4kTR as well).
+
+The gain spread over the corners is not closed yet. The behavioural model,
+its IIP3 agreement row, the SFDR stretch row and the drawn core are not built
+yet. Everything not met or not built stands in `signoff/pending`, which CI
+prints.
 
 ## Tools
 
@@ -97,13 +104,13 @@ specification's ranges, written to doc/crossings.rst, outside CI).
 Each bench's CPU time at tt on the schematic, from `make run` on this 8-core
 machine:
 
-| Bench | CPU time |
-|---|---|
-| ac | AC_CPU |
-| noise | NOISE_CPU |
-| sp (one run) | SP_CPU |
-| power | POWER_CPU |
-| function | FUNCTION_CPU |
-| iip3 | IIP3_CPU |
+| Bench | CPU time | Runs in signoff run |
+|---|---|---|
+| ac | 4 s | 5 corners, and again under the planted fault |
+| noise | 4 s | 5 corners |
+| sp | 36 s for the tt run and its ten mismatch samples | 5 corners and 10 samples |
+| power | 12 s | tt |
+| function | 64 s | 5 corners |
+| iip3 | 175 s | 5 corners |
 
 A whole CI run (`bash .ci/run`) took CI_WALL of wall time.

@@ -47,7 +47,7 @@ The last column gives the worst of the four other corners and names it. Only
 | abs(delta), common mode | below 1 | 0.731 | 0.743 (ss_cold) | sp |
 | K and abs(delta), ten mismatch samples at tt | as above | K_dm 122.4, K_cm 1.123, delta_dm 0.951, delta_cm 0.733 (worst samples) | | sp |
 | Supply power, reference branch included | 8 mW at most | 5.90 mW | tt only | power |
-| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.05 dB | 15.83 dB (ff_hot) | function |
+| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.05 dB | 15.83 dB (ff_hot) to 19.73 dB (ss_cold) | function |
 | Start-up, EN to supply current within 1% | 1000 ns at most | 333 ns | 412 ns (ss_cold) | function |
 | Current with EN low, vdd and reference | 10 uA at most | 0.0030 uA | 0.17 uA (ff_hot) | function |
 
@@ -113,4 +113,7 @@ machine:
 | function | 64 s | 5 corners |
 | iip3 | 175 s | 5 corners |
 
-A whole CI run (`bash .ci/run`) took CI_WALL of wall time.
+A whole CI run (`bash .ci/run` on a fresh clone, empty HOME) took 219 s of
+wall time for `make check`, of which `signoff run` took most, with signoff
+spreading the runs over the 8 cores. The CI script prints this time as its
+last line.

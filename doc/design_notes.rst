@@ -45,6 +45,14 @@ moina's. The reference generator now has a supply source of its own, and
 only its output branch (vref_meter) is counted. With EN low the draw is
 3.0 nA at tt.
 
+Mixer RF pair near triode
+-------------------------
+
+With the quad's gates at 1.0 V, the mixer's RF pair kept only 0.30 V across
+it and ran at 0.82 mA instead of about 1 mA, so moina saw a load that no real
+mixer would present. The quad's gates now sit at 1.2 V, which leaves the RF
+pair 0.45 V and 0.90 mA. The gain at tt moved by 0.01 dB.
+
 Noise analysis with one point
 -----------------------------
 

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-BOLTZMANN = 1.380649e-23
+from moina.noise import BOLTZMANN
 
 DECK = """rppd thermal noise
 .lib {models}/cornerRES.lib res_typ

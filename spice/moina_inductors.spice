@@ -1,37 +1,49 @@
-* moina_inductors: lumped Lg, Ls and Ld with their loss
+* moina_inductors: lumped Lg, Ls and Ld with their loss, and the RF pads
 
-* The kit has no inductor model, so each coil is a series L and R with its Q
-* set at 5.5 GHz. R carries TopMetal2's 3800 ppm/K (SG13G2 Process
-* Specification, sheet resistance temperature coefficients), so Q falls when hot.
-* The on-chip coils (Ls, Ld) get a shunt C to vss at each end. We estimate it
-* for a TopMetal2 spiral about 11 um above the substrate (3.1 aF/um2 as a
-* plate, doubled for fringe): Ld 1.5 nH with 9600 um2 of trace, 30 fF an end,
-* and Ls 1.3 nH with 9000 um2, 28 fF an end.
+* The kit has no inductor model. Each on-chip coil is its DC resistance (the
+* TopMetal2 trace, 11 mohm/sq) in series with the inductance, a share of which
+* is shunted by a resistor so that the loss grows with frequency and the coil
+* has its Q at 5.5 GHz. Every resistance carries TopMetal2's 3800 ppm/K (SG13G2
+* Process Specification, sheet resistance temperature coefficients), so Q falls
+* when hot. The shunt C to vss at each end is a TopMetal2 trace about 11 um
+* above the substrate (3.1 aF/um2 as a plate, doubled for fringe).
+.subckt moina_coil a b l_series=1n l_shunted=0.3n r_shunt=30 r_dc=1
+l_series a m {l_series}
+l_shunted m n {l_shunted}
+r_shunt m n {r_shunt} tc1=3.8e-3
+r_dc n b {r_dc} tc1=3.8e-3
+.ends moina_coil
 
 .subckt moina_inductors rf_p rf_n in_p in_n s_p s_n out_p out_n vdd vss
 
-* Lg, 4.3 nH, Q 30
-* tunes the 2 Cgd shunt and Cgs to 5.5 GHz
+* RF pads, which are the macro's pins rf_p and rf_n, each a 60 by 60 um
+* TopMetal2 pad (22 fF as a plate with fringe), its feed (20 fF), and the
+* kit's 2 kV ESD diodes to vdd and vss (55 fF at 0 V), near 100 fF in all
+cpad_p rf_p vss 42f
+xesd_vdd_p vdd rf_p vss diodevdd_2kv
+xesd_vss_p vdd rf_p vss diodevss_2kv
+cpad_n rf_n vss 42f
+xesd_vdd_n vdd rf_n vss diodevdd_2kv
+xesd_vss_n vdd rf_n vss diodevss_2kv
+
+* Lg, 4.3 nH, Q 30, from the pad to the core
+* tunes Cgs, the 2 Cgd shunt and the pad to 5.5 GHz
 llg_p rf_p lg_p 4.3n
 rlg_p lg_p in_p 4.953 tc1=3.8e-3
 llg_n rf_n lg_n 4.3n
 rlg_n lg_n in_n 4.953 tc1=3.8e-3
 
-* Ls, 1.3 nH, Q 10
+* Ls, 1.3 nH, Q 10 at 5.5 GHz, 0.99 ohm DC (90 squares)
 * sets the 50 ohm real part a side
-lls_p s_p ls_p 1.3n
-rls_p ls_p vss 4.492 tc1=3.8e-3
+xls_p s_p vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
 cls_p s_p vss 28f
-lls_n s_n ls_n 1.3n
-rls_n ls_n vss 4.492 tc1=3.8e-3
+xls_n s_n vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
 cls_n s_n vss 28f
 
-* Ld, 1.5 nH, Q 10
-lld_p vdd ld_p 1.5n
-rld_p ld_p out_p 5.184 tc1=3.8e-3
+* Ld, 1.5 nH, Q 10 at 5.5 GHz, 1.06 ohm DC (96 squares)
+xld_p vdd out_p moina_coil l_series=1.1679n l_shunted=0.375n r_shunt=36.07 r_dc=1.06
 cld_p out_p vss 30f
-lld_n vdd ld_n 1.5n
-rld_n ld_n out_n 5.184 tc1=3.8e-3
+xld_n vdd out_n moina_coil l_series=1.1679n l_shunted=0.375n r_shunt=36.07 r_dc=1.06
 cld_n out_n vss 30f
 cld_vdd vdd vss 60f
 

@@ -6,7 +6,7 @@ CONFIG := signoff/moina.toml
 BENCHES := ac noise sp power function iip3
 SPICE := $(wildcard spice/*.spice)
 
-.PHONY: run check test signoff install netlists tables crossings clean
+.PHONY: run check test signoff install netlists tables crossings rules clean
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,6 +33,10 @@ netlists:
 
 tables:
 	$(PYTHON) tables/sweep.py
+
+# LU.b and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/gds/moina_core.gds --cell moina_core
 
 # the ac bench at the crossings of the specification's ranges, outside CI
 crossings: install

@@ -63,13 +63,15 @@ xm2n_25 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 * end repeat
 
-* tank trim, 370 fF, centres Ld and the mixer input near 5.6 GHz
-xct_p out_p vss cap_cmim w=15.5u l=15.5u
-xct_n out_n vss cap_cmim w=15.5u l=15.5u
-
-* load, about 500 ohm beside the 520 ohm loss of Ld
-xrl_p vdd out_p vss rppd w=2u l=3.5u
-xrl_n vdd out_n vss rppd w=2u l=3.5u
+* load, 490 ohm beside Ld
+* rsil (+3100 ppm/K) and rppd (+170 ppm/K) in series give about +1800 ppm/K,
+* which cancels Ld's loss over temperature, so the tank resistance holds
+* from -40 to 85 C. The tank carries no trim MIM: a low loaded Q (about 2.6)
+* keeps the band flat, and fewer MIM fF keep the centre still over the corner.
+xrl_p vdd rl_p vss rsil w=1u l=37.7u
+xrlp_p rl_p out_p vss rppd w=2u l=1.44u
+xrl_n vdd rl_n vss rsil w=1u l=37.7u
+xrlp_n rl_n out_n vss rppd w=2u l=1.44u
 
 * vcas decoupling, 2.0 pF
 xcvcas vcas vss cap_cmim w=36.5u l=36.5u

@@ -13,12 +13,13 @@ xcascode d1_p d1_n out_p out_n vcas vdd vss moina_cascode
 xbias iref en vb vcas vdd vss moina_bias
 
 * supply decoupling, 2 x 5.0 pF, each damped by its own rppd
-* The two bond wires and 10 pF ring near 1.6 GHz in common mode. About 29 ohm
-* a branch, 14 ohm together, is close to sqrt(2 nH / 10 pF) and keeps K_cm above 1.
+* The two bond wires and 10 pF ring near 1.7 GHz in common mode. About 52 ohm
+* a branch keeps K_cm near 1.1 there; 28 ohm left it at 1.0, 70 ohm moved
+* the dip to 5 GHz.
 xcdec_1 vdd dec_1 cap_cmim w=57.7u l=57.7u
-xrdec_1 dec_1 vss vss rppd w=7u l=0.5u
+xrdec_1 dec_1 vss vss rppd w=3.5u l=0.5u
 xcdec_2 vdd dec_2 cap_cmim w=57.7u l=57.7u
-xrdec_2 dec_2 vss vss rppd w=7u l=0.5u
+xrdec_2 dec_2 vss vss rppd w=3.5u l=0.5u
 
 * wire load estimates, deleted once the core is extracted
 cwire_g_p g_p vss 15f
@@ -29,5 +30,9 @@ cwire_out_p out_p vss 20f
 cwire_out_n out_n vss 20f
 cwire_s_p s_p vss 10f
 cwire_s_n s_n vss 10f
+cwire_gd_p g_p d1_p 5f
+cwire_gd_n g_n d1_n 5f
+cwire_gx_p g_p d1_n 5f
+cwire_gx_n g_n d1_p 5f
 
 .ends moina_core

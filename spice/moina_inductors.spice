@@ -3,14 +3,15 @@
 * The kit has no inductor model. Each on-chip coil is its DC resistance (the
 * TopMetal2 trace, 11 mohm/sq) in series with the inductance, a share of which
 * is shunted by a resistor so that the loss grows with frequency and the coil
-* has its Q at 5.5 GHz. Every resistance carries TopMetal2's 3800 ppm/K (SG13G2
+* has its Q at 5.5 GHz. The loss follows TopMetal2's 3800 ppm/K (SG13G2
 * Process Specification, sheet resistance temperature coefficients), so Q falls
-* when hot. The shunt C to vss at each end is a TopMetal2 trace about 11 um
+* when hot. The shunt resistor stands for a loss near (w L)^2 / R, so its own
+* coefficients are those of 1 / (1 + 3800 ppm/K dT), to second order. The shunt C to vss at each end is a TopMetal2 trace about 11 um
 * above the substrate (3.1 aF/um2 as a plate, doubled for fringe).
 .subckt moina_coil a b l_series=1n l_shunted=0.3n r_shunt=30 r_dc=1
 l_series a m {l_series}
 l_shunted m n {l_shunted}
-r_shunt m n {r_shunt} tc1=3.8e-3
+r_shunt m n {r_shunt} tc1=-3.8e-3 tc2=1.444e-5
 r_dc n b {r_dc} tc1=3.8e-3
 .ends moina_coil
 
@@ -26,25 +27,34 @@ cpad_n rf_n vss 42f
 xesd_vdd_n vdd rf_n vss diodevdd_2kv
 xesd_vss_n vdd rf_n vss diodevss_2kv
 
-* Lg, 4.3 nH, Q 30, from the pad to the core
-* tunes Cgs, the 2 Cgd shunt and the pad to 5.5 GHz
-llg_p rf_p lg_p 4.3n
-rlg_p lg_p in_p 4.953 tc1=3.8e-3
-llg_n rf_n lg_n 4.3n
-rlg_n lg_n in_n 4.953 tc1=3.8e-3
+* Lg, 4.6 nH, Q 30, from the pad to the core
+* With the pad's shunt C it steps the core's 44 ohm up to 50 ohm.
+llg_p rf_p lg_p 4.6n
+rlg_p lg_p feed_g_p 5.299 tc1=3.8e-3
+llg_n rf_n lg_n 4.6n
+rlg_n lg_n feed_g_n 5.299 tc1=3.8e-3
+
+* wiring resistance of the gate and source feeds and of the core's own
+* straps, which a capacitance-only extraction leaves out
+rfeed_g_p feed_g_p in_p 2 tc1=3.8e-3
+rfeed_g_n feed_g_n in_n 2 tc1=3.8e-3
+rfeed_s_p s_p feed_s_p 1 tc1=3.8e-3
+rfeed_s_n s_n feed_s_n 1 tc1=3.8e-3
 
 * Ls, 1.3 nH, Q 10 at 5.5 GHz, 0.99 ohm DC (90 squares)
 * sets the 50 ohm real part a side
-xls_p s_p vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
+xls_p feed_s_p vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
 cls_p s_p vss 28f
-xls_n s_n vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
+xls_n feed_s_n vss moina_coil l_series=1.0105n l_shunted=0.325n r_shunt=32.08 r_dc=0.99
 cls_n s_n vss 28f
 
-* Ld, 1.5 nH, Q 10 at 5.5 GHz, 1.06 ohm DC (96 squares)
-xld_p vdd out_p moina_coil l_series=1.1679n l_shunted=0.375n r_shunt=36.07 r_dc=1.06
-cld_p out_p vss 30f
-xld_n vdd out_n moina_coil l_series=1.1679n l_shunted=0.375n r_shunt=36.07 r_dc=1.06
-cld_n out_n vss 30f
+* Ld, 3.2 nH, Q 10 at 5.5 GHz, 2.5 ohm DC (4.5 turns, 230 squares)
+* A large Ld and no trim MIM keep the loaded Q near 2.6. The trace (about
+* 16000 um2) gives 50 fF an end.
+xld_p vdd out_p moina_coil l_series=2.4859n l_shunted=0.8n r_shunt=79.72 r_dc=2.5
+cld_p out_p vss 50f
+xld_n vdd out_n moina_coil l_series=2.4859n l_shunted=0.8n r_shunt=79.72 r_dc=2.5
+cld_n out_n vss 50f
 cld_vdd vdd vss 60f
 
 .ends moina_inductors

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Run the ac bench at the crossings of bench/crossings.toml and write doc/crossings.rst."""
+"""Run the ac bench at the crossings of signoff/moina_crossings.toml and write doc/crossings.rst."""
 import sys
 import tomllib
 from pathlib import Path
 
 from results import run
 
-CONFIG = "bench/crossings.toml"
+CONFIG = "signoff/moina_crossings.toml"
 OUTPUT = Path("doc/crossings.rst")
 ROWS = ("gain_min", "gain_max")
 

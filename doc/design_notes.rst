@@ -82,12 +82,64 @@ reltol 1e-5 and reltol 1e-6 agree within 0.05 dB (IM3 at -63.4 dBc with
 Gain spread over the corners
 ----------------------------
 
-At the signed-off corners the gain runs from 13.99 dB (ff_hot, lowest in the
-band) to 20.29 dB (ss_cold, highest in the band), and the crossings give 13.6
-to 20.7 dB. The bias current hardly matters. The spread comes from the load
-rppd and the trim MIM, which follow the passive corner together, and from the
-inductor loss over temperature. This is still open and stands on the pending
-list as gain_min and gain_max.
+The first landing ran from 13.99 dB (ff_hot, lowest in the band) to 20.31 dB
+(ss_cold, highest in the band), and the crossings from 13.6 to 20.7 dB. Three
+causes added up. The tank was too sharp (loaded Q about 4.9, 2.0 dB of ripple
+at tt). Its 370 fF trim MIM moved the peak from 5.41 to 5.72 GHz with the MIM
+corner. Ld's loss rose by 3800 ppm/K beside an rppd load of +170 ppm/K, which
+cost 2 dB from cold to hot. We took three steps, each run with the ac bench at
+the five corners and the four crossings (schematic):
+
+1. Ld of 3.5 nH with a 40 fF trim and a load of rsil and rppd in series.
+   rsil's +3100 ppm/K against Ld's loss holds the tank resistance over
+   temperature, and the larger Ld lowers the loaded Q to about 2.6. The span
+   fell to 15.95 to 19.60 dB (3.65 dB). What was left was the passive corner,
+   0.7 dB from the load resistors and 0.5 dB from the MIM corner, both in the
+   same direction.
+2. The MIM part came mostly from the neutralization capacitors. Full
+   neutralization moves the gain by about 0.5 dB for each unit of 7 fF, so
+   the MIM corner acts on the gain through Cn. With six units instead of
+   eight (three quarters of Cgd) and Lg retuned to 4.6 nH, the span fell to
+   3.0 dB. The trim MIM went too, which left the tank's capacitance to the
+   devices and the coil.
+3. With the estimated gate-drain coupling and feed resistance in place, the
+   gain sank by 0.4 dB and the load rose to 490 ohm to re-centre it.
+
+The span is now 15.86 dB (ss_hot_bcs) to 19.07 dB (ff_cold_wcs) over the
+corners and crossings on the schematic, with the tt band at 17.51 to
+18.06 dB.
+
+The coil model's shunt resistor
+-------------------------------
+
+The coil model shunts a share of the inductance with a resistor, so that the
+loss grows with frequency. In the first try that resistor got TopMetal2's
++3800 ppm/K like the series ones, and the gain then rose when hot. The loss it
+stands for is close to (w L)^2 / R, so it falls as R rises. Its coefficients
+are now those of 1 / (1 + 3800 ppm/K dT) to second order, and the loss at
+5.5 GHz follows the metal in both directions.
+
+RF pads and the input match
+---------------------------
+
+The pads are now in the macro's surroundings: 42 fF of pad plate and feed and
+the kit's 2 kV ESD diodes (55 fF at 0 V) at rf_p and rf_n. With them, S11 at
+tt went from -14.4 to -11.4 dB. We first put the pad on the core's side of
+Lg, where it shunts a node of about 150 ohm and took S11 to -2.9 dB. An L
+section of series Lg and shunt pad needs a core of more than 50 ohm there,
+and the neutralized input gives about 39 ohm. The architecture puts the pads
+at the macro's pins with the gate inductors between pad and core, so the pad
+now sits there, and Lg of 4.6 nH turns the core's 44 ohm into 50 ohm with the
+pad's shunt C. S11 is -14.7 dB at tt and -12.6 dB at ss_cold.
+
+Common-mode K with the larger tank
+----------------------------------
+
+With Ld at 3.2 nH and the pads in, K of the common-mode two-port fell to 1.00
+at 1.7 GHz (ff_cold), from the bond wires and the supply decoupling. The
+damping rppd of each 5 pF device went from 29 ohm to about 52 ohm. At 70 ohm
+the dip moved to 4 to 5 GHz at 0.96 (ss_cold), so 52 ohm is close to the best.
+K_cm is now 1.096 at its lowest (ss_cold).
 
 Core current under the replica ratio
 ------------------------------------

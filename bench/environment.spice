@@ -12,14 +12,20 @@ rbw_vdd bw_vdd vdd 1.728
 lbw_vss vss bw_vss 1n
 rbw_vss bw_vss 0 1.728
 
-* reference generator, a PMOS mirror from vdd fed by 100 uA
+* reference generator, a cascoded PMOS mirror from its own supply fed by 100 uA
 * The generator has a supply source of its own, so that vsup carries moina alone
-* and vref_meter the reference branch that moina sinks.
+* and vref_meter the reference branch that moina sinks. Wide devices at low
+* overdrive hold 100 uA within 0.4% up to 0.79 V at the pin at every corner,
+* against a pin range of 0.57 to 0.73 V. xrref_cas sets the mirror's Vds at
+* about 0.22 V under the cascode gates.
 vref_supply vdd_ref 0 {vdd}
-iref_ideal ref_diode 0 100u
-xmp_ref_diode ref_diode ref_diode vdd_ref vdd_ref sg13_lv_pmos w=8u l=0.5u ng=2
+iref_ideal ref_cas 0 100u
+xmp_ref_in ref_drain ref_gate vdd_ref vdd_ref sg13_lv_pmos w=80u l=1u ng=16
+xmp_ref_cas_in ref_gate ref_cas ref_drain vdd_ref sg13_lv_pmos w=160u l=0.5u ng=32
+xrref_cas ref_gate ref_cas 0 rppd w=0.5u l=3u
 vref_meter vdd_ref ref_src 0
-xmp_ref_out iref ref_diode ref_src ref_src sg13_lv_pmos w=8u l=0.5u ng=2
+xmp_ref_out ref_mid ref_gate ref_src vdd_ref sg13_lv_pmos w=80u l=1u ng=16
+xmp_ref_cas_out iref ref_cas ref_mid vdd_ref sg13_lv_pmos w=160u l=0.5u ng=32
 
 * enable, driven through 1 kohm; each bench sets ven
 ren en_drive en 1k

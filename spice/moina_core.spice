@@ -20,14 +20,4 @@ xrdec_1 dec_1 vss vss rppd w=7u l=0.5u
 xcdec_2 vdd dec_2 cap_cmim w=57.7u l=57.7u
 xrdec_2 dec_2 vss vss rppd w=7u l=0.5u
 
-* wire load estimates, deleted once the core is extracted
-cwire_g_p g_p vss 15f
-cwire_g_n g_n vss 15f
-cwire_d1_p d1_p vss 10f
-cwire_d1_n d1_n vss 10f
-cwire_out_p out_p vss 20f
-cwire_out_n out_n vss 20f
-cwire_s_p s_p vss 10f
-cwire_s_n s_n vss 10f
-
 .ends moina_core

@@ -1,0 +1,652 @@
+#!/usr/bin/env python3
+"""Draws moina_core on IHP SG13G2 and writes build/gds/moina_core.gds."""
+
+import json
+import os
+import subprocess
+import sys
+
+import gdstk
+
+# Device sizes of the moina_core schematic (um)
+RF_UNITS = {"m1": 26, "m2": 26}     # w=4u ng=2 instances a side, xm1p_* and xm2p_*
+FINGER_W = 2.0
+FINGERS = 2
+GATE_L = 0.13
+CN_SIDE = 2.15                      # xcn_* unit, w = l
+CN_COUNT = 8                        # units a side, plus one spare a side
+MIMS = {                            # w, l
+    "cin": (36.5, 36.5),
+    "ct": (15.5, 15.5),
+    "cvcas": (36.5, 36.5),
+    "cvb": (25.8, 25.8),
+    "cdec": (57.7, 57.7),
+}
+RESISTORS = {                       # kind, w, l
+    "rb": ("rppd", 0.5, 40.0),
+    "rl": ("rppd", 2.0, 3.5),
+    "rcas": ("rppd", 1.0, 11.0),
+    "rdec": ("rppd", 7.0, 0.5),
+}
+BIAS_MOS = {                        # kind, w, l, ng
+    "mninv": ("nmos", 1.0, 0.13, 1),
+    "mnsw": ("nmos", 10.0, 0.13, 5),
+    "mnoffb": ("nmos", 2.0, 0.13, 1),
+    "mnoffc": ("nmos", 2.0, 0.13, 1),
+    "mpinv": ("pmos", 2.0, 0.13, 1),
+    "mpsw": ("pmos", 10.0, 0.13, 5),
+    "mpoff": ("pmos", 2.0, 0.13, 1),
+    "mpd": ("pmos", 20.0, 0.5, 4),
+    "mpm": ("pmos", 20.0, 0.5, 4),
+}
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYER = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
+    "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "nwell": (31, 0),
+    "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "mim": (36, 0),
+    "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+# via between a metal and the next: name, size, space, enclosure below, enclosure above
+VIAS = {
+    "m1": ("v1", 0.19, 0.29, 0.05, 0.05),
+    "m2": ("v2", 0.19, 0.29, 0.05, 0.05),
+    "m3": ("v3", 0.19, 0.29, 0.05, 0.05),
+    "m4": ("v4", 0.19, 0.29, 0.05, 0.05),
+    "m5": ("tv1", 0.42, 0.42, 0.1, 0.42),
+    "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5),
+}
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Drawing:
+    def __init__(self, name, library):
+        self.cell = gdstk.Cell(name)
+        self.library = library
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        layer, datatype = LAYER[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def via(self, x0, y0, x1, y1, bottom, top):
+        """Metal on every level from bottom to top over the box, with via arrays between."""
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+        for metal in levels:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in levels[:-1]:
+            name, size, space, below, above = VIAS[metal]
+            inset = max(below, above)
+            self.array(name, x0 + inset, y0 + inset, x1 - inset, y1 - inset, size, space)
+
+    def array(self, layer, x0, y0, x1, y1, size, space):
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
+        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+                self.rect(layer, x, y, x + size, y + size)
+
+    def place(self, device, x, y, rotation=0, x_reflection=False):
+        self.cell.add(gdstk.Reference(self.library[device], (snap(x), snap(y)),
+                                      rotation=rotation, x_reflection=x_reflection))
+
+    def label(self, text, metal, x, y):
+        layer, _ = LAYER[metal]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=25))
+
+
+# Device library
+
+def device_specs():
+    specs = [["rf", "nmos", {"w": f"{FINGER_W * FINGERS:g}u", "l": f"{GATE_L:g}u", "ng": str(FINGERS)}],
+             ["cn", "cmim", {"w": f"{CN_SIDE:g}u", "l": f"{CN_SIDE:g}u"}],
+             ["ptap", "ptap1", {"w": "4u", "l": "0.78u"}],
+             ["ntap", "ntap1", {"w": "4u", "l": "1u"}]]
+    for name, (w, l) in MIMS.items():
+        specs.append([name, "cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}])
+    for name, (kind, w, l) in RESISTORS.items():
+        specs.append([name, kind, {"w": f"{w:g}u", "l": f"{l:g}u"}])
+    for name, (kind, w, l, ng) in BIAS_MOS.items():
+        specs.append([name, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}])
+    return specs
+
+
+def device_library():
+    os.makedirs(OUT, exist_ok=True)
+    path = os.path.join(OUT, "moina_devices.gds")
+    python = os.environ.get("PYTHON_EXE", "python3")
+    subprocess.run([python, os.path.join(ROOT, "layout", "pcells.py"), path],
+                   input=json.dumps(device_specs()), text=True, check=True)
+    library = {}
+    for cell in gdstk.read_gds(path).cells:
+        cell.remove(*cell.labels)
+        library[cell.name] = cell
+    return library
+
+
+def shapes(cell, layer):
+    number, datatype = LAYER[layer]
+    return sorted((p.bounding_box() for p in cell.polygons
+                   if p.layer == number and p.datatype == datatype), key=lambda b: (b[0][0], b[0][1]))
+
+
+# MOS devices
+#
+# Every MOS is the kit's PCell with straps added below and above its fingers.
+# A poly strap below the fingers joins the gates, with one contact under each
+# drain strip. The sources run down to an M1 bar under the strap. The drains
+# either rise to a via at the top (RF rows) or join in an M1 bar above the
+# fingers that returns down the right side (bias row). Each terminal ends in
+# an M2 stub whose top end is returned, so a channel below can pick it up.
+
+def mos(d, device, x, y, drain="side", dummy=False):
+    cell = d.library[device]
+    active = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    width, height = active[1][0], active[1][1]
+    strips = [(b[0][0] + b[1][0]) / 2 for b in shapes(cell, "m1")
+              if abs(b[1][1] - height) < 1e-6 and abs(b[0][1]) < 1e-6]
+    strips = sorted(set(round(c, 3) for c in strips))
+    gates = shapes(cell, "poly")
+    pmos = bool(shapes(cell, "nwell"))
+    sources, drains = strips[0::2], strips[1::2]
+    d.place(device, x, y)
+
+    def r(layer, x0, y0, x1, y1):
+        d.rect(layer, x + x0, y + y0, x + x1, y + y1)
+
+    # gate strap and contacts
+    left = min(gates[0][0][0], drains[0] - 0.15)
+    right = max(gates[-1][1][0], drains[-1] + 0.15)
+    r("poly", left, -0.52, right, -0.18)
+    for c in drains:
+        r("cont", c - 0.08, -0.45, c + 0.08, -0.29)
+        r("m1", c - 0.16, -0.55, c + 0.16, -0.19)
+        if not dummy:
+            r("v1", c - 0.095, -0.465, c + 0.095, -0.275)
+    if pmos:
+        r("psd", left - 0.18, -0.72, max(right, width) + 0.18, 0)
+    if not dummy:
+        r("m2", drains[0] - 0.13, -0.515, drains[-1] + 0.13, -0.225)
+
+    # sources
+    for c in sources:
+        r("m1", c - 0.08, -1.05, c + 0.08, 0)
+    r("m1", sources[0] - 0.15, -1.05, sources[-1] + 0.15, -0.75)
+    stubs = {"g": [(x + drains[0], y - 0.225)]}
+    source_taps = sources if drain == "up" else sources[:1]
+    if not dummy:
+        for c in source_taps:
+            r("v1", c - 0.095, -0.995, c + 0.095, -0.805)
+        stubs["s"] = [(x + c, y - 0.75) for c in source_taps]
+
+    # drains
+    top = height + 0.6
+    if dummy:
+        for c in sources + drains:
+            r("m1", c - 0.08, height, c + 0.08, top)
+        r("m1", sources[0] - 0.08, top - 0.3, sources[-1] + 0.08, top)
+        r("m1", drains[0] - 0.16, -0.75, drains[0] + 0.16, -0.55)
+        return {"t": [(x + sources[0], y - 1.05)]}
+    if drain == "up":
+        c = drains[0]
+        r("m1", c - 0.08, height, c + 0.08, top)
+        r("m1", c - 0.145, height + 0.2, c + 0.145, top)
+        r("v1", c - 0.095, height + 0.305, c + 0.095, height + 0.495)
+        stubs["d"] = [(x + c, y + height + 0.255)]
+    else:
+        for c in drains:
+            r("m1", c - 0.08, height, c + 0.08, top)
+        edge = width + 0.22
+        r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
+        r("m1", edge, -1.5, edge + 0.3, top)
+        r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
+        stubs["d"] = [(x + edge + 0.15, y - 1.15)]
+    return stubs
+
+
+def stub(d, x, y_top, y_bus, width=0.26):
+    """M2 stub from a device terminal down (or up) to an M3 track, with Via2 at the track."""
+    d.rect("m2", x - width / 2, y_top, x + width / 2, y_bus - 0.145 if y_bus < y_top else y_bus + 0.145)
+    d.rect("v2", x - 0.095, y_bus - 0.095, x + 0.095, y_bus + 0.095)
+
+
+def ptap(d, x0, y0, x1, y1):
+    """Substrate tie: Activ in pSD with a row of contacts under Metal1, along the longer side."""
+    d.rect("activ", x0, y0, x1, y1)
+    d.rect("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    d.rect("m1", x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    if x1 - x0 >= y1 - y0:
+        d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
+    else:
+        d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
+
+
+def ntap(d, x0, y0, x1, y1):
+    d.rect("activ", x0, y0, x1, y1)
+    d.rect("m1", x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
+
+
+# Floorplan
+#
+# The centre line is x = 0, with the p side on the left and the n side on the
+# right. RF inputs and the source pins leave at the bottom edge, the outputs at
+# the top edge. Horizontal wiring is Metal3, vertical straps are Metal4, and
+# every strap of a p net has its mirror image carrying the n net.
+
+UNIT_PITCH = 2.0
+ROW_PITCH = 11.5
+CN_PITCH = 3.65
+STRAPS = [("out", 1.5), ("d1", 1.5), ("g", 1.5), ("s", 3.0), ("vcas", 1.5)]
+GATE_TRACKS = (-1.2, -1.95)
+SOURCE_TRACKS = (-3.2, -4.7)
+DRAIN_TRACKS = (3.4, 4.9)
+RING = 1.6
+
+
+class Core(Drawing):
+    def __init__(self, library, half_width, height):
+        super().__init__("moina_core", library)
+        self.half_width = half_width
+        self.height = height
+        row_half = (max(RF_UNITS.values()) + 2) * UNIT_PITCH / 2
+        self.straps = {}
+        x = row_half + 1.0
+        for name, width in STRAPS:
+            for sign, side in ((-1, "p"), (1, "n")):
+                self.straps[name, side] = [sign * x, sign * (x + width), None, None]
+            x += width + 1.0
+        self.strap_edge = x
+
+    def strap(self, net, side, y0, y1, bottom="m3", top="m4"):
+        """Joins a horizontal wire at y0..y1 to a strap; top is the strap's layer (M4)."""
+        if net == "vcas" and side is None:
+            for s in ("p", "n"):
+                self.strap(net, s, y0, y1, bottom, top)
+            return
+        x0, x1, low, high = self.straps[net, side]
+        self.via(x0, y0, x1, y1, bottom, top)
+        self.straps[net, side][2] = min(y0, low) if low is not None else y0
+        self.straps[net, side][3] = max(y1, high) if high is not None else y1
+
+    def track(self, net, side, x0, x1, y, width):
+        """An M3 track from x0 to x1 that runs on to its strap."""
+        if net == "vcas":
+            x0 = self.straps["vcas", "p"][1]
+            x1 = self.straps["vcas", "n"][1]
+        elif side == "p":
+            x0 = self.straps[net, side][1]
+        else:
+            x1 = self.straps[net, side][1]
+        self.rect("m3", x0, y - width / 2, x1, y + width / 2)
+        self.strap(net, None if net == "vcas" else side, y - width / 2, y + width / 2)
+
+    def draw_straps(self):
+        for (net, side), (x0, x1, y0, y1) in self.straps.items():
+            if y0 is not None:
+                self.rect("m4", x0, y0, x1, y1)
+
+
+def rf_block(core, y, count, nets):
+    """Two rows of one pair, p and n units alternating in a checkerboard, dummies at the ends.
+
+    nets maps the terminals g, s and d to strap names; a gate net without a side (vcas) is
+    shared. Row 1 takes the tracks in the opposite order, so each side's stubs add up to
+    the same length.
+    """
+    per_row = [(count + 1) // 2 + count // 2, count // 2 + (count + 1) // 2]
+    slots = count + 2
+    left = -((slots - 1) * UNIT_PITCH + 1.32) / 2
+    for row in range(2):
+        y_row = y + row * ROW_PITCH
+        order = ("p", "n") if row == 0 else ("n", "p")
+        units = []
+        for i in range(count):
+            side = order[i % 2]
+            x = left + (i + 1) * UNIT_PITCH
+            units.append((side, mos(core, "rf", x, y_row, drain="up")))
+        for x in (left, left + (slots - 1) * UNIT_PITCH):
+            tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
+            core.rect("m1", tie[0] - 0.08, y_row - 1.71, tie[0] + 0.22, tie[1])
+        ptap(core, left - 1.0, y_row - 2.4, -left + 1.0, y_row - 1.62)
+        core.rect("m1", -core.half_width, y_row - 2.3, core.half_width, y_row - 1.72)
+
+        for terminal, tracks, width in (("g", GATE_TRACKS, 0.5), ("s", SOURCE_TRACKS, 1.2),
+                                        ("d", DRAIN_TRACKS, 1.0)):
+            net = nets[terminal]
+            for side in ("p", "n"):
+                rank = 0 if net == "vcas" else order.index(side)
+                y_track = y_row + tracks[rank]
+                xs = []
+                for unit_side, stubs in units:
+                    if unit_side != side:
+                        continue
+                    for x_stub, y_stub in stubs[terminal]:
+                        stub(core, x_stub, y_stub, y_track)
+                        xs.append(x_stub)
+                core.track(net, side, min(xs) - 0.3, max(xs) + 0.3, y_track, width)
+    return per_row
+
+
+def cn_array(core, y):
+    """Neutralization units in rows P N N P inside a ring of dummy units.
+
+    Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
+    have d1_n below, the centre unit (spare, or a shorted dummy) and the two ring units
+    at the row ends have g_p below as well. N rows mirror this with g_n and d1_p.
+    """
+    half = CN_COUNT // 2
+    columns = half + 3
+    rows = 6
+    x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
+    kinds = ["ring", "p", "n", "n", "p", "ring"]
+    plate = CN_SIDE + 1.2
+    for r, kind in enumerate(kinds):
+        y0 = y + r * CN_PITCH
+        yc = y0 + CN_SIDE / 2
+        x_last = x_first + (columns - 1) * CN_PITCH
+        if kind == "ring":
+            nets = {"top": "vss", "cn": "vss", "other": "vss"}
+        elif kind == "p":
+            nets = {"top": ("g", "p"), "cn": ("d1", "n"), "other": ("g", "p")}
+        else:
+            nets = {"top": ("g", "n"), "cn": ("d1", "p"), "other": ("g", "n")}
+        exit_left = kind in ("ring", "p")
+        line_cn = (yc - 1.5, yc - 0.6)
+        line_other = (yc + 0.6, yc + 1.5) if kind != "ring" else (yc - 0.45, yc + 0.45)
+        cn_xs, other_xs = [], []
+        for c in range(columns):
+            x0 = x_first + c * CN_PITCH
+            xc = x0 + CN_SIDE / 2
+            core.place("cn", x0, y0)
+            if kind != "ring" and 0 < c < columns - 1 and c != columns // 2:
+                lo, hi = line_cn
+                cn_xs.append(xc)
+            else:
+                lo, hi = line_other
+                other_xs.append(xc)
+            mid = (lo + hi) / 2
+            core.via(xc - 0.25, mid - 0.25, xc + 0.25, mid + 0.25, "m3", "m5")
+        # top plates
+        strip_x0 = x_first - 0.6
+        strip_x1 = x_last + CN_SIDE + 0.6
+        if exit_left:
+            pad = (strip_x0 - 2.2, strip_x0 - 0.56)
+            strip_x0 = pad[0]
+        else:
+            pad = (strip_x1 + 0.56, strip_x1 + 2.2)
+            strip_x1 = pad[1]
+        core.rect("tm1", strip_x0, yc - 0.82, strip_x1, yc + 0.82)
+        o0, o1 = line_other
+        core.via(pad[0], yc - 0.82 if kind == "ring" else o0 - 0.2, pad[1],
+                 yc + 0.82 if kind == "ring" else o1, "m3", "m5")
+        core.via(pad[0], yc - 0.82, pad[1], yc + 0.82, "m5", "tm1")
+        if kind == "ring":
+            core.rect("m3", -core.half_width, o0, core.half_width, o1)
+            continue
+        top_net, top_side = nets["top"]
+        cn_net, cn_side = nets["cn"]
+        if top_side == "p":
+            core.track(top_net, top_side, None, max(other_xs) + 0.25, (o0 + o1) / 2, o1 - o0)
+            core.track(cn_net, cn_side, min(cn_xs) - 0.25, None, sum(line_cn) / 2, 0.9)
+        else:
+            core.track(top_net, top_side, min(other_xs) - 0.25, None, (o0 + o1) / 2, o1 - o0)
+            core.track(cn_net, cn_side, None, max(cn_xs) + 0.25, sum(line_cn) / 2, 0.9)
+    return y + rows * CN_PITCH
+
+
+def terminals(d, device, x, y, rotation=0):
+    """Metal1 terminal boxes of a two-terminal device placed at x, y (rotation 0 or 90 deg)."""
+    boxes = []
+    for (x0, y0), (x1, y1) in shapes(d.library[device], "m1"):
+        if rotation:
+            x0, y0, x1, y1 = -y1, x0, -y0, x1
+        boxes.append((x + x0, y + y0, x + x1, y + y1))
+    return sorted(set(boxes), key=lambda b: (b[1], b[0]))
+
+
+def mim_box(d, device, x, y):
+    (x0, y0), (x1, y1) = shapes(d.library[device], "mim")[0]
+    return x + x0, y + y0, x + x1, y + y1
+
+
+BIAS_TRACKS = ["vb", "vcas", "rep", "pg", "ncas", "enb", "en", "iref", "vdd", "vss"]
+
+
+def bias_block(core, y_row):
+    """Replica stack, vcas generator, switches and EN inverter in one row over a channel."""
+    track_y = {net: y_row - 2.0 - 0.8 * i for i, net in enumerate(BIAS_TRACKS)}
+    pins = {net: [] for net in BIAS_TRACKS}
+
+    def wire(stubs, nets):
+        for terminal, net in nets.items():
+            for x_stub, y_stub in stubs[terminal]:
+                stub(core, x_stub, y_stub, track_y[net])
+                pins[net].append(x_stub)
+
+    x = -27.5
+    # rcas, turned to lie along the row
+    length = RESISTORS["rcas"][2]
+    core.place("rcas", x + length + 0.45, y_row, rotation=1.5707963267948966)
+    for (x0, y0, x1, y1), net in zip(terminals(core, "rcas", x + length + 0.45, y_row, 1), ("ncas", "vss")):
+        xc = (x0 + x1) / 2
+        core.rect("m1", x0, y_row - 1.45, x1, y1)
+        core.rect("v1", xc - 0.095, y_row - 1.3, xc + 0.095, y_row - 1.11)
+        stub(core, xc, y_row - 1.06, track_y[net])
+        pins[net].append(xc)
+    x += length + 1.9
+
+    # replica stack between dummies, the same unit and orientation as M1 and M2
+    replica = [None, ("rep", "vb", "vss"), ("vb", "vcas", "rep"), ("pg", "vb", "vss"),
+               ("vcas", "vcas", "ncas"), None]
+    nmos_start = x
+    for nets in replica:
+        if nets is None:
+            tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
+            core.rect("v1", tie[0] - 0.095, tie[1] + 0.055, tie[0] + 0.095, tie[1] + 0.245)
+            stub(core, tie[0], tie[1] + 0.3, track_y["vss"])
+        else:
+            wire(mos(core, "rf", x, y_row), dict(zip("dgs", nets)))
+        x += 2.2
+    x += 0.4
+    for name, nets in (("mninv", ("enb", "en", "vss")), ("mnsw", ("iref", "en", "vb")),
+                       ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss"))):
+        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+        x += device_width(core, name) + 1.0
+    ptap(core, nmos_start - 0.5, y_row + 3.0, x - 0.5, y_row + 3.78)
+
+    # PMOS in one well, tied at the top
+    x += 1.5
+    pmos_start = x
+    for name, nets in (("mpinv", ("enb", "en", "vdd")), ("mpsw", ("iref", "enb", "vb")),
+                       ("mpoff", ("pg", "en", "vdd")), ("mpd", ("pg", "pg", "vdd")),
+                       ("mpm", ("vcas", "pg", "vdd"))):
+        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+        x += device_width(core, name) + 1.2
+    core.rect("nwell", pmos_start - 0.8, y_row - 1.2, x + 1.2, y_row + 7.6)
+    ntap(core, pmos_start - 0.3, y_row + 6.1, x + 0.4, y_row + 7.1)
+    core.rect("m1", -1.2, y_row + 6.17, pmos_start, y_row + 7.03)
+    core.rect("m1", x - 0.2, track_y["vdd"] - 0.3, x + 0.33, y_row + 6.3)
+    core.via(x - 0.2, track_y["vdd"] - 0.2, x + 0.33, track_y["vdd"] + 0.2, "m1", "m3")
+    pins["vdd"].append(x)
+    core.via(-1.0, y_row + 5.6, 1.0, y_row + 7.6, "m1", "tm2")
+
+    # channel, and the nets that leave it
+    exports = {"vb": (-50.3, 58.8), "vss": (-core.half_width, core.half_width),
+               "iref": (-24.3, -24.3), "en": (-22.3, -22.3)}
+    for net, y in track_y.items():
+        x0, x1 = min(pins[net]) - 0.3, max(pins[net]) + 0.3
+        if net in exports:
+            x0, x1 = min(x0, exports[net][0]), max(x1, exports[net][1])
+        if net == "vcas":
+            core.track("vcas", None, x0, x1, y, 0.4)
+        else:
+            core.rect("m3", x0, y - 0.2, x1, y + 0.2)
+    for net in ("iref", "en"):
+        x0 = exports[net][0]
+        core.via(x0, track_y[net] - 0.2, x0 + 0.8, track_y[net] + 0.2, "m3", "m4")
+        core.rect("m4", x0, 0.3, x0 + 0.8, track_y[net] + 0.2)
+        core.label(net, "m4", x0 + 0.4, 1.0)
+    return track_y
+
+
+def device_width(core, device):
+    (x0, _), (x1, _) = max(shapes(core.library[device], "activ"),
+                           key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+    return x1 - x0
+def ring(core):
+    """Substrate tie around the core, with Metal1 to Metal3 over it as the vss ring."""
+    w, h = core.half_width, core.height
+    for x0, y0, x1, y1 in ((-w, 0, w, RING), (-w, h - RING, w, h),
+                           (-w, RING, -w + RING, h - RING), (w - RING, RING, w, h - RING)):
+        ptap(core, x0 + 0.4, y0 + 0.4, x1 - 0.4, y1 - 0.4)
+        core.via(x0, y0, x1, y1, "m1", "m3")
+    core.label("vss", "m1", -w + RING / 2, h / 2)
+
+
+def to_ring(core, x, y0, y1, side):
+    """An M3 line from x out to the ring on the given side (-1 left, 1 right)."""
+    core.rect("m3", x, y0, side * core.half_width, y1)
+
+
+def main():
+    library = device_library()
+    cin_w, cin_l = MIMS["cin"]
+    cdec_w, cdec_l = MIMS["cdec"]
+    half_width = 100.0
+    y_bias = 28.0
+    y_m1 = 42.0
+    y_cn = y_m1 + ROW_PITCH + 5.4 + 2.0
+    y_m2 = y_cn + 6 * CN_PITCH + 6.0
+    y_top = y_m2 + ROW_PITCH + 5.4 + 2.0
+    height = y_top + cdec_l + 5.0
+    core = Core(library, half_width, height)
+
+    ring(core)
+    track_y = bias_block(core, y_bias)
+    rf_block(core, y_m1, RF_UNITS["m1"], {"g": "g", "s": "s", "d": "d1"})
+    cn_array(core, y_cn)
+    rf_block(core, y_m2, RF_UNITS["m2"], {"g": "vcas", "s": "d1", "d": "out"})
+
+    for sign, side in ((-1, "p"), (1, "n")):
+        # input capacitor: in on TopMetal1 at the bottom edge, g on its Metal5 plate
+        cin_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cin_w
+        core.place("cin", cin_x, 3.0)
+        x_in = cin_x + cin_w / 2
+        core.rect("tm1", x_in - 2.0, 0.3, x_in + 2.0, 5.0)
+        core.label("in_" + side, "tm1", x_in, 1.0)
+        g0, g1 = core.straps["g", side][:2]
+        bar = (cin_x + cin_w - 1.0, g1) if sign < 0 else (g1, cin_x + 1.0)
+        core.rect("m5", bar[0], 3.0 + cin_l - 6.0, bar[1], 3.0 + cin_l + 0.6)
+        core.strap("g", side, 3.0 + cin_l - 6.0, 3.0 + cin_l + 0.6, "m4", "m5")
+
+        # source pin at the bottom edge
+        core.straps["s", side][2] = 0.3
+        s0, s1 = core.straps["s", side][:2]
+        core.label("s_" + side, "m4", (s0 + s1) / 2, 1.0)
+
+        # gate bias resistor from the vb track up to g
+        rb_w, rb_l = RESISTORS["rb"][1:]
+        rb_x = sign * 50.0 - rb_w / 2
+        rb_y = track_y["vb"] + 0.5
+        core.place("rb", rb_x, rb_y)
+        low, high = terminals(core, "rb", rb_x, rb_y)
+        core.via(rb_x - 0.05, track_y["vb"] - 0.2, rb_x + rb_w + 0.05, low[3], "m1", "m3")
+        core.via(rb_x - 0.05, high[1], rb_x + rb_w + 0.05, high[3] + 0.4, "m1", "m5")
+        core.rect("m5", rb_x - 0.05, high[1], g1, high[3] + 0.4)
+        core.strap("g", side, high[1], high[3] + 0.4, "m4", "m5")
+
+        # tank trim and load above the cascode pair
+        ct_w, ct_l = MIMS["ct"]
+        o0, o1 = core.straps["out", side][:2]
+        out_x = (o0 + o1) / 2
+        ct_x = out_x - ct_w / 2 - sign * 3.0
+        ct_y = y_top + 4.0
+        core.place("ct", ct_x, ct_y)
+        core.rect("tm1", out_x - 0.82, y_top, out_x + 0.82, ct_y + 2.0)
+        core.via(out_x - 0.82, y_top, out_x + 0.82, y_top + 1.64, "m4", "tm1")
+        corner = ct_x - 0.6 if sign < 0 else ct_x + ct_w + 0.1
+        core.via(corner, ct_y + 1.0, corner + 0.5, ct_y + 1.5, "m3", "m5")
+        to_ring(core, corner + (0.5 if sign > 0 else 0), ct_y + 1.0, ct_y + 1.5, sign)
+        core.straps["out", side][3] = height - 0.3
+        core.label("out_" + side, "m4", out_x, height - 1.0)
+
+        rl_w, rl_l = RESISTORS["rl"][1:]
+        rl_x = out_x - sign * 4.0 - rl_w / 2
+        rl_y = ct_y + ct_l + 4.0
+        core.place("rl", rl_x, rl_y)
+        low, high = terminals(core, "rl", rl_x, rl_y)
+        core.via(rl_x, low[1] - 1.0, rl_x + rl_w, low[3], "m1", "m3")
+        core.rect("m3", rl_x, low[1] - 1.0, out_x, low[3])
+        core.strap("out", side, low[1] - 1.0, low[3])
+        core.via(rl_x, high[1], rl_x + rl_w, high[1] + 2.0, "m1", "tm2")
+        core.rect("tm2", rl_x, high[1], rl_x + rl_w, height - 4.0)
+
+        # supply decoupling: vdd on TopMetal1, dec on Metal5 down to its damping resistor
+        cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
+        cdec_y = height - 2.5 - cdec_l
+        core.place("cdec", cdec_x, cdec_y)
+        rd_w, rd_l = RESISTORS["rdec"][1:]
+        rd_x = cdec_x + 2.0 if sign < 0 else cdec_x + cdec_w - 2.0 - rd_w
+        rd_y = cdec_y - 3.0
+        core.place("rdec", rd_x, rd_y)
+        low, high = terminals(core, "rdec", rd_x, rd_y)
+        core.via(rd_x, high[1], rd_x + rd_w, high[3] + 0.5, "m1", "m5")
+        core.rect("m5", rd_x, high[1], rd_x + rd_w, cdec_y)
+        core.rect("m1", rd_x + rd_w / 2, low[1], sign * half_width, low[3])
+
+        # bias decoupling beside the pairs: cvcas on the p side, cvb on the n side
+        name = "cvcas" if sign < 0 else "cvb"
+        cw, cl = MIMS[name]
+        cx = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cw
+        cy = y_m1 + 2.0
+        core.place(name, cx, cy)
+        corner = cx - 0.6 if sign < 0 else cx + cw + 0.1
+        core.via(corner, cy + 1.0, corner + 0.5, cy + 1.5, "m3", "m5")
+        to_ring(core, corner + (0.5 if sign > 0 else 0), cy + 1.0, cy + 1.5, sign)
+        if sign < 0:
+            tab = cx + cw + 0.85
+            core.rect("tm1", cx + cw - 2.0, cy + 8.0, tab + 1.64, cy + 9.64)
+            core.via(tab, cy + 8.0, tab + 1.64, cy + 9.64, "m3", "tm1")
+            core.rect("m3", tab, cy + 8.0, core.straps["vcas", "p"][1], cy + 9.64)
+            core.strap("vcas", "p", cy + 8.0, cy + 9.64)
+        else:
+            tab = 57.16
+            core.rect("tm1", tab, cy + 8.0, cx + 2.0, cy + 9.64)
+            core.via(tab, cy + 8.0, tab + 1.64, cy + 9.64, "m4", "tm1")
+            core.rect("m4", tab, track_y["vb"] - 0.2, tab + 1.64, cy + 9.64)
+            core.via(tab, track_y["vb"] - 0.2, tab + 1.64, track_y["vb"] + 0.2, "m3", "m4")
+
+    # vdd: TopMetal2 rail over the decoupling capacitors, down the centre to the bias
+    rail = (height - 8.0, height - 3.5)
+    core.rect("tm2", -half_width + 3.0, rail[0], half_width - 3.0, rail[1])
+    for sign in (-1, 1):
+        cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
+        core.array("tv2", cdec_x + 2.0, rail[0] + 0.5, cdec_x + cdec_w - 2.0, rail[1] - 0.5, 0.9, 1.06)
+    core.rect("tm2", -1.0, y_bias + 5.6, 1.0, rail[1])
+    core.label("vdd", "tm2", 0.0, rail[0] + 2.0)
+
+    core.draw_straps()
+    lib = gdstk.Library("moina_core")
+    lib.add(core.cell)
+    lib.add(*core.cell.dependencies(True))
+    lib.write_gds(os.path.join(OUT, "moina_core.gds"))
+    print(f"draw_core.py: {2 * half_width:g} x {height:g} um")
+
+
+if __name__ == "__main__":
+    main()

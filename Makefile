@@ -35,9 +35,11 @@ gds:
 
 # Magic's netlist of the core, and our own copy of it with pre_layout=1 on every
 # MOS device, because Magic's rules for this kit leave out the in-device contact
-# and Metal1 to gate capacitance that pre_layout=0 expects an extractor to add
+# and Metal1 to gate capacitance that pre_layout=0 expects an extractor to add.
+# own= clears the configuration's extracted key, since with the key set signoff
+# extract hands back our own netlist instead of extracting the GDS.
 extracted: gds
-	$(SIGNOFF) extract $(CORE) moina_core
+	$(SIGNOFF) extract -D own= $(CORE) moina_core
 	sed '/ sg13_lv_[np]mos /s/pre_layout=0/pre_layout=1/' build/extracted/moina_core.spice \
 		> build/extracted/moina_core_own.spice
 

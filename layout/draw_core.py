@@ -187,7 +187,11 @@ def mos(d, device, x, y, drain="side", dummy=False):
         r("m1", c - 0.08, -1.05, c + 0.08, 0)
     r("m1", sources[0] - 0.15, -1.05, sources[-1] + 0.15, -0.75)
     stubs = {"g": [(x + drains[0], y - 0.225)]}
-    source_taps = sources if drain == "up" else sources[:1]
+    source_taps = sources[:1]
+    if drain == "up":
+        # RF rows tap the sources left of the device, away from the gate stub
+        r("m1", sources[0] - 0.5, -1.05, sources[0], -0.75)
+        source_taps = [sources[0] - 0.35]
     if not dummy:
         for c in source_taps:
             r("v1", c - 0.095, -0.995, c + 0.095, -0.805)
@@ -249,12 +253,12 @@ def ntap(d, x0, y0, x1, y1):
 # every strap of a p net has its mirror image carrying the n net.
 
 UNIT_PITCH = 2.0
-ROW_PITCH = 11.5
+ROW_PITCH = 13.6
 CN_PITCH = 3.65
 STRAPS = [("out", 1.5), ("d1", 1.5), ("g", 1.5), ("s", 3.0), ("vcas", 1.5)]
-GATE_TRACKS = (-1.2, -1.95)
-SOURCE_TRACKS = (-3.2, -4.7)
-DRAIN_TRACKS = (3.4, 4.9)
+GATE_TRACKS = (-1.2, -2.7)
+SOURCE_TRACKS = (-4.3, -6.5)
+DRAIN_TRACKS = (3.4, 5.4)
 RING = 1.6
 
 
@@ -342,7 +346,7 @@ def rf_block(core, y, count, nets):
     return per_row
 
 
-def cn_array(core, y):
+def cn_array(core, y, vss_below, vss_above):
     """Neutralization units in rows P N N P inside a ring of dummy units.
 
     Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
@@ -396,7 +400,14 @@ def cn_array(core, y):
                  yc + 0.82 if kind == "ring" else o1, "m3", "m5")
         core.via(pad[0], yc - 0.82, pad[1], yc + 0.82, "m5", "tm1")
         if kind == "ring":
-            core.rect("m3", -core.half_width, o0, core.half_width, o1)
+            # tied to the substrate-tie line of the nearest row, outside the gate resistors
+            core.rect("m3", strip_x0, o0, strip_x1, o1)
+            reach = 54.0
+            core.rect("tm1", -reach, yc - 0.82, reach, yc + 0.82)
+            tie = vss_below if r == 0 else vss_above
+            for x0 in (-reach, reach - 1.64):
+                core.via(x0, yc - 0.82, x0 + 1.64, yc + 0.82, "m1", "tm1")
+                core.rect("m1", x0 + 0.5, min(yc, tie), x0 + 1.14, max(yc, tie))
             continue
         top_net, top_side = nets["top"]
         cn_net, cn_side = nets["cn"]
@@ -529,17 +540,17 @@ def main():
     cdec_w, cdec_l = MIMS["cdec"]
     half_width = 100.0
     y_bias = 28.0
-    y_m1 = 42.0
-    y_cn = y_m1 + ROW_PITCH + 5.4 + 2.0
-    y_m2 = y_cn + 6 * CN_PITCH + 6.0
-    y_top = y_m2 + ROW_PITCH + 5.4 + 2.0
+    y_m1 = 44.0
+    y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
+    y_m2 = y_cn + 6 * CN_PITCH - SOURCE_TRACKS[1] + 1.5
+    y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
     height = y_top + cdec_l + 5.0
     core = Core(library, half_width, height)
 
     ring(core)
     track_y = bias_block(core, y_bias)
     rf_block(core, y_m1, RF_UNITS["m1"], {"g": "g", "s": "s", "d": "d1"})
-    cn_array(core, y_cn)
+    cn_array(core, y_cn, y_m1 + ROW_PITCH - 2.0, y_m2 - 2.0)
     rf_block(core, y_m2, RF_UNITS["m2"], {"g": "vcas", "s": "d1", "d": "out"})
 
     for sign, side in ((-1, "p"), (1, "n")):
@@ -551,8 +562,8 @@ def main():
         core.label("in_" + side, "tm1", x_in, 1.0)
         g0, g1 = core.straps["g", side][:2]
         bar = (cin_x + cin_w - 1.0, g1) if sign < 0 else (g1, cin_x + 1.0)
-        core.rect("m5", bar[0], 3.0 + cin_l - 6.0, bar[1], 3.0 + cin_l + 0.6)
-        core.strap("g", side, 3.0 + cin_l - 6.0, 3.0 + cin_l + 0.6, "m4", "m5")
+        core.rect("m5", bar[0], 3.0 + cin_l - 1.6, bar[1], 3.0 + cin_l + 0.6)
+        core.strap("g", side, 3.0 + cin_l - 1.6, 3.0 + cin_l + 0.6, "m4", "m5")
 
         # source pin at the bottom edge
         core.straps["s", side][2] = 0.3

@@ -16,13 +16,13 @@ install:
 run: install
 	$(PYTHON) tools/results.py --config $(CONFIG) --corner tt $(BENCHES)
 
-check: test extracted signoff
+check: test signoff
 
 test:
 	$(PYTHON) spice/repeat.py --check $(SPICE)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extracted
 	@set -e; for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "== signoff run $$config"; \

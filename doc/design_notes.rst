@@ -98,3 +98,44 @@ ground, from the loss of Ls and the shared vss bond wire, while the replica's
 source sits at 8 mV. The gap is within the plan's 2.2 to 2.6 mA a side, and a
 degeneration resistor under the replica is left for the corners work, since
 the loss of Ls and an rppd do not track over temperature.
+
+Own extracted netlist
+---------------------
+
+Magic's netlist of the drawn core gives every MOS device ``pre_layout=0``.
+That setting leaves out the kit's estimate of the contact-to-gate and
+Metal1-to-gate capacitance inside the device, on the understanding that an
+extractor adds it back, and Magic's rules for this kit add back little of it
+(about 0.09 fF on a 4 um two-finger device against 0.74 fF of Cgd). So we
+sign off on a netlist of our own: Magic's, with ``pre_layout=1`` on every MOS
+device and nothing else changed. ``make extracted`` writes it as
+build/extracted/moina_core_own.spice, and both configurations name it in
+their ``extracted`` key.
+
+Note that ``signoff extract`` on a configuration whose cell has an
+``extracted`` key hands back that netlist instead of extracting the GDS, so
+the own netlist would be built from itself and never follow the layout. The
+key therefore reads ``$own``, and ``make extracted`` runs the extraction with
+``-D own=``, which clears it.
+
+Wiring load of the drawn core
+-----------------------------
+
+The schematic carried 15 fF of estimated wiring on each gate node. The drawn
+core carries 102 fF on g_p: 48 fF to vss, 13 fF to g_n, 12 fF to s_p and
+18 fF to the two d1 nodes. About 10 fF of the vss part is the Metal5 bottom
+plate of Cin, which sits on g. The drains fare the same way, with 118 fF on
+d1_p, of which 30 fF couples to d1_n. The cross-side coupling comes from the
+checkerboard, where the tracks of both sides run side by side along each row.
+
+The first drawing had tracks 0.25 to 0.5 um apart and two source taps a unit
+beside the gate stub. Spreading the tracks to 1 um and moving each unit's
+source tap to its outer side took g_p to s_p from 21 fF to 12 fF and d1_p to
+d1_n from 50 fF to 30 fF, and S11 at tt from -2.8 dB to -3.6 dB. The rest
+moves the input match down in frequency. With the own netlist, the ac bench at
+tt gives S11 -3.6 dB and a gain of 9.8 to 16.2 dB over the band, against
+-11.9 dB and 15.2 to 18.2 dB on the schematic without wire estimates, and NF
+4.59 dB against 2.50 dB. Taking the gate-node capacitance out of the netlist
+alone brings S11 back to -13.1 dB and the gain to 15.6 to 17.5 dB, so the
+input network has to be centred again on the extracted loads. Turning Cin over, with its top plate on g,
+would move its bottom-plate capacitance to the input side.

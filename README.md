@@ -30,7 +30,8 @@ enable pin shuts the whole macro down to a few nA.
 ## Results
 
 Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`
-on the schematic (no layout is drawn yet). The tt column is 1.2 V and 27 C.
+on the schematic with its estimated wire loads, before the core was drawn. The
+tt column is 1.2 V and 27 C.
 The last column gives the worst of the four other corners and names it. Only
 `signoff run` judges the rows, and its last line is the verdict.
 
@@ -60,9 +61,15 @@ rppd model makes thermal noise (tests/test_kit_noise.py checks it against
 4kTR as well).
 
 The gain spread over the corners is not closed yet. The behavioural model,
-its IIP3 agreement row, the SFDR stretch row and the drawn core are not built
-yet. Everything not met or not built stands in `signoff/pending`, which CI
-prints.
+its IIP3 agreement row and the SFDR stretch row are not built yet. Everything
+not met or not built stands in `signoff/pending`, which CI prints.
+
+The core is now drawn (doc/layout.rst) and passes DRC and LVS, and
+signoff/moina.toml simulates its extracted netlist. The wiring the drawing
+adds detunes the input match. At tt the ac bench gives S11 -3.6 dB and a gain
+of 9.8 to 16.2 dB, and the noise bench NF 4.59 dB, against -11.9 dB, 15.2 to
+18.2 dB and 2.50 dB on the schematic without wire estimates (doc/design_notes.rst,
+Wiring load of the drawn core).
 
 ## Tools
 
@@ -78,9 +85,14 @@ The project needs:
 ## Commands
 
 `make run` installs the Python packages and runs every bench at tt, then
-prints the figures and each bench's CPU time. `make check` runs the tests and
-`signoff run` on each configuration in signoff/. CI (.ci/run) calls
-`make check`.
+prints the figures and each bench's CPU time. `make check` runs the tests,
+draws the core and extracts it, and runs `signoff run` on each configuration
+in signoff/. CI (.ci/run) calls `make check`.
+
+`make gds` draws the core into build/gds/moina_core.gds, `make extracted`
+writes Magic's netlist of it and our own copy with `pre_layout=1`
+(build/extracted/moina_core_own.spice), and `make layout_png` renders
+doc/moina_core_layout.png.
 
 Other targets are `make tables` (the gm/ID and fT tables of sg13_lv_nmos in
 tables/), `make netlists` (types out the repeated device instances with
@@ -93,11 +105,12 @@ specification's ranges, written to doc/crossings.rst, outside CI).
 |---|---|
 | spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_inductors, moina |
 | bench/ | ngspice decks, the bench environment and the RF source |
+| layout/ | the gdstk script that draws the core, its PCell step and its plot |
 | moina/ | measurement code: raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence |
 | tables/ | device tables and their generator |
-| signoff/ | the configuration, the locked limits (a copy) and the pending list |
+| signoff/ | the configurations (moina, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table, design notes, crossings record |
+| doc/ | design review table, design notes, crossings record, drawn core |
 
 ## CPU time
 

@@ -347,18 +347,18 @@ def rf_block(core, y, count, nets):
 
 
 def cn_array(core, y, vss_below, vss_above):
-    """Neutralization units in rows P N N P inside a ring of dummy units.
+    """Neutralization units, two to a row, in rows P N N P N P P N inside a ring of dummies.
 
     Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
-    have d1_n below, the centre unit (spare, or a shorted dummy) and the two ring units
-    at the row ends have g_p below as well. N rows mirror this with g_n and d1_p.
+    have d1_n below, the centre unit (a spare, or a shorted dummy) and the two ring units
+    at the row ends have g_p below as well. N rows mirror this with g_n and d1_p. The row
+    order follows the Thue-Morse sequence, so both sides share one centroid and each
+    meets the ring rows once.
     """
-    half = CN_COUNT // 2
-    columns = half + 3
-    rows = 6
+    columns = 5
+    kinds = ["ring"] + ["n" if bin(i).count("1") % 2 else "p" for i in range(CN_COUNT)] + ["ring"]
+    rows = len(kinds)
     x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
-    kinds = ["ring", "p", "n", "n", "p", "ring"]
-    plate = CN_SIDE + 1.2
     for r, kind in enumerate(kinds):
         y0 = y + r * CN_PITCH
         yc = y0 + CN_SIDE / 2
@@ -542,7 +542,7 @@ def main():
     y_bias = 28.0
     y_m1 = 44.0
     y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    y_m2 = y_cn + 6 * CN_PITCH - SOURCE_TRACKS[1] + 1.5
+    y_m2 = y_cn + (CN_COUNT + 2) * CN_PITCH - SOURCE_TRACKS[1] + 1.5
     y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
     height = y_top + cdec_l + 5.0
     core = Core(library, half_width, height)

@@ -122,20 +122,32 @@ Wiring load of the drawn core
 -----------------------------
 
 The schematic carried 15 fF of estimated wiring on each gate node. The drawn
-core carries 102 fF on g_p: 48 fF to vss, 13 fF to g_n, 12 fF to s_p and
-18 fF to the two d1 nodes. About 10 fF of the vss part is the Metal5 bottom
-plate of Cin, which sits on g. The drains fare the same way, with 118 fF on
-d1_p, of which 30 fF couples to d1_n. The cross-side coupling comes from the
-checkerboard, where the tracks of both sides run side by side along each row.
+core carries 122 fF on g_p: 46 fF to vss, 22 fF to g_n, 12 fF to s_p and
+30 fF to the two d1 nodes. About 10 fF of the vss part is the Metal5 bottom
+plate of Cin, which sits on g. The drains fare the same way, with 134 fF on
+d1_p, of which 32 fF couples to d1_n. The cross-side coupling comes from the
+checkerboard, where the tracks of both sides run side by side along each row,
+and from the neutralization rows of the two sides lying next to each other.
 
 The first drawing had tracks 0.25 to 0.5 um apart and two source taps a unit
 beside the gate stub. Spreading the tracks to 1 um and moving each unit's
 source tap to its outer side took g_p to s_p from 21 fF to 12 fF and d1_p to
-d1_n from 50 fF to 30 fF, and S11 at tt from -2.8 dB to -3.6 dB. The rest
-moves the input match down in frequency. With the own netlist, the ac bench at
-tt gives S11 -3.6 dB and a gain of 9.8 to 16.2 dB over the band, against
--11.9 dB and 15.2 to 18.2 dB on the schematic without wire estimates, and NF
-4.59 dB against 2.50 dB. Taking the gate-node capacitance out of the netlist
-alone brings S11 back to -13.1 dB and the gain to 15.6 to 17.5 dB, so the
-input network has to be centred again on the extracted loads. Turning Cin over, with its top plate on g,
-would move its bottom-plate capacitance to the input side.
+d1_n from 50 fF to 30 fF, and S11 at tt from -2.8 dB to -3.6 dB.
+
+The neutralization array then had four rows of four, P N N P, and only the P
+rows met the ring of dummies. That left g_p 10 fF heavier than g_n (102 fF
+against 94 fF) and d1_n 5 fF heavier than d1_p. The rows now run P N N P N P
+P N with two units each, so both sides meet the ring once and the two gate
+nodes agree within 0.6 fF. The price is three more boundaries between P and N
+rows, which raised g_p to g_n from 13 fF to 22 fF and S11 at tt from -3.6 dB
+to -2.6 dB. We kept the balance, because a load can be tuned out on both
+sides alike and an imbalance cannot.
+
+With the own netlist, the ac bench at tt gives S11 -2.6 dB and a gain of 7.9
+to 14.2 dB over the band, and the noise bench NF 5.35 dB, against -11.9 dB,
+15.2 to 18.2 dB and 2.50 dB on the schematic without wire estimates. Taking
+the gate-node capacitance out of the netlist alone brought S11 back to
+-13.1 dB and the gain to 15.6 to 17.5 dB (on the drawing before the last
+change), so the input network has to be centred again on the extracted loads.
+Turning Cin over, with its top plate on g, would move its bottom-plate
+capacitance to the input side.

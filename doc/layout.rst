@@ -13,7 +13,7 @@ and then writes build/gds/moina_core.gds. ``make gds`` runs it, and
 Floorplan
 ---------
 
-The core is 200 by 179.6 um (35,920 um2). The p side lies left of the centre
+The core is 200 by 194.2 um (38,840 um2). The p side lies left of the centre
 line and the n side right of it, and every strap of a p net has its mirror
 image carrying the n net. From the bottom edge up:
 
@@ -26,11 +26,13 @@ image carrying the n net. From the bottom edge up:
   units alternate, and the second row starts with the other side, so the two
   rows form a checkerboard whose sides share one centroid. A dummy with gate,
   source and drain on vss ends each row.
-- The neutralization array is a ring of dummy units around four rows, P N N P.
-  The xcn_p units of a P row have g_p on their TopMetal1 strip and d1_n below,
-  and an N row mirrors this. The centre column holds the two spares and two
-  shorted units, and the ring units at the ends of each inner row are shorted
-  on the row's gate net, so every unit sees the same neighbours.
+- The neutralization array is a ring of dummy units around eight rows of
+  two units, in the order P N N P N P P N (the Thue-Morse sequence), so both
+  sides share one centroid and each meets the ring rows once. The xcn_p units
+  of a P row have g_p on their TopMetal1 strip and d1_n below, and an N row
+  mirrors this. The centre column holds the two spares and six shorted units,
+  and the ring units at the ends of each inner row are shorted on the row's
+  gate net, so every unit sees the same neighbours.
 - The cascode pair is drawn like the input pair, with vcas on one gate track.
 - The tank trim MIMs and the load resistors sit above the cascode pair, and
   out_p and out_n leave at the top edge on Metal4. The two supply decoupling
@@ -84,5 +86,6 @@ RESISTORS       kind (rppd or rsil), w and l of xrb, xrl, xrcas, xrdec
 BIAS_MOS        kind, w, l and ng of the other bias devices
 ==============  ==================================================
 
-CN_COUNT must be even, because each inner row of the array holds half a side.
-The straps move out with the longer of the two pairs.
+The straps move out with the longer of the two pairs. The array has CN_COUNT
+rows of two units, and its centroids coincide exactly when CN_COUNT is a power
+of two from four up.

@@ -229,14 +229,11 @@ def stub(d, x, y_top, y_bus, width=0.26):
 
 
 def ptap(d, x0, y0, x1, y1):
-    """Substrate tie: Activ in pSD with a row of contacts under Metal1, along the longer side."""
+    """Substrate tie: Activ in pSD, with contacts under Metal1."""
     d.rect("activ", x0, y0, x1, y1)
     d.rect("psd", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
     d.rect("m1", x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
-    if x1 - x0 >= y1 - y0:
-        d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
-    else:
-        d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
+    d.array("cont", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.16, 0.2)
 
 
 def ntap(d, x0, y0, x1, y1):
@@ -363,12 +360,10 @@ def cn_array(core, y, vss_below, vss_above):
         y0 = y + r * CN_PITCH
         yc = y0 + CN_SIDE / 2
         x_last = x_first + (columns - 1) * CN_PITCH
-        if kind == "ring":
-            nets = {"top": "vss", "cn": "vss", "other": "vss"}
-        elif kind == "p":
-            nets = {"top": ("g", "p"), "cn": ("d1", "n"), "other": ("g", "p")}
+        if kind == "p":
+            nets = {"top": ("g", "p"), "cn": ("d1", "n")}
         else:
-            nets = {"top": ("g", "n"), "cn": ("d1", "p"), "other": ("g", "n")}
+            nets = {"top": ("g", "n"), "cn": ("d1", "p")}
         exit_left = kind in ("ring", "p")
         line_cn = (yc - 1.5, yc - 0.6)
         line_other = (yc + 0.6, yc + 1.5) if kind != "ring" else (yc - 0.45, yc + 0.45)
@@ -428,11 +423,6 @@ def terminals(d, device, x, y, rotation=0):
             x0, y0, x1, y1 = -y1, x0, -y0, x1
         boxes.append((x + x0, y + y0, x + x1, y + y1))
     return sorted(set(boxes), key=lambda b: (b[1], b[0]))
-
-
-def mim_box(d, device, x, y):
-    (x0, y0), (x1, y1) = shapes(d.library[device], "mim")[0]
-    return x + x0, y + y0, x + x1, y + y1
 
 
 BIAS_TRACKS = ["vb", "vcas", "rep", "pg", "ncas", "enb", "en", "iref", "vdd", "vss"]

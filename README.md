@@ -64,11 +64,11 @@ The gain spread over the corners is not closed yet. The behavioural model,
 its IIP3 agreement row and the SFDR stretch row are not built yet. Everything
 not met or not built stands in `signoff/pending`, which CI prints.
 
-The core is now drawn (doc/layout.rst) and passes DRC and LVS, and
+The core is now drawn (Drawn core, in doc/) and passes DRC and LVS, and
 signoff/moina.toml simulates its extracted netlist. The wiring the drawing
 adds detunes the input match. At tt the ac bench gives S11 -2.6 dB and a gain
 of 7.9 to 14.2 dB, and the noise bench NF 5.35 dB, against -11.9 dB, 15.2 to
-18.2 dB and 2.50 dB on the schematic without wire estimates (doc/design_notes.rst,
+18.2 dB and 2.50 dB on the schematic without wire estimates (Design notes,
 Wiring load of the drawn core).
 
 ## Tools

@@ -27,12 +27,12 @@ em2n_g m2n_g 0 xdut.xcore.vcas 0 1
 em2n_s m2n_s 0 xdut.xcore.d1_n 0 1
 xm2n_copy m2n_d m2n_g m2n_s vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 epsh_d psh_d 0 vss 0 1
-epsh_g psh_g 0 xdut.xcore.xbias.sense 0 1
+epsh_g psh_g 0 xdut.xcore.sense 0 1
 epsh_s psh_s 0 xdut.xcore.vcas 0 1
 xmpsh_copy psh_d psh_g psh_s vdd sg13_lv_pmos w=20u l=0.13u ng=4
-esen_d sen_d 0 xdut.xcore.xbias.sense 0 1
+esen_d sen_d 0 xdut.xcore.sense 0 1
 esen_g sen_g 0 xdut.xcore.vcas 0 1
-esen_s sen_s 0 xdut.xcore.xbias.ncas 0 1
+esen_s sen_s 0 xdut.xcore.ncas 0 1
 xm2c_copy sen_d sen_g sen_s vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 
 .option method=gear

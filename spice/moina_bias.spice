@@ -1,6 +1,6 @@
 * moina_bias: replica bias, vcas generator and power-down
 
-.subckt moina_bias iref en vb vcas vdd vss
+.subckt moina_bias iref en vb vcas sense ncas vdd vss
 
 * EN inverter, minimum-length and about balanced
 xmpinv enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -7,7 +7,7 @@ BENCHES := ac noise sp power function iip3
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png
+.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -65,6 +65,10 @@ tables:
 # LU.b and wide-metal spacing on the drawn core
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/moina_core.gds --cell moina_core
+
+# the ac bench at ss_hot with Cn 20% small and 20% large, outside CI
+cn_sensitivity: install
+	$(PYTHON) tools/cn_sensitivity.py
 
 # the ac bench at the crossings of the specification's ranges, outside CI
 crossings: install

@@ -15,9 +15,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(config, bench, corner):
+# schematic runs take the core with its wire load estimates (make estimated)
+SCHEMATIC = ["--schematic", "-D", "schematics=build/estimated"]
+
+
+def run(config, bench, corner, extra=()):
     started, cpu = time.monotonic(), cpu_seconds()
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner],
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "-j", "1", *extra],
                           capture_output=True, text=True)
     elapsed, cpu = time.monotonic() - started, cpu_seconds() - cpu
     head = f"{bench} {corner}: "
@@ -37,13 +41,15 @@ def main():
     parser.add_argument("benches", nargs="+")
     parser.add_argument("--config", default="signoff/moina.toml")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--schematic", action="store_true", help="the schematic with estimated wire loads")
     args = parser.parse_args()
+    netlist = "schematic" if args.schematic else "extracted"
 
-    print(f"| bench | figure | value ({args.corner}, schematic) |")
+    print(f"| bench | figure | value ({args.corner}, {netlist}) |")
     print("|---|---|---|")
     verdicts, times = [], []
     for bench in args.benches:
-        figures, rows, cpu, elapsed = run(args.config, bench, args.corner)
+        figures, rows, cpu, elapsed = run(args.config, bench, args.corner, SCHEMATIC if args.schematic else ())
         for name, value in figures:
             print(f"| {bench} | {name} | {value} |")
         verdicts += rows

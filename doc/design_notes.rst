@@ -144,12 +144,61 @@ K_cm is now 1.096 at its lowest (ss_cold).
 Core current under the replica ratio
 ------------------------------------
 
-The core carries 88 uA an instance where the replica carries 97 uA, so each
-side draws 2.28 mA rather than 2.52 mA. The sources of M1 sit 19 mV above
-ground, from the loss of Ls and the shared vss bond wire, while the replica's
-source sits at 8 mV. The gap is within the plan's 2.2 to 2.6 mA a side, and a
-degeneration resistor under the replica is left for the corners work, since
-the loss of Ls and an rppd do not track over temperature.
+The core carried 88 uA an instance where the replica carried 97 uA, so each
+side drew 2.28 mA rather than 2.52 mA. The lumped Ls had its whole 5.5 GHz
+loss (4.49 ohm) in series, which also acts at DC and lifted the sources of M1
+19 mV above the replica's. Each coil now has a DC resistance of its own (the
+TopMetal2 trace, 0.99 ohm for Ls) and carries the rest of its loss in a
+resistor across part of its inductance, which passes no DC. The power bench
+prints the ratio of the core current a side to 26 times the reference, 0.969
+at tt and 0.958 to 0.980 over the other corners, with 2.52 mA a side at tt.
+
+The replica is one instance, so its mismatch sets the whole core current.
+Over the ten fixed-seed mismatch samples at tt the supply current spreads
+from 4.96 to 5.87 mA (ac bench, schematic with estimated wire loads), while
+the gain moves only from 17.33 to 17.89 dB at its lowest and 17.86 to
+18.61 dB at its highest. Power stays under its 8 mW limit in the highest
+sample (7.2 mW), so we kept one replica instance.
+
+vcas generator in triode
+------------------------
+
+vcas came from a PMOS current source into a diode-connected copy of M2 over
+0.3 V of rppd. The source had 0.23 V across it at tt against a Vdsat of
+0.24 V, and at ss_cold (1.08 V) it carried 77 uA instead of 102 uA, so vcas
+followed vdd at 0.61 V/V and M1 kept 53 mV above its Vdsat. vcas is now held
+by a loop. A copy of M2 over 0.27 V of rppd (xm2c) takes the mirror's 100 uA
+only at the right vcas, and its drain drives a PMOS follower (xmpsh) that
+sinks what a weak pull-up brings into vcas. Near vdd no PMOS source stays
+saturated at ss_cold, and the loop does not need it to. The power bench now
+prints Vds - Vdsat of M1 (85 to 118 mV over the corners), M2 (0.54 to 0.83 V)
+and the follower (0.65 to 0.93 V). xm2c itself sits at the edge of
+saturation (-0.06 to +0.06 V), where it still compares currents.
+
+The reference switch moved out of the DC path. iref now flows into the
+drain of the replica's cascode device (xm2r), and the transmission gate only
+joins the pin to vb, so it drops nothing. The pin sits at 0.57 V (ff_hot) to
+0.73 V (ss_cold).
+
+Operating point of the vcas loop
+--------------------------------
+
+With the follower's bulk on its own source (vcas, in a well of its own) the
+operating point failed at ff_cold in the ac bench. Gmin and source stepping
+both failed, and the transient start-up step stopped on a too small time
+step. With the bulk at vdd the point converged, and a start-up PMOS of 1 um
+instead of 2 um length was needed for two of the ten mismatch samples at
+ff_cold in the sp bench. One sample (6 of 10, sp bench, ff_cold) still fails
+to converge. The mismatch rows run at tt, where every sample converges, so
+no row misses, but a user who runs mismatch at ff_cold can meet it.
+
+Bench reference out of saturation
+---------------------------------
+
+The bench's reference mirror left saturation at ss_cold and gave 89.8 uA,
+because the pin sat at 0.80 V. The bench now has a cascoded PMOS mirror of
+wide devices at low overdrive, which gives 100 uA within 0.4% up to 0.79 V
+at the pin at every corner.
 
 Own extracted netlist
 ---------------------

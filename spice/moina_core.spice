@@ -15,12 +15,13 @@ xcascode d1_p d1_n out_p out_n vcas vdd vss moina_cascode
 xbias iref en vb vcas sense ncas vdd vss moina_bias
 
 * supply decoupling, 2 x 5.0 pF, each damped by its own rppd
-* The two bond wires and 10 pF ring near 1.7 GHz in common mode. About 52 ohm
-* a branch keeps K_cm near 1.1 there; 28 ohm left it at 1.0, 70 ohm moved
-* the dip to 5 GHz.
+* The two bond wires and 10 pF ring near 2 GHz in common mode, and the shared
+* vss bond wire carries the core's common-mode current back to its input. About
+* 37 ohm a branch keeps K_cm above 1 at both; 52 ohm left a dip at 3.4 GHz and
+* 26 ohm one at 1.8 GHz.
 xcdec_1 vdd dec_1 cap_cmim w=57.7u l=57.7u
-xrdec_1 dec_1 vss vss rppd w=3.5u l=0.5u
+xrdec_1 dec_1 vss vss rppd w=5u l=0.5u
 xcdec_2 vdd dec_2 cap_cmim w=57.7u l=57.7u
-xrdec_2 dec_2 vss vss rppd w=3.5u l=0.5u
+xrdec_2 dec_2 vss vss rppd w=5u l=0.5u
 
 .ends moina_core

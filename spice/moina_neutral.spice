@@ -2,30 +2,32 @@
 
 .subckt moina_neutral g_p g_n d1_p d1_n
 
-* 6 units of 7.3 fF a side, 44 fF, three quarters of Cgd of M1
+* 2 units of 7.3 fF a side, 15 fF, a quarter of Cgd of M1
 * (2.22 fF an instance, 58 fF a side, sg13_lv_nmos_l0p13.csv at vgs 0.62 V).
-* Full neutralization halves the input's real part and couples the gain to
-* the MIM corner by 0.5 dB for 10%, so we stop short of it.
-* Small units so that a trim after extraction moves one unit.
-* repeat 6: xcn_p{i} g_p d1_n cap_cmim w=2.15u l=2.15u
+* On the extracted core, 6 units left the input's real part at 30 ohm a side
+* and S11 at -12 dB at best, and the gate wiring adds about 3 fF of same-side
+* gate-drain coupling of its own.
+* repeat 2: xcn_p{i} g_p d1_n cap_cmim w=2.15u l=2.15u
 xcn_p1 g_p d1_n cap_cmim w=2.15u l=2.15u
 xcn_p2 g_p d1_n cap_cmim w=2.15u l=2.15u
-xcn_p3 g_p d1_n cap_cmim w=2.15u l=2.15u
-xcn_p4 g_p d1_n cap_cmim w=2.15u l=2.15u
-xcn_p5 g_p d1_n cap_cmim w=2.15u l=2.15u
-xcn_p6 g_p d1_n cap_cmim w=2.15u l=2.15u
 * end repeat
-* repeat 6: xcn_n{i} g_n d1_p cap_cmim w=2.15u l=2.15u
+* repeat 2: xcn_n{i} g_n d1_p cap_cmim w=2.15u l=2.15u
 xcn_n1 g_n d1_p cap_cmim w=2.15u l=2.15u
 xcn_n2 g_n d1_p cap_cmim w=2.15u l=2.15u
-xcn_n3 g_n d1_p cap_cmim w=2.15u l=2.15u
-xcn_n4 g_n d1_p cap_cmim w=2.15u l=2.15u
-xcn_n5 g_n d1_p cap_cmim w=2.15u l=2.15u
-xcn_n6 g_n d1_p cap_cmim w=2.15u l=2.15u
 * end repeat
 
-* spares, both plates on the gate until a trim needs them
-xcn_p_spare g_p g_p cap_cmim w=2.15u l=2.15u
-xcn_n_spare g_n g_n cap_cmim w=2.15u l=2.15u
+* spares, both plates on the gate, so that a trim moves one unit
+* repeat 4: xcn_p_spare{i} g_p g_p cap_cmim w=2.15u l=2.15u
+xcn_p_spare1 g_p g_p cap_cmim w=2.15u l=2.15u
+xcn_p_spare2 g_p g_p cap_cmim w=2.15u l=2.15u
+xcn_p_spare3 g_p g_p cap_cmim w=2.15u l=2.15u
+xcn_p_spare4 g_p g_p cap_cmim w=2.15u l=2.15u
+* end repeat
+* repeat 4: xcn_n_spare{i} g_n g_n cap_cmim w=2.15u l=2.15u
+xcn_n_spare1 g_n g_n cap_cmim w=2.15u l=2.15u
+xcn_n_spare2 g_n g_n cap_cmim w=2.15u l=2.15u
+xcn_n_spare3 g_n g_n cap_cmim w=2.15u l=2.15u
+xcn_n_spare4 g_n g_n cap_cmim w=2.15u l=2.15u
+* end repeat
 
 .ends moina_neutral

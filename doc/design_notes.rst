@@ -252,3 +252,52 @@ the gate-node capacitance out of the netlist alone brought S11 back to
 change), so the input network has to be centred again on the extracted loads.
 Turning Cin over, with its top plate on g, would move its bottom-plate
 capacitance to the input side.
+
+Input match on the extracted core
+---------------------------------
+
+On the first drawing that followed the schematic, with the coils and Cn
+that the schematic was centred on (Lg 4.6 nH, Ls 1.3 nH, six Cn units a
+side), the ac bench at tt gave S11 -5.2 dB and a gain of 13.6 to 17.1 dB on
+the own extracted netlist. The input impedance at 5.5 GHz was 88 + 89j ohm.
+The gate wiring, about 90 fF a side, does the job of 0.9 nH of Lg, and Lg
+alone brought the reactance back but left the real part near 60 ohm, so
+S11 stayed near -12 dB at best over a grid of Lg and Ls. More neutralization
+lowers the real part, because the over-neutralized Miller term subtracts a
+conductance at the gate. With two units a side instead of six the real part
+came back to about 100 ohm, and Lg 3.7 nH with Ls 1.25 nH gave S11 -16.9 dB
+at tt (ac bench, own extracted netlist of that drawing). The four units
+taken out stay in the array as spares with both plates on the gate, so a
+later trim moves one unit without changing the array's neighbours.
+
+Ld then sets the gain level, about 1.2 dB for 0.3 nH, and 3.05 nH centres
+the window between ff_hot and ss_cold.
+
+Common-mode K and the shared vss bond wire
+------------------------------------------
+
+With the match centred, K of the common-mode two-port fell to 0.92 at
+3.4 GHz (sp bench, ss_cold, own extracted netlist). Making the vss bond wire
+ideal in a trial copy of the bench raised it to 1.86, and making the vdd
+wire ideal lowered it to 0.30. So the shared vss wire, which carries the
+common-mode signal current of both the input and the output ports, is the
+feedback path. A larger Ls (1.55 nH) brought K_cm to 1.03 but cost 0.3 dB of
+NF at ff_hot, and the damping of the supply decoupling only moved the dip
+(26 ohm a branch put it at 1.8 GHz, 37 ohm gave 0.96 at 2.3 GHz). A tail coil
+of 0.4 nH where both Ls meet adds common-mode degeneration alone, since no
+differential current flows in it. It gave K_cm 1.09 at its lowest over the
+five corners and left NF within 0.02 dB.
+
+Noise of the cascode node
+-------------------------
+
+On the extracted core NF at tt rose from 2.6 dB (schematic with estimates)
+to 3.0 dB or more, and the hot corners came within 0.2 dB of the 4 dB limit.
+The noise bench's contributors, summed by device on the own netlist, gave
+the cascode pair M2 34% of the output noise at tt, against 20% on the
+schematic. M2's noise grows with the capacitance on d1, and the drawing put
+about 105 fF of wiring there, 26 fF of it to the other side's d1. Scaling
+the d1 wiring to 30% in a trial copy of the netlist took 0.37 dB off NF, and
+the same for the source nodes 0.22 dB, while halving the gate wiring moved
+NF by less than 0.1 dB. So the drawing stacks each M2 unit over its M1 unit
+and keeps the d1 tracks of the two sides apart.

@@ -101,3 +101,78 @@ schematic unless a row says otherwise.
        noise, iip3, power and function benches include. In the sp bench the
        four ports are the only terminations at rf_p and rf_n.
      - sp bench and its stability rows.
+
+The first landing was reviewed as a whole, and the findings below came out
+of that review. Figures are from ``signoff sim`` on the own extracted netlist
+of the drawn core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 12
+     - The gain window was missed at ff_hot (13.99 dB) and ss_cold
+       (20.31 dB), and the crossings spanned 13.6 to 20.7 dB. The loaded
+       tank Q was about 4.9, and the load had almost no temperature
+       coefficient against the coil's loss.
+     - high
+     - Fixed. The load is rsil and rppd in series (about +1800 ppm/K), which
+       holds the tank resistance over temperature, and the tank has no trim
+       MIM, so its loaded Q is near 2.6. Ld sets the level on the extracted
+       core.
+     - gain_min and gain_max rows at every corner, and the same rows at the
+       four crossings in signoff/moina_crossings.toml. XXGAIN
+   * - 13
+     - Extraction changes the device capacitances the design was centred
+       on. Magic's netlist has ``pre_layout=0`` and adds back almost none of
+       the in-device capacitance.
+     - high
+     - Fixed. ``make extracted`` writes our own netlist, Magic's with
+       ``pre_layout=1`` on every MOS device, and both configurations name it
+       in their ``extracted`` key. Cn, Lg, Ls and Ld were centred again on it.
+     - README, the main rows on the schematic, on Magic's netlist as it
+       comes and on the own netlist side by side (tools/compare.py). XXCOMPARE
+   * - 14
+     - The match was sensitive to Cn and to gate-drain wiring, which the
+       wire estimates did not carry.
+     - high
+     - Fixed. Cn is 7.3 fF units with spares that have both plates on the
+       gate, so a trim moves one unit. The estimates carry gate-drain
+       coupling on both paths and the feed resistances.
+     - ``make cn_sensitivity`` (doc/cn_sensitivity.rst, ac bench at ss_hot
+       with Cn at -20% and +20%, schematic). XXCN
+   * - 15
+     - The vcas generator's output device ran in triode, so vcas followed
+       vdd and M1 kept 53 mV above Vdsat at ss_cold.
+     - medium
+     - Fixed. A loop holds vcas at the replica's current through a PMOS
+       follower, which needs no headroom to vdd.
+     - power bench at each corner, saturation margins of M1, M2 and the
+       follower. XXMARGIN
+   * - 16
+     - The iref pin sat at 0.80 V at ss_cold, and the bench's reference
+       left saturation and gave 89.8 uA.
+     - medium
+     - Fixed. iref flows into the replica cascode's drain, so the switch
+       carries no DC current. The bench's reference is a cascoded mirror of
+       wide devices, and the README's port table gives the pin's range.
+     - power bench at each corner, iref_ua and iref_pin_v. XXIREF
+   * - 17
+     - The replica ratio was 9% off, because the lumped Ls loss also acted
+       at DC, and one replica instance sets the whole core current.
+     - low
+     - Fixed for the ratio. Each coil has a DC resistance of its own. One
+       replica instance is kept, and its spread is recorded.
+     - power bench, replica_ratio at each corner; ac bench with ten
+       mismatch samples at tt. XXRATIO
+   * - 18
+     - The RF inputs carried no pad capacitance.
+     - medium
+     - Fixed. Each RF pad has 42 fF of plate and feed and the kit's 2 kV ESD
+       diodes at rf_p and rf_n, in moina_inductors.
+     - s11 row at every corner. XXS11

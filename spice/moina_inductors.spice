@@ -45,9 +45,9 @@ rfeed_s_n s_n feed_s_n 1 tc1=3.8e-3
 * Ls, 1.25 nH, Q 10 at 5.5 GHz, 0.95 ohm DC (86 squares)
 * Its loss is the largest share of NF that a coil value moves, about 0.1 dB
 * for 0.1 nH, so it stays as small as the match allows.
-xls_p feed_s_p vss moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
+xls_p feed_s_p tail moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
 cls_p s_p vss 28f
-xls_n feed_s_n vss moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
+xls_n feed_s_n tail moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
 cls_n s_n vss 28f
 
 * Ld, 3.05 nH, Q 10 at 5.5 GHz, 2.4 ohm DC (4.5 turns, 220 squares)
@@ -59,5 +59,12 @@ cld_p out_p vss 50f
 xld_n vdd out_n moina_coil l_series=2.3694n l_shunted=0.7625n r_shunt=75.98 r_dc=2.383
 cld_n out_n vss 50f
 cld_vdd vdd vss 60f
+
+* tail coil, 0.4 nH, Q 10, where both Ls meet
+* It carries no differential current. In common mode it adds 0.8 nH to the
+* degeneration, which the shared vss bond wire otherwise turns into feedback
+* from the output to the input: K_cm was 0.93 at ff_cold on the extracted
+* core without it, and a larger Ls that did the same cost 0.3 dB of NF.
+xlt tail vss moina_coil l_series=0.31085n l_shunted=0.1n r_shunt=9.871 r_dc=0.305
 
 .ends moina_inductors

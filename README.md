@@ -27,6 +27,21 @@ enable pin shuts the whole macro down to a few nA.
   iref, en --> moina_bias --Rb--> g_p, g_n   and   vcas --> M2 gates
 ```
 
+## Ports
+
+| Port | Direction | Level | Notes |
+|---|---|---|---|
+| rf_p, rf_n | in | 100 ohm differential, DC 0 | RF pads with the kit's 2 kV ESD diodes; Lg between pad and core |
+| out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
+| iref | in | 100 uA sunk; the pin sits at 0.57 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
+| en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
+| vdd | supply | 1.08 to 1.32 V | one 1 nH bond wire of Q 20 in the benches |
+| vss | ground | 0 V | one 1 nH bond wire of Q 20 in the benches |
+
+The iref range is the pin voltage that the power bench prints at each corner
+(`signoff sim signoff/moina.toml power --corner CORNER`, schematic). The
+bench's reference holds 100 uA within 0.4% up to 0.79 V.
+
 ## Results
 
 Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`

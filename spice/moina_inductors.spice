@@ -28,7 +28,7 @@ xesd_vdd_n vdd rf_n vss diodevdd_2kv
 xesd_vss_n vdd rf_n vss diodevss_2kv
 
 * Lg, 3.7 nH, Q 30, from the pad to the core
-* centred on the extracted core, whose gate wiring (about 90 fF a side) takes
+* centred on the extracted core, whose gate wiring (about 80 fF a side) takes
 * the place of 0.9 nH of Lg
 llg_p rf_p lg_p 3.7n
 rlg_p lg_p feed_g_p 4.262 tc1=3.8e-3
@@ -42,21 +42,21 @@ rfeed_g_n feed_g_n in_n 2 tc1=3.8e-3
 rfeed_s_p s_p feed_s_p 1 tc1=3.8e-3
 rfeed_s_n s_n feed_s_n 1 tc1=3.8e-3
 
-* Ls, 1.25 nH, Q 10 at 5.5 GHz, 0.95 ohm DC (86 squares)
-* Its loss is the largest share of NF that a coil value moves, about 0.1 dB
-* for 0.1 nH, so it stays as small as the match allows.
-xls_p feed_s_p tail moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
+* Ls, 1.2 nH, Q 10 at 5.5 GHz, 0.91 ohm DC (83 squares)
+* NF rises by about 0.1 dB for each 0.1 nH more, so it stays as small as the
+* match allows.
+xls_p feed_s_p tail moina_coil l_series=0.93277n l_shunted=0.3n r_shunt=29.61 r_dc=0.914
 cls_p s_p vss 28f
-xls_n feed_s_n tail moina_coil l_series=0.97163n l_shunted=0.3125n r_shunt=30.85 r_dc=0.952
+xls_n feed_s_n tail moina_coil l_series=0.93277n l_shunted=0.3n r_shunt=29.61 r_dc=0.914
 cls_n s_n vss 28f
 
-* Ld, 3.05 nH, Q 10 at 5.5 GHz, 2.4 ohm DC (4.5 turns, 220 squares)
+* Ld, 2.85 nH, Q 10 at 5.5 GHz, 2.2 ohm DC (4.5 turns, 200 squares)
 * A large Ld and no trim MIM keep the loaded Q near 2.6. The trace (about
 * 16000 um2) gives 50 fF an end. It sets the gain level, about 1.2 dB for
 * 0.3 nH, and centres the window over the corners.
-xld_p vdd out_p moina_coil l_series=2.3694n l_shunted=0.7625n r_shunt=75.98 r_dc=2.383
+xld_p vdd out_p moina_coil l_series=2.214n l_shunted=0.7125n r_shunt=71.0 r_dc=2.227
 cld_p out_p vss 50f
-xld_n vdd out_n moina_coil l_series=2.3694n l_shunted=0.7625n r_shunt=75.98 r_dc=2.383
+xld_n vdd out_n moina_coil l_series=2.214n l_shunted=0.7125n r_shunt=71.0 r_dc=2.227
 cld_n out_n vss 50f
 cld_vdd vdd vss 60f
 

@@ -1,0 +1,19 @@
+# Planted faults
+
+Each patch is a deliberate slip applied by `signoff run` to a copy of the
+project. Its first lines say so.
+
+| Patch | Configuration | Slip | Caught by |
+|---|---|---|---|
+| tail_coil_bypassed.patch | signoff/moina.toml | both Ls coils wired to vss past the tail coil | k_cm row |
+| cn_last_column.patch | signoff/moina_core.toml | off-by-one in the neutralization array's column test of draw_core.py | LVS |
+| neutral_same_side.patch | signoff/moina_core.toml | neutralization capacitors tied to their own side's drain in the schematic | LVS |
+
+## Listed miss
+
+The neutralization slip made in the schematic and the drawing alike misses
+every row. With two Cn units a side, a quarter of Cgd, it moved S11 at ss_hot
+from -16.6 dB to -14.4 dB and the lowest gain to 15.5 dB (ac bench at the
+five corners, own extracted netlist with its two units a side rewired in a
+trial copy, before the final re-centring). It was the first planted circuit
+fault while Cn was six units a side and the s11 row caught it.

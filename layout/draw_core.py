@@ -14,19 +14,21 @@ FINGER_W = 2.0
 FINGERS = 2
 GATE_L = 0.13
 CN_SIDE = 2.15                      # xcn_* unit, w = l
-CN_COUNT = 8                        # units a side, plus one spare a side
+CN_COUNT = 6                        # units a side, plus one spare a side
+CN_PER_ROW = 3
 MIMS = {                            # w, l
     "cin": (36.5, 36.5),
-    "ct": (15.5, 15.5),
     "cvcas": (36.5, 36.5),
     "cvb": (25.8, 25.8),
+    "csense": (25.8, 25.8),
     "cdec": (57.7, 57.7),
 }
 RESISTORS = {                       # kind, w, l
     "rb": ("rppd", 0.5, 40.0),
-    "rl": ("rppd", 2.0, 3.5),
-    "rcas": ("rppd", 1.0, 11.0),
-    "rdec": ("rppd", 7.0, 0.5),
+    "rl": ("rsil", 1.0, 37.7),
+    "rlp": ("rppd", 2.0, 1.44),
+    "rcas": ("rppd", 1.0, 10.0),
+    "rdec": ("rppd", 3.5, 0.5),
 }
 BIAS_MOS = {                        # kind, w, l, ng
     "mninv": ("nmos", 1.0, 0.13, 1),
@@ -36,8 +38,11 @@ BIAS_MOS = {                        # kind, w, l, ng
     "mpinv": ("pmos", 2.0, 0.13, 1),
     "mpsw": ("pmos", 10.0, 0.13, 5),
     "mpoff": ("pmos", 2.0, 0.13, 1),
-    "mpd": ("pmos", 20.0, 0.5, 4),
-    "mpm": ("pmos", 20.0, 0.5, 4),
+    "mpstart": ("pmos", 1.0, 1.0, 1),
+    "mpd": ("pmos", 40.0, 1.0, 8),
+    "mpm": ("pmos", 40.0, 1.0, 8),
+    "mpu": ("pmos", 16.0, 1.0, 4),
+    "mpsh": ("pmos", 20.0, 0.13, 4),
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -150,10 +155,11 @@ def shapes(cell, layer):
 # A poly strap below the fingers joins the gates, with one contact under each
 # drain strip. The sources run down to an M1 bar under the strap. The drains
 # either rise to a via at the top (RF rows) or join in an M1 bar above the
-# fingers that returns down the right side (bias row). Each terminal ends in
-# an M2 stub whose top end is returned, so a channel below can pick it up.
+# fingers that returns down the right side (bias rows). Each terminal ends in
+# an M2 stub whose top end is returned, so a channel below can pick it up. A
+# flipped device is mirrored about its bottom edge, so its stubs face up.
 
-def mos(d, device, x, y, drain="side", dummy=False):
+def mos(d, device, x, y, drain="side", dummy=False, flip=False):
     cell = d.library[device]
     active = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     width, height = active[1][0], active[1][1]
@@ -163,10 +169,11 @@ def mos(d, device, x, y, drain="side", dummy=False):
     gates = shapes(cell, "poly")
     pmos = bool(shapes(cell, "nwell"))
     sources, drains = strips[0::2], strips[1::2]
-    d.place(device, x, y)
+    sign = -1 if flip else 1
+    d.place(device, x, y, x_reflection=flip)
 
     def r(layer, x0, y0, x1, y1):
-        d.rect(layer, x + x0, y + y0, x + x1, y + y1)
+        d.rect(layer, x + x0, y + sign * y0, x + x1, y + sign * y1)
 
     # gate strap and contacts
     left = min(gates[0][0][0], drains[0] - 0.15)
@@ -186,7 +193,7 @@ def mos(d, device, x, y, drain="side", dummy=False):
     for c in sources:
         r("m1", c - 0.08, -1.05, c + 0.08, 0)
     r("m1", sources[0] - 0.15, -1.05, sources[-1] + 0.15, -0.75)
-    stubs = {"g": [(x + drains[0], y - 0.225)]}
+    stubs = {"g": [(x + drains[0], y - sign * 0.225)]}
     source_taps = sources[:1]
     if drain == "up":
         # RF rows tap the sources left of the device, away from the gate stub
@@ -195,7 +202,7 @@ def mos(d, device, x, y, drain="side", dummy=False):
     if not dummy:
         for c in source_taps:
             r("v1", c - 0.095, -0.995, c + 0.095, -0.805)
-        stubs["s"] = [(x + c, y - 0.75) for c in source_taps]
+        stubs["s"] = [(x + c, y - sign * 0.75) for c in source_taps]
 
     # drains
     top = height + 0.6
@@ -204,13 +211,13 @@ def mos(d, device, x, y, drain="side", dummy=False):
             r("m1", c - 0.08, height, c + 0.08, top)
         r("m1", sources[0] - 0.08, top - 0.3, sources[-1] + 0.08, top)
         r("m1", drains[0] - 0.16, -0.75, drains[0] + 0.16, -0.55)
-        return {"t": [(x + sources[0], y - 1.05)]}
+        return {"t": [(x + sources[0], y - sign * 1.05)]}
     if drain == "up":
         c = drains[0]
         r("m1", c - 0.08, height, c + 0.08, top)
         r("m1", c - 0.145, height + 0.2, c + 0.145, top)
         r("v1", c - 0.095, height + 0.305, c + 0.095, height + 0.495)
-        stubs["d"] = [(x + c, y + height + 0.255)]
+        stubs["d"] = [(x + c, y + sign * (height + 0.255))]
     else:
         for c in drains:
             r("m1", c - 0.08, height, c + 0.08, top)
@@ -218,7 +225,7 @@ def mos(d, device, x, y, drain="side", dummy=False):
         r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
         r("m1", edge, -1.5, edge + 0.3, top)
         r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
-        stubs["d"] = [(x + edge + 0.15, y - 1.15)]
+        stubs["d"] = [(x + edge + 0.15, y - sign * 1.15)]
     return stubs
 
 
@@ -344,16 +351,16 @@ def rf_block(core, y, count, nets):
 
 
 def cn_array(core, y, vss_below, vss_above):
-    """Neutralization units, two to a row, in rows P N N P N P P N inside a ring of dummies.
+    """Neutralization units, three to a row, in rows P N N P inside a ring of dummies.
 
     Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
-    have d1_n below, the centre unit (a spare, or a shorted dummy) and the two ring units
-    at the row ends have g_p below as well. N rows mirror this with g_n and d1_p. The row
-    order follows the Thue-Morse sequence, so both sides share one centroid and each
-    meets the ring rows once.
+    have d1_n below, and the two ring units at the row ends, shorted, have g_p below
+    as well. N rows mirror this with g_n and d1_p. The row order follows the Thue-Morse
+    sequence, so both sides share one centroid.
     """
-    columns = 5
-    kinds = ["ring"] + ["n" if bin(i).count("1") % 2 else "p" for i in range(CN_COUNT)] + ["ring"]
+    columns = CN_PER_ROW + 2
+    inner = [("n" if bin(i).count("1") % 2 else "p") for i in range(2 * CN_COUNT // CN_PER_ROW)]
+    kinds = ["ring"] + inner + ["ring"]
     rows = len(kinds)
     x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
     for r, kind in enumerate(kinds):
@@ -372,7 +379,7 @@ def cn_array(core, y, vss_below, vss_above):
             x0 = x_first + c * CN_PITCH
             xc = x0 + CN_SIDE / 2
             core.place("cn", x0, y0)
-            if kind != "ring" and 0 < c < columns - 1 and c != columns // 2:
+            if kind != "ring" and 0 < c < columns - 1:
                 lo, hi = line_cn
                 cn_xs.append(xc)
             else:
@@ -425,19 +432,31 @@ def terminals(d, device, x, y, rotation=0):
     return sorted(set(boxes), key=lambda b: (b[1], b[0]))
 
 
-BIAS_TRACKS = ["vb", "vcas", "rep", "pg", "ncas", "enb", "en", "iref", "vdd", "vss"]
+# The NMOS row drops onto the upper half of the channel and the PMOS row rises to
+# the lower half, so stubs of the two rows never meet. Nets of both halves are
+# joined by M4 jumpers right of the rows, or run out to the ring and the straps.
+NMOS_TRACKS = ["rep", "nsrc", "ncas", "vb", "vcas", "sense", "iref", "en", "enb", "pg", "vss"]
+PMOS_TRACKS = ["vss", "vcas", "sense", "vb", "iref", "en", "enb", "pg", "vdd"]
+JUMPERS = ["vb", "sense", "iref", "en", "enb", "pg"]
+SENSE_RISER = 55.0
 
 
 def bias_block(core, y_row):
-    """Replica stack, vcas generator, switches and EN inverter in one row over a channel."""
-    track_y = {net: y_row - 2.0 - 0.8 * i for i, net in enumerate(BIAS_TRACKS)}
-    pins = {net: [] for net in BIAS_TRACKS}
+    """Replica stack, vcas loop, switches and EN inverter: NMOS over a channel, PMOS under it."""
+    tracks = {"n": {}, "p": {}}
+    y = y_row - 2.0
+    for half, names in (("n", NMOS_TRACKS), ("p", PMOS_TRACKS)):
+        for net in names:
+            tracks[half][net] = y
+            y -= 0.8
+    y_pmos = y + 0.8 - 2.0
+    pins = {half: {net: [] for net in tracks[half]} for half in tracks}
 
-    def wire(stubs, nets):
+    def wire(half, stubs, nets):
         for terminal, net in nets.items():
             for x_stub, y_stub in stubs[terminal]:
-                stub(core, x_stub, y_stub, track_y[net])
-                pins[net].append(x_stub)
+                stub(core, x_stub, y_stub, tracks[half][net])
+                pins[half][net].append(x_stub)
 
     x = -27.5
     # rcas, turned to lie along the row
@@ -447,68 +466,88 @@ def bias_block(core, y_row):
         xc = (x0 + x1) / 2
         core.rect("m1", x0, y_row - 1.45, x1, y1)
         core.rect("v1", xc - 0.095, y_row - 1.3, xc + 0.095, y_row - 1.11)
-        stub(core, xc, y_row - 1.06, track_y[net])
-        pins[net].append(xc)
+        stub(core, xc, y_row - 1.06, tracks["n"][net])
+        pins["n"][net].append(xc)
     x += length + 1.9
 
-    # replica stack between dummies, the same unit and orientation as M1 and M2
-    replica = [None, ("rep", "vb", "vss"), ("vb", "vcas", "rep"), ("pg", "vb", "vss"),
-               ("vcas", "vcas", "ncas"), None]
+    # replica stacks between dummies, the same unit and orientation as M1 and M2
+    replica = [None, ("rep", "vb", "vss"), ("iref", "vcas", "rep"), ("nsrc", "vb", "vss"),
+               ("pg", "vcas", "nsrc"), ("sense", "vcas", "ncas"), None]
     nmos_start = x
     for nets in replica:
         if nets is None:
             tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
             core.rect("v1", tie[0] - 0.095, tie[1] + 0.055, tie[0] + 0.095, tie[1] + 0.245)
-            stub(core, tie[0], tie[1] + 0.3, track_y["vss"])
+            stub(core, tie[0], tie[1] + 0.3, tracks["n"]["vss"])
         else:
-            wire(mos(core, "rf", x, y_row), dict(zip("dgs", nets)))
+            wire("n", mos(core, "rf", x, y_row), dict(zip("dgs", nets)))
         x += 2.2
     x += 0.4
     for name, nets in (("mninv", ("enb", "en", "vss")), ("mnsw", ("iref", "en", "vb")),
                        ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss"))):
-        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+        wire("n", mos(core, name, x, y_row), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.0
     ptap(core, nmos_start - 0.5, y_row + 3.0, x - 0.5, y_row + 3.78)
 
-    # PMOS in one well, tied at the top
-    x += 1.5
+    # PMOS in one well under the channel, tied at the bottom
+    x = -25.0
     pmos_start = x
     for name, nets in (("mpinv", ("enb", "en", "vdd")), ("mpsw", ("iref", "enb", "vb")),
-                       ("mpoff", ("pg", "en", "vdd")), ("mpd", ("pg", "pg", "vdd")),
-                       ("mpm", ("vcas", "pg", "vdd"))):
-        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+                       ("mpstart", ("vcas", "enb", "vdd")), ("mpoff", ("pg", "en", "vdd")),
+                       ("mpu", ("vcas", "pg", "vdd")), ("mpd", ("pg", "pg", "vdd")),
+                       ("mpm", ("sense", "pg", "vdd")), ("mpsh", ("vss", "sense", "vcas"))):
+        wire("p", mos(core, name, x, y_pmos, flip=True), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.2
-    core.rect("nwell", pmos_start - 0.8, y_row - 1.2, x + 1.2, y_row + 7.6)
-    ntap(core, pmos_start - 0.3, y_row + 6.1, x + 0.4, y_row + 7.1)
-    core.rect("m1", -1.2, y_row + 6.17, pmos_start, y_row + 7.03)
-    core.rect("m1", x - 0.2, track_y["vdd"] - 0.3, x + 0.33, y_row + 6.3)
-    core.via(x - 0.2, track_y["vdd"] - 0.2, x + 0.33, track_y["vdd"] + 0.2, "m1", "m3")
-    pins["vdd"].append(x)
-    core.via(-1.0, y_row + 5.6, 1.0, y_row + 7.6, "m1", "tm2")
+    core.rect("nwell", pmos_start - 0.8, y_pmos + 1.2, x + 1.2, y_pmos - 7.6)
+    ntap(core, pmos_start - 0.3, y_pmos - 6.1, x + 0.4, y_pmos - 7.1)
+    vdd_track = tracks["p"]["vdd"]
+    core.rect("m1", x - 0.2, vdd_track + 0.3, x + 0.33, y_pmos - 6.3)
+    core.via(x - 0.2, vdd_track - 0.2, x + 0.33, vdd_track + 0.2, "m1", "m3")
+    pins["p"]["vdd"].append(x)
+    core.via(-1.0, y_pmos - 8.5, 1.0, y_pmos - 6.5, "m1", "tm2")
 
     # channel, and the nets that leave it
-    exports = {"vb": (-50.3, 58.8), "vss": (-core.half_width, core.half_width),
-               "iref": (-24.3, -24.3), "en": (-22.3, -22.3)}
-    for net, y in track_y.items():
-        x0, x1 = min(pins[net]) - 0.3, max(pins[net]) + 0.3
-        if net in exports:
-            x0, x1 = min(x0, exports[net][0]), max(x1, exports[net][1])
-        if net == "vcas":
-            core.track("vcas", None, x0, x1, y, 0.4)
-        else:
-            core.rect("m3", x0, y - 0.2, x1, y + 0.2)
+    jumper_x = {net: x + 1.5 + 0.9 * i for i, net in enumerate(JUMPERS)}
+    exports = {"n": {"vb": (-50.3, 58.8), "sense": (SENSE_RISER, SENSE_RISER + 1.64)},
+               "p": {"iref": (-24.3, -24.3), "en": (-22.3, -22.3)}}
+    for half in tracks:
+        exports[half]["vss"] = (-core.half_width, core.half_width)
+        for net in JUMPERS:
+            if net in tracks[half]:
+                span = exports[half].get(net, (jumper_x[net], jumper_x[net]))
+                exports[half][net] = (min(span[0], jumper_x[net]), max(span[1], jumper_x[net] + 0.4))
+        for net, y in tracks[half].items():
+            x0, x1 = min(pins[half][net]) - 0.3, max(pins[half][net]) + 0.3
+            if net in exports[half]:
+                x0, x1 = min(x0, exports[half][net][0]), max(x1, exports[half][net][1])
+            if net == "vcas":
+                core.track("vcas", None, x0, x1, y, 0.4)
+            else:
+                core.rect("m3", x0, y - 0.2, x1, y + 0.2)
+    for net, xj in jumper_x.items():
+        y0, y1 = tracks["p"][net], tracks["n"][net]
+        core.via(xj, y0 - 0.2, xj + 0.4, y0 + 0.2, "m3", "m4")
+        core.via(xj, y1 - 0.2, xj + 0.4, y1 + 0.2, "m3", "m4")
+        core.rect("m4", xj, y0 - 0.2, xj + 0.4, y1 + 0.2)
     for net in ("iref", "en"):
-        x0 = exports[net][0]
-        core.via(x0, track_y[net] - 0.2, x0 + 0.8, track_y[net] + 0.2, "m3", "m4")
-        core.rect("m4", x0, 0.3, x0 + 0.8, track_y[net] + 0.2)
+        x0 = exports["p"][net][0]
+        y = tracks["p"][net]
+        core.via(x0, y - 0.2, x0 + 0.8, y + 0.2, "m3", "m4")
+        core.rect("m4", x0, 0.3, x0 + 0.8, y + 0.2)
         core.label(net, "m4", x0 + 0.4, 1.0)
-    return track_y
+    for net in ("sense", "ncas"):
+        core.label(net, "m3", min(pins["n"][net]), tracks["n"][net])
+    y = tracks["n"]["sense"]
+    core.via(SENSE_RISER, y - 0.2, SENSE_RISER + 1.64, y + 0.2, "m3", "m4")
+    return tracks["n"], y_pmos - 8.5
 
 
 def device_width(core, device):
     (x0, _), (x1, _) = max(shapes(core.library[device], "activ"),
                            key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     return x1 - x0
+
+
 def ring(core):
     """Substrate tie around the core, with Metal1 to Metal3 over it as the vss ring."""
     w, h = core.half_width, core.height
@@ -529,16 +568,17 @@ def main():
     cin_w, cin_l = MIMS["cin"]
     cdec_w, cdec_l = MIMS["cdec"]
     half_width = 100.0
-    y_bias = 28.0
+    y_bias = 34.0
     y_m1 = 44.0
     y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    y_m2 = y_cn + (CN_COUNT + 2) * CN_PITCH - SOURCE_TRACKS[1] + 1.5
+    cn_rows = 2 * CN_COUNT // CN_PER_ROW + 2
+    y_m2 = y_cn + cn_rows * CN_PITCH - SOURCE_TRACKS[1] + 1.5
     y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
     height = y_top + cdec_l + 5.0
     core = Core(library, half_width, height)
 
     ring(core)
-    track_y = bias_block(core, y_bias)
+    track_y, y_vdd = bias_block(core, y_bias)
     rf_block(core, y_m1, RF_UNITS["m1"], {"g": "g", "s": "s", "d": "d1"})
     cn_array(core, y_cn, y_m1 + ROW_PITCH - 2.0, y_m2 - 2.0)
     rf_block(core, y_m2, RF_UNITS["m2"], {"g": "vcas", "s": "d1", "d": "out"})
@@ -571,31 +611,27 @@ def main():
         core.rect("m5", rb_x - 0.05, high[1], g1, high[3] + 0.4)
         core.strap("g", side, high[1], high[3] + 0.4, "m4", "m5")
 
-        # tank trim and load above the cascode pair
-        ct_w, ct_l = MIMS["ct"]
+        # load above the cascode pair: rppd from out, then rsil up to the vdd rail
         o0, o1 = core.straps["out", side][:2]
         out_x = (o0 + o1) / 2
-        ct_x = out_x - ct_w / 2 - sign * 3.0
-        ct_y = y_top + 4.0
-        core.place("ct", ct_x, ct_y)
-        core.rect("tm1", out_x - 0.82, y_top, out_x + 0.82, ct_y + 2.0)
-        core.via(out_x - 0.82, y_top, out_x + 0.82, y_top + 1.64, "m4", "tm1")
-        corner = ct_x - 0.6 if sign < 0 else ct_x + ct_w + 0.1
-        core.via(corner, ct_y + 1.0, corner + 0.5, ct_y + 1.5, "m3", "m5")
-        to_ring(core, corner + (0.5 if sign > 0 else 0), ct_y + 1.0, ct_y + 1.5, sign)
         core.straps["out", side][3] = height - 0.3
         core.label("out_" + side, "m4", out_x, height - 1.0)
 
-        rl_w, rl_l = RESISTORS["rl"][1:]
-        rl_x = out_x - sign * 4.0 - rl_w / 2
-        rl_y = ct_y + ct_l + 4.0
-        core.place("rl", rl_x, rl_y)
-        low, high = terminals(core, "rl", rl_x, rl_y)
-        core.via(rl_x, low[1] - 1.0, rl_x + rl_w, low[3], "m1", "m3")
-        core.rect("m3", rl_x, low[1] - 1.0, out_x, low[3])
+        load_x = out_x - sign * 4.0
+        rlp_w = RESISTORS["rlp"][1]
+        rlp_x, rlp_y = load_x - rlp_w / 2, y_top + 3.0
+        core.place("rlp", rlp_x, rlp_y)
+        low, top = terminals(core, "rlp", rlp_x, rlp_y)
+        core.via(rlp_x, low[1] - 1.0, rlp_x + rlp_w, low[3], "m1", "m3")
+        core.rect("m3", rlp_x, low[1] - 1.0, out_x, low[3])
         core.strap("out", side, low[1] - 1.0, low[3])
-        core.via(rl_x, high[1], rl_x + rl_w, high[1] + 2.0, "m1", "tm2")
-        core.rect("tm2", rl_x, high[1], rl_x + rl_w, height - 4.0)
+        rl_w = RESISTORS["rl"][1]
+        rl_x, rl_y = load_x - rl_w / 2, rlp_y + 3.5
+        core.place("rl", rl_x, rl_y)
+        bottom, high = terminals(core, "rl", rl_x, rl_y)
+        core.rect("m1", bottom[0], top[1], bottom[2], bottom[3])
+        core.via(load_x - 1.0, high[1], load_x + 1.0, high[1] + 2.0, "m1", "tm2")
+        core.rect("tm2", load_x - 1.0, high[1], load_x + 1.0, height - 4.0)
 
         # supply decoupling: vdd on TopMetal1, dec on Metal5 down to its damping resistor
         cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
@@ -632,16 +668,33 @@ def main():
             core.rect("m4", tab, track_y["vb"] - 0.2, tab + 1.64, cy + 9.64)
             core.via(tab, track_y["vb"] - 0.2, tab + 1.64, track_y["vb"] + 0.2, "m3", "m4")
 
+            # loop compensation above cvb, sense on a riser of its own
+            sy = cy + cl + 3.5
+            core.place("csense", cx, sy)
+            corner = cx + cw + 0.1
+            core.via(corner, sy + 1.0, corner + 0.5, sy + 1.5, "m3", "m5")
+            to_ring(core, corner + 0.5, sy + 1.0, sy + 1.5, sign)
+            riser = (SENSE_RISER, SENSE_RISER + 1.64)
+            core.rect("tm1", riser[0], sy + 14.0, cx + 2.0, sy + 15.64)
+            core.via(riser[0], sy + 14.0, riser[1], sy + 15.64, "m4", "tm1")
+            core.rect("m4", riser[0], track_y["sense"] - 0.2, riser[1], sy + 15.64)
+
     # vdd: TopMetal2 rail over the decoupling capacitors, down the centre to the bias
     rail = (height - 8.0, height - 3.5)
     core.rect("tm2", -half_width + 3.0, rail[0], half_width - 3.0, rail[1])
     for sign in (-1, 1):
         cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
         core.array("tv2", cdec_x + 2.0, rail[0] + 0.5, cdec_x + cdec_w - 2.0, rail[1] - 0.5, 0.9, 1.06)
-    core.rect("tm2", -1.0, y_bias + 5.6, 1.0, rail[1])
+    core.rect("tm2", -1.0, y_vdd, 1.0, rail[1])
     core.label("vdd", "tm2", 0.0, rail[0] + 2.0)
 
     core.draw_straps()
+    for side in ("p", "n"):
+        for net in ("g", "d1"):
+            x0, x1, y0, y1 = core.straps[net, side]
+            core.label(f"{net}_{side}", "m4", (x0 + x1) / 2, (y0 + y1) / 2)
+    x0, x1, y0, y1 = core.straps["vcas", "p"]
+    core.label("vcas", "m4", (x0 + x1) / 2, (y0 + y1) / 2)
     lib = gdstk.Library("moina_core")
     lib.add(core.cell)
     lib.add(*core.cell.dependencies(True))

@@ -259,6 +259,10 @@ def ntap(d, x0, y0, x1, y1):
 UNIT_PITCH = 2.0
 ROW_PITCH = 13.6
 CN_PITCH = 3.65
+CN_ROW_PITCH = 5.0
+CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
+CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
+CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
 STRAPS = [("out", 1.5), ("d1", 1.5), ("g", 1.5), ("s", 3.0), ("vcas", 1.5)]
 GATE_TRACKS = (-1.2, -2.7)
 SOURCE_TRACKS = (-4.3, -6.5)
@@ -304,9 +308,14 @@ class Core(Drawing):
         self.strap(net, None if net == "vcas" else side, y - width / 2, y + width / 2)
 
     def draw_straps(self):
-        for (net, side), (x0, x1, y0, y1) in self.straps.items():
-            if y0 is not None:
-                self.rect("m4", x0, y0, x1, y1)
+        """Draws every strap over the span of both sides, so the halves stay mirror images."""
+        for net in {net for net, _ in self.straps}:
+            spans = [self.straps[net, side][2:] for side in ("p", "n")]
+            low, high = min(s[0] for s in spans), max(s[1] for s in spans)
+            for side in ("p", "n"):
+                self.straps[net, side][2:] = [low, high]
+                x0, x1 = self.straps[net, side][:2]
+                self.rect("m4", x0, low, x1, high)
 
 
 def rf_block(core, y, count, nets):
@@ -353,73 +362,66 @@ def rf_block(core, y, count, nets):
 def cn_array(core, y, vss_below, vss_above):
     """Neutralization units, three to a row, in rows P N N P inside a ring of dummies.
 
-    Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
-    have d1_n below, and the two ring units at the row ends, shorted, have g_p below
-    as well. N rows mirror this with g_n and d1_p. The row order follows the Thue-Morse
-    sequence, so both sides share one centroid.
+    Every unit of a P row has g_p on its top plate, a TopMetal1 strip that runs on to
+    the g_p strap. The xcn_p units have d1_n below, on a Metal3 line to the d1_n strap,
+    and the two shorted units at the row ends have g_p below as well. N rows mirror
+    this with g_n and d1_p. The row order follows the Thue-Morse sequence, so both
+    sides share one centroid.
     """
     columns = CN_PER_ROW + 2
     inner = [("n" if bin(i).count("1") % 2 else "p") for i in range(2 * CN_COUNT // CN_PER_ROW)]
     kinds = ["ring"] + inner + ["ring"]
     rows = len(kinds)
     x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
+    x_last = x_first + (columns - 1) * CN_PITCH
+    left, right = x_first - CN_PLATE, x_last + CN_SIDE + CN_PLATE
     for r, kind in enumerate(kinds):
-        y0 = y + r * CN_PITCH
+        y0 = y + r * CN_ROW_PITCH
         yc = y0 + CN_SIDE / 2
-        x_last = x_first + (columns - 1) * CN_PITCH
-        if kind == "p":
-            nets = {"top": ("g", "p"), "cn": ("d1", "n")}
-        else:
-            nets = {"top": ("g", "n"), "cn": ("d1", "p")}
-        exit_left = kind in ("ring", "p")
-        line_cn = (yc - 1.5, yc - 0.6)
-        line_other = (yc + 0.6, yc + 1.5) if kind != "ring" else (yc - 0.45, yc + 0.45)
-        cn_xs, other_xs = [], []
+        cn_xs = []
         for c in range(columns):
             x0 = x_first + c * CN_PITCH
-            xc = x0 + CN_SIDE / 2
             core.place("cn", x0, y0)
             if kind != "ring" and 0 < c < columns - 1:
-                lo, hi = line_cn
+                xc = x0 + CN_SIDE / 2
+                core.via(xc - 0.25, yc - 1.3, xc + 0.25, yc - 0.8, "m3", "m5")
                 cn_xs.append(xc)
-            else:
-                lo, hi = line_other
-                other_xs.append(xc)
-            mid = (lo + hi) / 2
-            core.via(xc - 0.25, mid - 0.25, xc + 0.25, mid + 0.25, "m3", "m5")
-        # top plates
-        strip_x0 = x_first - 0.6
-        strip_x1 = x_last + CN_SIDE + 0.6
-        if exit_left:
-            pad = (strip_x0 - 2.2, strip_x0 - 0.56)
-            strip_x0 = pad[0]
-        else:
-            pad = (strip_x1 + 0.56, strip_x1 + 2.2)
-            strip_x1 = pad[1]
-        core.rect("tm1", strip_x0, yc - 0.82, strip_x1, yc + 0.82)
-        o0, o1 = line_other
-        core.via(pad[0], yc - 0.82 if kind == "ring" else o0 - 0.2, pad[1],
-                 yc + 0.82 if kind == "ring" else o1, "m3", "m5")
-        core.via(pad[0], yc - 0.82, pad[1], yc + 0.82, "m5", "tm1")
+
+        # shorted units: bottom plate to the top strip by TopVia1 beyond the row end
+        for edge, out in ((left, -1), (right, 1)):
+            core.rect("m5", edge, yc - 0.41, edge + out * 1.0, yc + 0.41)
+            core.rect("tv1", edge + out * 0.29, yc - 0.21, edge + out * 0.71, yc + 0.21)
+        strip = [left - 1.13, right + 1.13]
         if kind == "ring":
-            # tied to the substrate-tie line of the nearest row, outside the gate resistors
-            core.rect("m3", strip_x0, o0, strip_x1, o1)
-            reach = 54.0
-            core.rect("tm1", -reach, yc - 0.82, reach, yc + 0.82)
+            # every plate on one Metal5 sheet, tied down beside the pair rows
+            core.rect("m5", left, y0 - CN_PLATE, right, y0 + CN_SIDE + CN_PLATE)
+            core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
             tie = vss_below if r == 0 else vss_above
-            for x0 in (-reach, reach - 1.64):
-                core.via(x0, yc - 0.82, x0 + 1.64, yc + 0.82, "m1", "tm1")
-                core.rect("m1", x0 + 0.5, min(yc, tie), x0 + 1.14, max(yc, tie))
+            for sign in (-1, 1):
+                x0, x1 = sorted((sign * CN_TIE, sign * (CN_TIE + 0.64)))
+                core.rect("m5", sign * right, yc - 0.41, x1 if sign > 0 else x0, yc + 0.41)
+                core.via(x0, yc - 0.41, x1, yc + 0.41, "m1", "m5")
+                core.rect("m1", x0, min(yc, tie), x1, max(yc, tie))
             continue
-        top_net, top_side = nets["top"]
-        cn_net, cn_side = nets["cn"]
-        if top_side == "p":
-            core.track(top_net, top_side, None, max(other_xs) + 0.25, (o0 + o1) / 2, o1 - o0)
-            core.track(cn_net, cn_side, min(cn_xs) - 0.25, None, sum(line_cn) / 2, 0.9)
+        side = kind
+        if side == "p":
+            strip[0] = left - CN_BAR
+            core.track("d1", "n", min(cn_xs) - 0.25, None, yc - 1.05, 0.9)
         else:
-            core.track(top_net, top_side, min(other_xs) - 0.25, None, (o0 + o1) / 2, o1 - o0)
-            core.track(cn_net, cn_side, None, max(cn_xs) + 0.25, sum(line_cn) / 2, 0.9)
-    return y + rows * CN_PITCH
+            strip[1] = right + CN_BAR
+            core.track("d1", "p", None, max(cn_xs) + 0.25, yc - 1.05, 0.9)
+        core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
+
+    # one TopMetal1 bar a side joins its rows and runs out to the g strap at mid height
+    y_first = y + CN_ROW_PITCH + CN_SIDE / 2
+    y_last = y_first + (rows - 3) * CN_ROW_PITCH
+    y_mid = (y_first + y_last) / 2
+    for side, x0, x1 in (("p", left - CN_BAR, left - CN_BAR + 1.64), ("n", right + CN_BAR - 1.64, right + CN_BAR)):
+        core.rect("tm1", x0, y_first - 0.82, x1, y_last + 0.82)
+        strap = core.straps["g", side][1]
+        core.rect("tm1", strap, y_mid - 0.82, x0 if side == "p" else x1, y_mid + 0.82)
+        core.strap("g", side, y_mid - 0.82, y_mid + 0.82, "m4", "tm1")
+    return y + rows * CN_ROW_PITCH
 
 
 def terminals(d, device, x, y, rotation=0):
@@ -572,7 +574,7 @@ def main():
     y_m1 = 44.0
     y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
     cn_rows = 2 * CN_COUNT // CN_PER_ROW + 2
-    y_m2 = y_cn + cn_rows * CN_PITCH - SOURCE_TRACKS[1] + 1.5
+    y_m2 = y_cn + cn_rows * CN_ROW_PITCH - SOURCE_TRACKS[1] + 1.5
     y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
     height = y_top + cdec_l + 5.0
     core = Core(library, half_width, height)

@@ -14,7 +14,7 @@ FINGER_W = 2.0
 FINGERS = 2
 GATE_L = 0.13
 CN_SIDE = 2.15                      # xcn_* unit, w = l
-CN_COUNT = 6                        # units a side, plus one spare a side
+CN_COUNT = 6                        # places a side, two units and four spares
 CN_PER_ROW = 3
 MIMS = {                            # w, l
     "cin": (36.5, 36.5),
@@ -28,7 +28,7 @@ RESISTORS = {                       # kind, w, l
     "rl": ("rsil", 1.0, 37.7),
     "rlp": ("rppd", 2.0, 1.44),
     "rcas": ("rppd", 1.0, 10.0),
-    "rdec": ("rppd", 3.5, 0.5),
+    "rdec": ("rppd", 5.0, 0.5),
 }
 BIAS_MOS = {                        # kind, w, l, ng
     "mninv": ("nmos", 1.0, 0.13, 1),
@@ -382,10 +382,15 @@ def cn_array(core, y, vss_below, vss_above):
         for c in range(columns):
             x0 = x_first + c * CN_PITCH
             core.place("cn", x0, y0)
-            if kind != "ring" and 0 < c < columns - 1:
+            if kind != "ring" and c == columns // 2:
                 xc = x0 + CN_SIDE / 2
                 core.via(xc - 0.25, yc - 1.3, xc + 0.25, yc - 0.8, "m3", "m5")
                 cn_xs.append(xc)
+            elif kind != "ring" and 0 < c < columns - 1:
+                # spare: its plate joins the shorted ring unit beside it
+                toward = -1 if c < columns // 2 else 1
+                edge = x0 - CN_PLATE if toward < 0 else x0 + CN_SIDE + CN_PLATE
+                core.rect("m5", edge, y0 - CN_PLATE, edge + toward * (CN_PITCH - CN_SIDE - 2 * CN_PLATE), y0 + CN_SIDE + CN_PLATE)
 
         # shorted units: bottom plate to the top strip by TopVia1 beyond the row end
         for edge, out in ((left, -1), (right, 1)):

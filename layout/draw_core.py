@@ -14,7 +14,8 @@ FINGER_W = 2.0
 FINGERS = 2
 GATE_L = 0.13
 CN_SIDE = 2.15                      # xcn_* unit, w = l
-CN_COUNT = 6                        # places a side, two units and four spares
+CN_COUNT = 2                        # units a side, xcn_p1..2 and xcn_n1..2
+CN_SPARES = 4                       # a side, both plates on the gate
 CN_PER_ROW = 3
 MIMS = {                            # w, l
     "cin": (36.5, 36.5),
@@ -154,12 +155,15 @@ def shapes(cell, layer):
 # Every MOS is the kit's PCell with straps added below and above its fingers.
 # A poly strap below the fingers joins the gates, with one contact under each
 # drain strip. The sources run down to an M1 bar under the strap. The drains
-# either rise to a via at the top (RF rows) or join in an M1 bar above the
-# fingers that returns down the right side (bias rows). Each terminal ends in
-# an M2 stub whose top end is returned, so a channel below can pick it up. A
-# flipped device is mirrored about its bottom edge, so its stubs face up.
+# join in an M1 bar above the fingers that returns down the right side (bias
+# rows), rise to a via at the top (M2 units) or rise on Metal1 to the source
+# bar of the unit above (M1 units, drain="link" with the link's top). Each
+# terminal ends in an M2 stub whose top end is returned, so a channel below can
+# pick it up. RF units leave their sources to the row, which taps them between
+# units of the same side. A flipped device is mirrored about its bottom edge,
+# so its stubs face up.
 
-def mos(d, device, x, y, drain="side", dummy=False, flip=False):
+def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     cell = d.library[device]
     active = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     width, height = active[1][0], active[1][1]
@@ -194,11 +198,7 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False):
         r("m1", c - 0.08, -1.05, c + 0.08, 0)
     r("m1", sources[0] - 0.15, -1.05, sources[-1] + 0.15, -0.75)
     stubs = {"g": [(x + drains[0], y - sign * 0.225)]}
-    source_taps = sources[:1]
-    if drain == "up":
-        # RF rows tap the sources left of the device, away from the gate stub
-        r("m1", sources[0] - 0.5, -1.05, sources[0], -0.75)
-        source_taps = [sources[0] - 0.35]
+    source_taps = sources[:1] if drain == "side" else []
     if not dummy:
         for c in source_taps:
             r("v1", c - 0.095, -0.995, c + 0.095, -0.805)
@@ -212,6 +212,10 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False):
         r("m1", sources[0] - 0.08, top - 0.3, sources[-1] + 0.08, top)
         r("m1", drains[0] - 0.16, -0.75, drains[0] + 0.16, -0.55)
         return {"t": [(x + sources[0], y - sign * 1.05)]}
+    if drain == "link":
+        c = drains[0]
+        r("m1", c - 0.08, height, c + 0.08, link)
+        return stubs
     if drain == "up":
         c = drains[0]
         r("m1", c - 0.08, height, c + 0.08, top)
@@ -257,16 +261,19 @@ def ntap(d, x0, y0, x1, y1):
 # every strap of a p net has its mirror image carrying the n net.
 
 UNIT_PITCH = 2.0
-ROW_PITCH = 13.6
+LINK = 3.3                          # M2 unit above its M1 unit
+STACK_PITCH = 17.6
 CN_PITCH = 3.65
 CN_ROW_PITCH = 5.0
 CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
 CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
 CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
-STRAPS = [("out", 1.5), ("d1", 1.5), ("g", 1.5), ("s", 3.0), ("vcas", 1.5)]
-GATE_TRACKS = (-1.2, -2.7)
-SOURCE_TRACKS = (-4.3, -6.5)
-DRAIN_TRACKS = (3.4, 5.4)
+STRAPS = [("d1", 0.5, 1.0), ("out", 1.5, 1.5), ("vcas", 1.0, 1.0), ("s", 2.6, 1.0), ("g", 1.5, 1.0)]
+GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
+SOURCE_TRACKS = (-4.4, -6.9)
+DRAIN_TRACKS = (3.4, 5.4)           # above the M2 row
+D1_TRACKS = (-2.8, 1.0)             # from the M2 row: over the M1 units, over the M2 units
+D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
 
 
@@ -277,12 +284,12 @@ class Core(Drawing):
         self.height = height
         row_half = (max(RF_UNITS.values()) + 2) * UNIT_PITCH / 2
         self.straps = {}
-        x = row_half + 1.0
-        for name, width in STRAPS:
+        x = row_half
+        for name, width, gap in STRAPS:
+            x += gap
             for sign, side in ((-1, "p"), (1, "n")):
                 self.straps[name, side] = [sign * x, sign * (x + width), None, None]
-            x += width + 1.0
-        self.strap_edge = x
+            x += width
 
     def strap(self, net, side, y0, y1, bottom="m3", top="m4"):
         """Joins a horizontal wire at y0..y1 to a strap; top is the strap's layer (M4)."""
@@ -318,63 +325,107 @@ class Core(Drawing):
                 self.rect("m4", x0, low, x1, high)
 
 
-def rf_block(core, y, count, nets):
-    """Two rows of one pair, p and n units alternating in a checkerboard, dummies at the ends.
+def row_sides(first, count):
+    """Sides along one row: a single unit at each end and pairs of one side between.
 
-    nets maps the terminals g, s and d to strap names; a gate net without a side (vcas) is
-    shared. Row 1 takes the tracks in the opposite order, so each side's stubs add up to
-    the same length.
+    Unit j and its mirror image count - 1 - j belong to opposite sides, which
+    needs count = 2 mod 4.
     """
-    per_row = [(count + 1) // 2 + count // 2, count // 2 + (count + 1) // 2]
+    other = "n" if first == "p" else "p"
+    return [first if (j + 1) // 2 % 2 == 0 else other for j in range(count)]
+
+
+def cascode_stack(core, y, count, first):
+    """A row of M1 units at y with the row of their M2 units right above, dummies at the ends.
+
+    Every M1 drain rises on Metal1 into the source bar of the M2 unit above it,
+    so d1 never leaves the unit. Neighbours of one side share a source tap below
+    the M1 row and a d1 tap between the rows. The first side takes the nearer g,
+    s and out tracks and the d1 track over the M1 units, the other side the rest.
+    Returns the y of each side's d1 track.
+    """
+    if count % 4 != 2:
+        sys.exit(f"draw_core.py: {count} units a row cannot mirror, give 2 mod 4")
+    y2 = y + LINK
+    sides = row_sides(first, count)
     slots = count + 2
     left = -((slots - 1) * UNIT_PITCH + 1.32) / 2
-    for row in range(2):
-        y_row = y + row * ROW_PITCH
-        order = ("p", "n") if row == 0 else ("n", "p")
-        units = []
-        for i in range(count):
-            side = order[i % 2]
-            x = left + (i + 1) * UNIT_PITCH
-            units.append((side, mos(core, "rf", x, y_row, drain="up")))
-        for x in (left, left + (slots - 1) * UNIT_PITCH):
-            tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
-            core.rect("m1", tie[0] - 0.08, y_row - 1.71, tie[0] + 0.22, tie[1])
-        ptap(core, left - 1.0, y_row - 2.4, -left + 1.0, y_row - 1.62)
-        core.rect("m1", -core.half_width, y_row - 2.3, core.half_width, y_row - 1.72)
+    xs = [left + (j + 1) * UNIT_PITCH for j in range(count)]
+    stubs = {terminal: {"p": [], "n": []} for terminal in ("g", "s", "out", "d1")}
 
-        for terminal, tracks, width in (("g", GATE_TRACKS, 0.5), ("s", SOURCE_TRACKS, 1.2),
-                                        ("d", DRAIN_TRACKS, 1.0)):
-            net = nets[terminal]
-            for side in ("p", "n"):
-                rank = 0 if net == "vcas" else order.index(side)
-                y_track = y_row + tracks[rank]
-                xs = []
-                for unit_side, stubs in units:
-                    if unit_side != side:
-                        continue
-                    for x_stub, y_stub in stubs[terminal]:
-                        stub(core, x_stub, y_stub, y_track)
-                        xs.append(x_stub)
-                core.track(net, side, min(xs) - 0.3, max(xs) + 0.3, y_track, width)
-    return per_row
+    for x, side in zip(xs, sides):
+        stubs["g"][side] += mos(core, "rf", x, y, drain="link", link=LINK - 0.75)["g"]
+        stubs["out"][side] += mos(core, "rf", x, y2, drain="up")["d"]
+    for x in (left, left + (slots - 1) * UNIT_PITCH):
+        tie = mos(core, "rf", x, y, dummy=True)["t"][0]
+        core.rect("m1", tie[0] - 0.08, y - 1.71, tie[0] + 0.22, tie[1])
+        mos(core, "rf", x, y2, dummy=True)
+    ptap(core, left - 1.0, y - 2.4, -left + 1.0, y - 1.62)
+    core.rect("m1", -core.half_width, y - 2.3, core.half_width, y - 1.72)
+
+    # shared taps: the source bars of a pair join between the units, a single unit taps its outer end
+    j = 0
+    while j < count:
+        side = sides[j]
+        if j + 1 < count and sides[j + 1] == side:
+            x0, x1, tap = xs[j] + 1.32, xs[j + 1], xs[j] + 1.66
+            j += 2
+        elif j == 0:
+            x0, x1, tap = xs[j] - 0.35, xs[j], xs[j] - 0.2
+            j += 1
+        else:
+            x0, x1, tap = xs[j] + 1.32, xs[j] + 1.67, xs[j] + 1.52
+            j += 1
+        for y_bar in (y, y2):
+            core.rect("m1", x0, y_bar - 1.05, x1, y_bar - 0.75)
+        core.rect("v1", tap - 0.095, y - 0.995, tap + 0.095, y - 0.805)
+        stubs["s"][side].append((tap, y - 0.75))
+        core.via(tap - 0.145, y2 - 1.045, tap + 0.145, y2 - 0.755, "m1", "m3")
+        core.rect("m2", tap - 0.145, y2 - 1.355, tap + 0.145, y2 - 0.755)
+        stubs["d1"][side].append((tap, y2 - 0.9))
+
+    tracks = {}
+    for terminal, offsets, width, base in (("g", GATE_TRACKS, 0.5, y), ("s", SOURCE_TRACKS, 1.3, y),
+                                           ("out", DRAIN_TRACKS, 1.0, y2), ("d1", D1_TRACKS, 0.3, y2)):
+        for side in ("p", "n"):
+            y_track = base + offsets[0 if side == first else 1]
+            taps = [x for x, _ in stubs[terminal][side]]
+            for x_stub, y_stub in stubs[terminal][side]:
+                if terminal == "d1":
+                    core.rect("m3", x_stub - 0.15, y_stub, x_stub + 0.15, y_track)
+                else:
+                    stub(core, x_stub, y_stub, y_track)
+            core.track(terminal, side, min(taps) - 0.3, max(taps) + 0.3, y_track, width)
+            if terminal == "d1":
+                tracks[side] = y_track
+
+    # vcas joins every M2 gate on one Metal2 line, out to both vcas straps
+    x0, x1 = core.straps["vcas", "p"][1], core.straps["vcas", "n"][1]
+    core.rect("m2", x0, y2 - 0.515, x1, y2 - 0.225)
+    core.strap("vcas", None, y2 - 0.515, y2 - 0.225, "m2", "m4")
+    return tracks
 
 
-def cn_array(core, y, vss_below, vss_above):
-    """Neutralization units, three to a row, in rows P N N P inside a ring of dummies.
+def cn_array(core, y, vss, d1_tracks):
+    """Neutralization units in rows P N N P of three inside a ring of dummies.
 
     Every unit of a P row has g_p on its top plate, a TopMetal1 strip that runs on to
-    the g_p strap. The xcn_p units have d1_n below, on a Metal3 line to the d1_n strap,
-    and the two shorted units at the row ends have g_p below as well. N rows mirror
-    this with g_n and d1_p. The row order follows the Thue-Morse sequence, so both
-    sides share one centroid.
+    the g_p strap. The centre unit is an xcn_p with d1_n below, on a Metal3 line to a
+    Metal4 drop that runs down to the d1_n track of the cascode stack below. The two
+    spares beside it and the ring units at the row ends have g_p below as well. N rows
+    mirror this with g_n and d1_p. The row order follows the Thue-Morse sequence, so
+    both sides share one centroid.
     """
     columns = CN_PER_ROW + 2
-    inner = [("n" if bin(i).count("1") % 2 else "p") for i in range(2 * CN_COUNT // CN_PER_ROW)]
+    inner = [("n" if bin(i).count("1") % 2 else "p") for i in range(2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW)]
+    if 2 * CN_COUNT != len(inner):
+        sys.exit("draw_core.py: the Cn array holds one unit at the centre of each inner row")
     kinds = ["ring"] + inner + ["ring"]
     rows = len(kinds)
     x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
     x_last = x_first + (columns - 1) * CN_PITCH
     left, right = x_first - CN_PLATE, x_last + CN_SIDE + CN_PLATE
+    drops = {"p": [], "n": []}
     for r, kind in enumerate(kinds):
         y0 = y + r * CN_ROW_PITCH
         yc = y0 + CN_SIDE / 2
@@ -401,21 +452,29 @@ def cn_array(core, y, vss_below, vss_above):
             # every plate on one Metal5 sheet, tied down beside the pair rows
             core.rect("m5", left, y0 - CN_PLATE, right, y0 + CN_SIDE + CN_PLATE)
             core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
-            tie = vss_below if r == 0 else vss_above
             for sign in (-1, 1):
                 x0, x1 = sorted((sign * CN_TIE, sign * (CN_TIE + 0.64)))
                 core.rect("m5", sign * right, yc - 0.41, x1 if sign > 0 else x0, yc + 0.41)
                 core.via(x0, yc - 0.41, x1, yc + 0.41, "m1", "m5")
-                core.rect("m1", x0, min(yc, tie), x1, max(yc, tie))
+                core.rect("m1", x0, vss, x1, yc)
             continue
-        side = kind
-        if side == "p":
+        drain = "n" if kind == "p" else "p"
+        x_drop = D1_DROP if drain == "n" else -D1_DROP
+        if kind == "p":
             strip[0] = left - CN_BAR
-            core.track("d1", "n", min(cn_xs) - 0.25, None, yc - 1.05, 0.9)
         else:
             strip[1] = right + CN_BAR
-            core.track("d1", "p", None, max(cn_xs) + 0.25, yc - 1.05, 0.9)
+        core.rect("m3", cn_xs[0], yc - 1.25, x_drop, yc - 0.85)
+        core.via(x_drop - 0.15, yc - 1.25, x_drop + 0.15, yc - 0.85, "m3", "m4")
+        drops[drain].append(yc - 0.85)
         core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
+
+    # d1 drops down to the stack below
+    for side, tops in drops.items():
+        x_drop = D1_DROP if side == "n" else -D1_DROP
+        y_track = d1_tracks[side]
+        core.rect("m4", x_drop - 0.15, y_track - 0.15, x_drop + 0.15, max(tops))
+        core.via(x_drop - 0.15, y_track - 0.15, x_drop + 0.15, y_track + 0.15, "m3", "m4")
 
     # one TopMetal1 bar a side joins its rows and runs out to the g strap at mid height
     y_first = y + CN_ROW_PITCH + CN_SIDE / 2
@@ -426,7 +485,7 @@ def cn_array(core, y, vss_below, vss_above):
         strap = core.straps["g", side][1]
         core.rect("tm1", strap, y_mid - 0.82, x0 if side == "p" else x1, y_mid + 0.82)
         core.strap("g", side, y_mid - 0.82, y_mid + 0.82, "m4", "tm1")
-    return y + rows * CN_ROW_PITCH
+    return y + rows * CN_ROW_PITCH - CN_ROW_PITCH + CN_SIDE + CN_PLATE
 
 
 def terminals(d, device, x, y, rotation=0):
@@ -577,18 +636,21 @@ def main():
     half_width = 100.0
     y_bias = 34.0
     y_m1 = 44.0
-    y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    cn_rows = 2 * CN_COUNT // CN_PER_ROW + 2
-    y_m2 = y_cn + cn_rows * CN_ROW_PITCH - SOURCE_TRACKS[1] + 1.5
-    y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    height = y_top + cdec_l + 5.0
+    y_stack = y_m1 + STACK_PITCH
+    y_cn = y_stack + LINK + DRAIN_TRACKS[1] + 2.5
+    cn_rows = 2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW + 2
+    y_top = y_cn + (cn_rows - 1) * CN_ROW_PITCH + CN_SIDE + CN_PLATE + 1.0
+    y_side = y_m1 + 2.0 + MIMS["cvb"][1] + 3.5 + MIMS["csense"][1] + 3.0
+    height = max(y_top, y_side) + cdec_l + 5.0
     core = Core(library, half_width, height)
 
     ring(core)
     track_y, y_vdd = bias_block(core, y_bias)
-    rf_block(core, y_m1, RF_UNITS["m1"], {"g": "g", "s": "s", "d": "d1"})
-    cn_array(core, y_cn, y_m1 + ROW_PITCH - 2.0, y_m2 - 2.0)
-    rf_block(core, y_m2, RF_UNITS["m2"], {"g": "vcas", "s": "d1", "d": "out"})
+    if RF_UNITS["m1"] != RF_UNITS["m2"]:
+        sys.exit("draw_core.py: every M1 unit needs its M2 unit above it")
+    cascode_stack(core, y_m1, RF_UNITS["m1"], "p")
+    d1_tracks = cascode_stack(core, y_stack, RF_UNITS["m1"], "n")
+    cn_array(core, y_cn, y_stack - 2.0, d1_tracks)
 
     for sign, side in ((-1, "p"), (1, "n")):
         # input capacitor: in on TopMetal1 at the bottom edge, g on its Metal5 plate
@@ -664,10 +726,10 @@ def main():
         to_ring(core, corner + (0.5 if sign > 0 else 0), cy + 1.0, cy + 1.5, sign)
         if sign < 0:
             tab = cx + cw + 0.85
-            core.rect("tm1", cx + cw - 2.0, cy + 8.0, tab + 1.64, cy + 9.64)
-            core.via(tab, cy + 8.0, tab + 1.64, cy + 9.64, "m3", "tm1")
-            core.rect("m3", tab, cy + 8.0, core.straps["vcas", "p"][1], cy + 9.64)
-            core.strap("vcas", "p", cy + 8.0, cy + 9.64)
+            core.rect("tm1", cx + cw - 2.0, cy + 2.0, tab + 1.64, cy + 3.64)
+            core.via(tab, cy + 2.0, tab + 1.64, cy + 3.64, "m3", "tm1")
+            core.rect("m3", tab, cy + 2.0, core.straps["vcas", "p"][1], cy + 3.64)
+            core.strap("vcas", "p", cy + 2.0, cy + 3.64)
         else:
             tab = 57.16
             core.rect("tm1", tab, cy + 8.0, cx + 2.0, cy + 9.64)

@@ -185,7 +185,7 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     r("poly", left, -0.52, right, -0.18)
     for c in drains:
         r("cont", c - 0.08, -0.45, c + 0.08, -0.29)
-        r("m1", c - 0.16, -0.55, c + 0.16, -0.19)
+        r("m1", c - 0.13, -0.545, c + 0.13, -0.195)
         if not dummy:
             r("v1", c - 0.095, -0.465, c + 0.095, -0.275)
     if pmos:
@@ -210,7 +210,7 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
         for c in sources + drains:
             r("m1", c - 0.08, height, c + 0.08, top)
         r("m1", sources[0] - 0.08, top - 0.3, sources[-1] + 0.08, top)
-        r("m1", drains[0] - 0.16, -0.75, drains[0] + 0.16, -0.55)
+        r("m1", drains[0] - 0.13, -0.75, drains[0] + 0.13, -0.545)
         return {"t": [(x + sources[0], y - sign * 1.05)]}
     if drain == "link":
         c = drains[0]
@@ -262,17 +262,17 @@ def ntap(d, x0, y0, x1, y1):
 
 UNIT_PITCH = 2.0
 LINK = 3.3                          # M2 unit above its M1 unit
-STACK_PITCH = 17.6
+STACK_PITCH = 19.6
 CN_PITCH = 3.65
 CN_ROW_PITCH = 5.0
 CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
 CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
 CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
-STRAPS = [("d1", 0.5, 1.0), ("out", 1.5, 1.5), ("vcas", 1.0, 1.0), ("s", 2.6, 1.0), ("g", 1.5, 1.0)]
+STRAPS = [("d1", 0.5, 1.0), ("out", 1.5, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0)]
 GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
 SOURCE_TRACKS = (-4.4, -6.9)
 DRAIN_TRACKS = (3.4, 5.4)           # above the M2 row
-D1_TRACKS = (-2.8, 1.0)             # from the M2 row: over the M1 units, over the M2 units
+D1_TRACKS = (-1.9, 1.0)             # from the M2 row: over the M1 units, over the M2 units
 D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
 
@@ -353,9 +353,9 @@ def cascode_stack(core, y, count, first):
     xs = [left + (j + 1) * UNIT_PITCH for j in range(count)]
     stubs = {terminal: {"p": [], "n": []} for terminal in ("g", "s", "out", "d1")}
 
-    for x, side in zip(xs, sides):
-        stubs["g"][side] += mos(core, "rf", x, y, drain="link", link=LINK - 0.75)["g"]
-        stubs["out"][side] += mos(core, "rf", x, y2, drain="up")["d"]
+    for x in xs:
+        mos(core, "rf", x, y, drain="link", link=LINK - 0.75)
+        mos(core, "rf", x, y2, drain="up")
     for x in (left, left + (slots - 1) * UNIT_PITCH):
         tie = mos(core, "rf", x, y, dummy=True)["t"][0]
         core.rect("m1", tie[0] - 0.08, y - 1.71, tie[0] + 0.22, tie[1])
@@ -363,25 +363,34 @@ def cascode_stack(core, y, count, first):
     ptap(core, left - 1.0, y - 2.4, -left + 1.0, y - 1.62)
     core.rect("m1", -core.half_width, y - 2.3, core.half_width, y - 1.72)
 
-    # shared taps: the source bars of a pair join between the units, a single unit taps its outer end
-    j = 0
-    while j < count:
-        side = sides[j]
-        if j + 1 < count and sides[j + 1] == side:
-            x0, x1, tap = xs[j] + 1.32, xs[j + 1], xs[j] + 1.66
-            j += 2
-        elif j == 0:
-            x0, x1, tap = xs[j] - 0.35, xs[j], xs[j] - 0.2
-            j += 1
+    # A pair joins its source bars between the units, where the source and d1 taps
+    # sit, and its gate and drain vias on Metal2, with one g and one out stub at
+    # the unit farther from the centre line. A single unit taps its outer end.
+    groups = []
+    for x, side in zip(xs, sides):
+        if groups and groups[-1][0] == side:
+            groups[-1][1].append(x)
         else:
-            x0, x1, tap = xs[j] + 1.32, xs[j] + 1.67, xs[j] + 1.52
-            j += 1
+            groups.append((side, [x]))
+    for side, members in groups:
+        first_x, last_x = members[0], members[-1]
+        if len(members) == 2:
+            x0, x1, tap = first_x + 1.32, last_x, first_x + 1.66
+        elif first_x < 0:
+            x0, x1, tap = first_x - 0.35, first_x, first_x - 0.2
+        else:
+            x0, x1, tap = first_x + 1.32, first_x + 1.67, first_x + 1.52
+        outer = (first_x if first_x < 0 else last_x) + 0.66
         for y_bar in (y, y2):
             core.rect("m1", x0, y_bar - 1.05, x1, y_bar - 0.75)
+        core.rect("m2", first_x + 0.53, y - 0.515, last_x + 0.79, y - 0.225)
+        core.rect("m2", first_x + 0.53, y2 + 2.255, last_x + 0.79, y2 + 2.545)
         core.rect("v1", tap - 0.095, y - 0.995, tap + 0.095, y - 0.805)
-        stubs["s"][side].append((tap, y - 0.75))
         core.via(tap - 0.145, y2 - 1.045, tap + 0.145, y2 - 0.755, "m1", "m3")
         core.rect("m2", tap - 0.145, y2 - 1.355, tap + 0.145, y2 - 0.755)
+        stubs["g"][side].append((outer, y - 0.225))
+        stubs["s"][side].append((tap, y - 0.75))
+        stubs["out"][side].append((outer, y2 + 2.545))
         stubs["d1"][side].append((tap, y2 - 0.9))
 
     tracks = {}
@@ -469,11 +478,13 @@ def cn_array(core, y, vss, d1_tracks):
         drops[drain].append(yc - 0.85)
         core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
 
-    # d1 drops down to the stack below
-    for side, tops in drops.items():
+    # d1 drops down to the stack below, both over the span of the two, so the halves stay mirror images
+    low = min(d1_tracks.values()) - 0.15
+    high = max(max(tops) for tops in drops.values())
+    for side in drops:
         x_drop = D1_DROP if side == "n" else -D1_DROP
         y_track = d1_tracks[side]
-        core.rect("m4", x_drop - 0.15, y_track - 0.15, x_drop + 0.15, max(tops))
+        core.rect("m4", x_drop - 0.15, low, x_drop + 0.15, high)
         core.via(x_drop - 0.15, y_track - 0.15, x_drop + 0.15, y_track + 0.15, "m3", "m4")
 
     # one TopMetal1 bar a side joins its rows and runs out to the g strap at mid height

@@ -233,6 +233,46 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     return stubs
 
 
+def cascode_mos(d, device, x, y):
+    """An M2 unit: its sources join in a bar under the fingers, its gate strap lies above them.
+
+    The drain is tapped halfway up its strip by a via stack to Metal4, so the gap
+    under the unit holds d1 alone. Returns the Metal4 drain stubs.
+    """
+    cell = d.library[device]
+    height = max(b[1][1] for b in shapes(cell, "activ"))
+    strips = sorted(set(round((b[0][0] + b[1][0]) / 2, 3) for b in shapes(cell, "m1")
+                        if abs(b[1][1] - height) < 1e-6 and abs(b[0][1]) < 1e-6))
+    gates = shapes(cell, "poly")
+    sources, drains = strips[0::2], strips[1::2]
+    d.place(device, x, y)
+
+    def r(layer, x0, y0, x1, y1):
+        d.rect(layer, x + x0, y + y0, x + x1, y + y1)
+
+    # gate strap and contacts above the fingers
+    top = height + 0.18
+    r("poly", min(gates[0][0][0], drains[0] - 0.15), top, max(gates[-1][1][0], drains[-1] + 0.15), top + 0.34)
+    for c in drains:
+        r("cont", c - 0.08, top + 0.11, c + 0.08, top + 0.27)
+        r("m1", c - 0.13, top + 0.015, c + 0.13, top + 0.365)
+        r("v1", c - 0.095, top + 0.095, c + 0.095, top + 0.285)
+
+    # sources down to the bar
+    for c in sources:
+        r("m1", c - 0.08, -0.48, c + 0.08, 0)
+    r("m1", sources[0] - 0.15, -0.48, sources[-1] + 0.15, -0.18)
+
+    # drains: Metal2 and Metal3 pads long enough for their minimum area
+    stubs = []
+    for c in drains:
+        d.via(x + c - 0.145, y + 0.35, x + c + 0.145, y + 0.64, "m1", "m4")
+        r("m2", c - 0.145, 0.25, c + 0.145, 0.75)
+        r("m3", c - 0.145, 0.25, c + 0.145, 0.75)
+        stubs.append((x + c, y + 0.35))
+    return stubs
+
+
 def stub(d, x, y_top, y_bus, width=0.26):
     """M2 stub from a device terminal down (or up) to an M3 track, with Via2 at the track."""
     d.rect("m2", x - width / 2, y_top, x + width / 2, y_bus - 0.145 if y_bus < y_top else y_bus + 0.145)
@@ -261,7 +301,7 @@ def ntap(d, x0, y0, x1, y1):
 # every strap of a p net has its mirror image carrying the n net.
 
 UNIT_PITCH = 2.0
-LINK = 3.3                          # M2 unit above its M1 unit
+LINK = 2.66                         # M2 unit above its M1 unit
 STACK_PITCH = 19.6
 CN_PITCH = 3.65
 CN_ROW_PITCH = 5.0
@@ -272,7 +312,7 @@ STRAPS = [("d1", 0.5, 1.0), ("out", 1.5, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.
 GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
 SOURCE_TRACKS = (-4.4, -6.9)
 DRAIN_TRACKS = (3.4, 5.4)           # above the M2 row
-D1_TRACKS = (-1.9, 1.0)             # from the M2 row: over the M1 units, over the M2 units
+D1_TRACKS = (-1.26, 1.25)           # from the M2 row: over the M1 units, over the M2 units
 D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
 
@@ -354,18 +394,20 @@ def cascode_stack(core, y, count, first):
     stubs = {terminal: {"p": [], "n": []} for terminal in ("g", "s", "out", "d1")}
 
     for x in xs:
-        mos(core, "rf", x, y, drain="link", link=LINK - 0.75)
-        mos(core, "rf", x, y2, drain="up")
+        mos(core, "rf", x, y, drain="link", link=LINK - 0.18)
+        cascode_mos(core, "rf", x, y2)
+    # the M2 dummies are flipped, so their gate straps lie above the fingers as well
     for x in (left, left + (slots - 1) * UNIT_PITCH):
         tie = mos(core, "rf", x, y, dummy=True)["t"][0]
         core.rect("m1", tie[0] - 0.08, y - 1.71, tie[0] + 0.22, tie[1])
-        mos(core, "rf", x, y2, dummy=True)
+        mos(core, "rf", x, y2 + FINGER_W, dummy=True, flip=True)
     ptap(core, left - 1.0, y - 2.4, -left + 1.0, y - 1.62)
     core.rect("m1", -core.half_width, y - 2.3, core.half_width, y - 1.72)
 
     # A pair joins its source bars between the units, where the source and d1 taps
-    # sit, and its gate and drain vias on Metal2, with one g and one out stub at
-    # the unit farther from the centre line. A single unit taps its outer end.
+    # sit, its gate vias on Metal2 and its drain stacks on Metal4, with one g and
+    # one out stub at the unit farther from the centre line. A single unit taps
+    # its outer end.
     groups = []
     for x, side in zip(xs, sides):
         if groups and groups[-1][0] == side:
@@ -381,17 +423,17 @@ def cascode_stack(core, y, count, first):
         else:
             x0, x1, tap = first_x + 1.32, first_x + 1.67, first_x + 1.52
         outer = (first_x if first_x < 0 else last_x) + 0.66
-        for y_bar in (y, y2):
-            core.rect("m1", x0, y_bar - 1.05, x1, y_bar - 0.75)
+        core.rect("m1", x0, y - 1.05, x1, y - 0.75)
+        core.rect("m1", x0, y2 - 0.48, x1, y2 - 0.18)
         core.rect("m2", first_x + 0.53, y - 0.515, last_x + 0.79, y - 0.225)
-        core.rect("m2", first_x + 0.53, y2 + 2.255, last_x + 0.79, y2 + 2.545)
+        core.rect("m4", first_x + 0.515, y2 + 0.35, last_x + 0.805, y2 + 0.64)
         core.rect("v1", tap - 0.095, y - 0.995, tap + 0.095, y - 0.805)
-        core.via(tap - 0.145, y2 - 1.045, tap + 0.145, y2 - 0.755, "m1", "m3")
-        core.rect("m2", tap - 0.145, y2 - 1.355, tap + 0.145, y2 - 0.755)
+        core.via(tap - 0.145, y2 - 0.475, tap + 0.145, y2 - 0.185, "m1", "m3")
+        core.rect("m2", tap - 0.145, y2 - 0.78, tap + 0.145, y2 - 0.185)
         stubs["g"][side].append((outer, y - 0.225))
         stubs["s"][side].append((tap, y - 0.75))
-        stubs["out"][side].append((outer, y2 + 2.545))
-        stubs["d1"][side].append((tap, y2 - 0.9))
+        stubs["out"][side].append((outer, y2 + 0.35))
+        stubs["d1"][side].append((tap, y2 - 0.33))
 
     tracks = {}
     for terminal, offsets, width, base in (("g", GATE_TRACKS, 0.5, y), ("s", SOURCE_TRACKS, 1.3, y),
@@ -402,6 +444,9 @@ def cascode_stack(core, y, count, first):
             for x_stub, y_stub in stubs[terminal][side]:
                 if terminal == "d1":
                     core.rect("m3", x_stub - 0.15, y_stub, x_stub + 0.15, y_track)
+                elif terminal == "out":
+                    core.rect("m4", x_stub - 0.15, y_stub, x_stub + 0.15, y_track + 0.15)
+                    core.via(x_stub - 0.15, y_track - 0.15, x_stub + 0.15, y_track + 0.15, "m3", "m4")
                 else:
                     stub(core, x_stub, y_stub, y_track)
             core.track(terminal, side, min(taps) - 0.3, max(taps) + 0.3, y_track, width)
@@ -410,8 +455,9 @@ def cascode_stack(core, y, count, first):
 
     # vcas joins every M2 gate on one Metal2 line, out to both vcas straps
     x0, x1 = core.straps["vcas", "p"][1], core.straps["vcas", "n"][1]
-    core.rect("m2", x0, y2 - 0.515, x1, y2 - 0.225)
-    core.strap("vcas", None, y2 - 0.515, y2 - 0.225, "m2", "m4")
+    y_vcas = y2 + FINGER_W + 0.37
+    core.rect("m2", x0, y_vcas - 0.145, x1, y_vcas + 0.145)
+    core.strap("vcas", None, y_vcas - 0.145, y_vcas + 0.145, "m2", "m4")
     return tracks
 
 
@@ -736,11 +782,12 @@ def main():
         core.via(corner, cy + 1.0, corner + 0.5, cy + 1.5, "m3", "m5")
         to_ring(core, corner + (0.5 if sign > 0 else 0), cy + 1.0, cy + 1.5, sign)
         if sign < 0:
+            # the tab runs to the vcas strap under the first M2 row, clear of its vcas line
             tab = cx + cw + 0.85
-            core.rect("tm1", cx + cw - 2.0, cy + 2.0, tab + 1.64, cy + 3.64)
-            core.via(tab, cy + 2.0, tab + 1.64, cy + 3.64, "m3", "tm1")
-            core.rect("m3", tab, cy + 2.0, core.straps["vcas", "p"][1], cy + 3.64)
-            core.strap("vcas", "p", cy + 2.0, cy + 3.64)
+            core.rect("tm1", cx + cw - 2.0, cy + 0.6, tab + 1.64, cy + 2.24)
+            core.via(tab, cy + 0.6, tab + 1.64, cy + 2.24, "m3", "tm1")
+            core.rect("m3", tab, cy + 0.6, core.straps["vcas", "p"][1], cy + 2.24)
+            core.strap("vcas", "p", cy + 0.6, cy + 2.24)
         else:
             tab = 57.16
             core.rect("tm1", tab, cy + 8.0, cx + 2.0, cy + 9.64)

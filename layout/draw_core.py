@@ -302,16 +302,16 @@ def ntap(d, x0, y0, x1, y1):
 
 UNIT_PITCH = 2.0
 LINK = 2.66                         # M2 unit above its M1 unit
-STACK_PITCH = 19.6
+STACK_PITCH = 21.2
 CN_PITCH = 3.65
 CN_ROW_PITCH = 5.0
 CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
 CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
 CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
-STRAPS = [("d1", 0.5, 1.0), ("out", 1.5, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0)]
+STRAPS = [("d1", 0.5, 1.0), ("out", 2.6, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0)]
 GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
-SOURCE_TRACKS = (-4.4, -6.9)
-DRAIN_TRACKS = (3.4, 5.4)           # above the M2 row
+SOURCE_TRACKS = (-4.6, -7.9)
+DRAIN_TRACKS = (3.4, 6.0)           # above the M2 row
 D1_TRACKS = (-1.26, 1.25)           # from the M2 row: over the M1 units, over the M2 units
 D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
@@ -437,7 +437,7 @@ def cascode_stack(core, y, count, first):
 
     tracks = {}
     for terminal, offsets, width, base in (("g", GATE_TRACKS, 0.5, y), ("s", SOURCE_TRACKS, 1.3, y),
-                                           ("out", DRAIN_TRACKS, 1.0, y2), ("d1", D1_TRACKS, 0.3, y2)):
+                                           ("out", DRAIN_TRACKS, 1.3, y2), ("d1", D1_TRACKS, 0.3, y2)):
         for side in ("p", "n"):
             y_track = base + offsets[0 if side == first else 1]
             taps = [x for x, _ in stubs[terminal][side]]

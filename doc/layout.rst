@@ -13,7 +13,7 @@ and then writes build/gds/moina_core.gds. ``make gds`` runs it, and
 Floorplan
 ---------
 
-The core is 200 by 194.2 um (38,840 um2). The p side lies left of the centre
+The core is 200 by 167.8 um (33,562 um2). The p side lies left of the centre
 line and the n side right of it, and every strap of a p net has its mirror
 image carrying the n net. From the bottom edge up:
 
@@ -22,36 +22,85 @@ image carrying the n net. From the bottom edge up:
   with its Metal3 channel below it and the iref and en pins at the bottom
   edge. Its first devices are the replica stack (xm1r, xm2r, xmns, xm2c),
   drawn with the same unit and orientation as M1 and M2, between dummies.
-- The input pair is two rows of w=4u ng=2 units at a 2 um pitch. The p and n
-  units alternate, and the second row starts with the other side, so the two
-  rows form a checkerboard whose sides share one centroid. A dummy with gate,
-  source and drain on vss ends each row.
-- The neutralization array is a ring of dummy units around eight rows of
-  two units, in the order P N N P N P P N (the Thue-Morse sequence), so both
-  sides share one centroid and each meets the ring rows once. The xcn_p units
-  of a P row have g_p on their TopMetal1 strip and d1_n below, and an N row
-  mirrors this. The centre column holds the two spares and six shorted units,
-  and the ring units at the ends of each inner row are shorted on the row's
-  gate net, so every unit sees the same neighbours.
-- The cascode pair is drawn like the input pair, with vcas on one gate track.
-- The tank trim MIMs and the load resistors sit above the cascode pair, and
-  out_p and out_n leave at the top edge on Metal4. The two supply decoupling
-  MIMs fill the top corners under the TopMetal2 vdd rail, each above its
-  damping rppd. cvcas and cvb sit beside the pairs, and the gate bias
-  resistors Rb run up beside the straps.
+- Two cascode stacks hold the input and cascode pairs. Each stack is a row of
+  M1 units with the row of their M2 units right above it.
+- The neutralization array sits above the upper stack, on the centre line.
+- The load resistors stand above the stacks, and out_p and out_n leave at the
+  top edge on Metal4. The two supply decoupling MIMs fill the top corners
+  under the TopMetal2 vdd rail, each above its damping rppd. cvcas, cvb and
+  csense sit beside the stacks, and the gate bias resistors Rb run up beside
+  the straps.
 
-Every row of transistors carries its own substrate-tie stripe, and a tie ring
-with Metal1 to Metal3 over it runs round the core as vss.
+Cascode stacks
+--------------
+
+Every unit is a w=4u ng=2 device at a 2 um pitch. The drain strip of each M1
+unit rises on Metal1 into the source bar of the M2 unit 2.66 um above it, so
+d1 of a unit is a 0.5 um link and one bar between the two rows. The M2 units
+are drawn with their gate strap above the fingers, and their drain is tapped
+low on its strip by a via stack to Metal4. Nothing but d1 then lies between
+the rows.
+
+A row holds 13 units of each side, a single unit at each end and pairs of one
+side between them. The lower stack reads P NN PP ... PP N from the left and
+the upper stack the same with the sides swapped, so the two sides share one
+centroid. Unit j and its mirror image always belong to opposite sides, which
+keeps the halves mirror images and needs a count of 2 mod 4 a row. A dummy
+with gate, source and drain on vss ends each row, and a substrate-tie stripe
+runs under each M1 row.
+
+The two units of a pair join their source bars and their d1 bars in the gap
+between them, where the source tap and the d1 tap sit. Their gates join on a
+Metal2 bridge and their drains on a Metal4 bridge, each with one stub at the
+unit farther from the centre line. The M2 gates of a whole row share one
+Metal2 line, which runs out to both vcas straps.
 
 Wiring
 ------
 
-Each unit ends its drain, gate and source in Metal2 stubs, which drop onto
-Metal3 tracks running along the row. The tracks run out to vertical Metal4
-straps beside the rows, in this order from the centre out: out, d1, g, s and
-vcas. Row 1 takes the tracks of the two sides in the opposite order to row 0,
-so each side's stubs add up to the same length. The source tracks are 1.2 um
-wide and the s straps 3 um, for the 2.3 mA of each side.
+The stubs drop onto horizontal tracks, which run out to vertical Metal4
+straps beside the rows. The first side of a stack takes the nearer g, s and
+out tracks and the d1 track over the M1 units, and the other stack swaps
+them, so each side's wiring adds up to the same length.
+
+=====  =======  =======  ==================================================
+Net    Layer    Width    Place
+=====  =======  =======  ==================================================
+g      Metal3   0.5 um   1.2 and 2.7 um below the M1 row
+s      Metal3   1.3 um   4.6 and 7.9 um below the M1 row
+d1     Metal3   0.3 um   one over the M1 units, one over the M2 units
+vcas   Metal2   0.29 um  over the M2 gate straps
+out    Metal3   1.3 um   3.4 and 6.0 um above the M2 row
+=====  =======  =======  ==================================================
+
+The straps run in this order from the centre out: d1 (0.5 um), out (2.6 um),
+s (2.6 um), vcas (1.0 um) and g (1.5 um). Each is drawn over the span of both
+sides. The s and out nets carry 2.5 mA a side, half of it in each stack, so
+their tracks and straps are sized at 1 mA/um. The d1 tracks only join the
+units of a side and carry no current of their own, so they are thin, and
+the d1 straps only join the two stacks. The d1 tracks of the two sides run
+2.5 um apart, one over each row of a stack.
+
+Neutralization array
+--------------------
+
+The array is a ring of dummy units around four rows of three, in the order
+P N N P, so both sides share one centroid. Every unit of a P row has g_p on
+its TopMetal1 strip, and one bar a side joins the strips of its rows and runs
+out to the g strap. The centre unit of a P row is an xcn_p with d1_n on its
+Metal5 plate, on a Metal3 line to a Metal4 drop at x = 12 um that runs down to
+the d1_n track of the upper stack. The two spares beside it join their plates
+to the ring unit at the row end, which TopVia1 ties to the strip. N rows
+mirror this with g_n, d1_p and a drop at x = -12 um. Both drops span the same
+height. The ring rows are tied to vss on Metal1 down to the upper stack's tie
+stripe.
+
+LVS drops every unit whose two plates sit on one net. The four spares a side
+and the ring units at the ends of the inner rows therefore pass as shorted
+dummies, while a unit with a floating plate fails LVS.
+
+Ports
+-----
 
 =========  ============  ==========================================
 Port       Layer         Place
@@ -65,6 +114,9 @@ vdd        TopMetal2     the rail along the top
 vss        Metal1        the tie ring
 =========  ============  ==========================================
 
+The probe nets g_p, g_n, d1_p, d1_n and vcas are labelled on their Metal4
+straps, and sense and ncas on their Metal3 tracks in the bias channel.
+
 Device table
 ------------
 
@@ -75,17 +127,102 @@ of the schematic is followed by editing the table and running ``make gds``.
 Table entry     Schematic
 ==============  ==================================================
 RF_UNITS m1     instances a side of xm1p_* and xm1n_*
-RF_UNITS m2     instances a side of xm2p_* and xm2n_*
+RF_UNITS m2     instances a side of xm2p_* and xm2n_*, equal to m1
 FINGER_W        w/ng of every RF instance (also xm1r, xm2r, xmns, xm2c)
 FINGERS         ng of every RF instance
 GATE_L          l of every RF instance
 CN_SIDE         w and l of xcn_* (units, spares and dummies)
-CN_COUNT        units a side, xcn_p1..8 and xcn_n1..8
-MIMS            w and l of xcin, xct, xcvcas, xcvb and xcdec
-RESISTORS       kind (rppd or rsil), w and l of xrb, xrl, xrcas, xrdec
+CN_COUNT        units a side, xcn_p1..2 and xcn_n1..2
+CN_SPARES       spares a side, xcn_p_spare1..4 and xcn_n_spare1..4
+MIMS            w and l of xcin, xcvcas, xcvb, xcsense and xcdec
+RESISTORS       kind (rppd or rsil), w and l of xrb, xrl, xrlp, xrcas, xrdec
 BIAS_MOS        kind, w, l and ng of the other bias devices
 ==============  ==================================================
 
-The straps move out with the longer of the two pairs. The array has CN_COUNT
-rows of two units, and its centroids coincide exactly when CN_COUNT is a power
-of two from four up.
+The array holds one unit at the centre of each inner row, so CN_COUNT must
+equal half the number of inner rows, and the script stops otherwise.
+
+Wiring capacitance
+------------------
+
+The table gives the capacitance on each p net of the pair, from Magic's
+netlist of ``make extracted`` (build/extracted/moina_core.spice) with every
+capacitor summed per pair of nets. The n nets agree within 2.5 fF. The
+remainder on g_p is mostly 3.2 fF to in_p at the edge of the Cin plate.
+
+.. list-table:: Capacitance a side in fF, p nets
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - vss
+     - vcas
+     - g_p
+     - s_p
+     - d1_p
+     - out_p
+     - g_n
+     - s_n
+     - d1_n
+     - out_n
+   * - g_p
+     - 80.4
+     - 44.0
+     - 3.0
+     -
+     - 9.2
+     - 4.0
+     - 1.1
+     - 8.7
+     - 3.2
+     - 3.4
+     - 0.0
+   * - d1_p
+     - 59.5
+     - 9.5
+     - 2.4
+     - 4.0
+     - 13.7
+     -
+     - 16.4
+     - 3.5
+     - 0.3
+     - 6.3
+     - 3.3
+   * - s_p
+     - 58.7
+     - 20.1
+     - 2.7
+     - 9.2
+     -
+     - 13.7
+     - 1.3
+     - 3.0
+     - 7.5
+     - 0.3
+     - 0.6
+   * - out_p
+     - 52.7
+     - 17.6
+     - 4.7
+     - 1.1
+     - 1.3
+     - 16.4
+     -
+     - 0.0
+     - 0.0
+     - 3.3
+     - 7.1
+
+Most of what d1 couples to s and out sits inside the units, where the PCell's
+source and drain strips run 0.35 um apart over the whole finger. The previous
+drawing, with the array between the M1 and M2 rows, carried 105 fF on d1_p
+(32 fF to vss and 26 fF to d1_n), 72 fF on s_p, 83 fF on g_p and 38 fF on
+out_p. The out nets now carry more because their straps reach down to the
+lower stack.
+
+On the extracted core (own netlist) the noise bench gives NF 2.65 dB at tt,
+3.25 dB at ss_hot and 3.39 dB at ff_hot, against 2.95, 3.60 and 3.74 dB with
+the previous drawing. At tt the ac bench gives S11 -16.6 dB and a gain of
+18.2 to 18.8 dB peaking at 5.51 GHz, against -15.6 dB and 17.3 to 18.1 dB
+peaking at 5.62 GHz before, since the heavier out nodes pull the tank down.

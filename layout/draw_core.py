@@ -155,13 +155,12 @@ def shapes(cell, layer):
 # Every MOS is the kit's PCell with straps added below and above its fingers.
 # A poly strap below the fingers joins the gates, with one contact under each
 # drain strip. The sources run down to an M1 bar under the strap. The drains
-# join in an M1 bar above the fingers that returns down the right side (bias
-# rows), rise to a via at the top (M2 units) or rise on Metal1 to the source
-# bar of the unit above (M1 units, drain="link" with the link's top). Each
-# terminal ends in an M2 stub whose top end is returned, so a channel below can
-# pick it up. RF units leave their sources to the row, which taps them between
-# units of the same side. A flipped device is mirrored about its bottom edge,
-# so its stubs face up.
+# either join in an M1 bar above the fingers that returns down the right side
+# (bias rows), or rise on Metal1 into the source bar of the M2 unit above (M1
+# units, drain="link" with the link's top). Each terminal ends in an M2 stub
+# whose top end is returned, so a channel below can pick it up. M1 units leave
+# their sources to the row, which taps them between units of the same side. A
+# flipped device is mirrored about its bottom edge, so its stubs face up.
 
 def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     cell = d.library[device]
@@ -216,28 +215,22 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
         c = drains[0]
         r("m1", c - 0.08, height, c + 0.08, link)
         return stubs
-    if drain == "up":
-        c = drains[0]
+    for c in drains:
         r("m1", c - 0.08, height, c + 0.08, top)
-        r("m1", c - 0.145, height + 0.2, c + 0.145, top)
-        r("v1", c - 0.095, height + 0.305, c + 0.095, height + 0.495)
-        stubs["d"] = [(x + c, y + sign * (height + 0.255))]
-    else:
-        for c in drains:
-            r("m1", c - 0.08, height, c + 0.08, top)
-        edge = width + 0.22
-        r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
-        r("m1", edge, -1.5, edge + 0.3, top)
-        r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
-        stubs["d"] = [(x + edge + 0.15, y - sign * 1.15)]
+    edge = width + 0.22
+    r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
+    r("m1", edge, -1.5, edge + 0.3, top)
+    r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
+    stubs["d"] = [(x + edge + 0.15, y - sign * 1.15)]
     return stubs
 
 
 def cascode_mos(d, device, x, y):
     """An M2 unit: its sources join in a bar under the fingers, its gate strap lies above them.
 
-    The drain is tapped halfway up its strip by a via stack to Metal4, so the gap
-    under the unit holds d1 alone. Returns the Metal4 drain stubs.
+    The gap under the unit then holds d1 alone. The drain is tapped low on its
+    strip by a via stack to Metal4, under the d1 track that crosses the unit.
+    Returns the Metal4 drain stubs.
     """
     cell = d.library[device]
     height = max(b[1][1] for b in shapes(cell, "activ"))
@@ -263,7 +256,7 @@ def cascode_mos(d, device, x, y):
         r("m1", c - 0.08, -0.48, c + 0.08, 0)
     r("m1", sources[0] - 0.15, -0.48, sources[-1] + 0.15, -0.18)
 
-    # drains: Metal2 and Metal3 pads long enough for their minimum area
+    # drain via stack, its Metal2 and Metal3 pads grown to their minimum area
     stubs = []
     for c in drains:
         d.via(x + c - 0.145, y + 0.35, x + c + 0.145, y + 0.64, "m1", "m4")

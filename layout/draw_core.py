@@ -14,19 +14,22 @@ FINGER_W = 2.0
 FINGERS = 2
 GATE_L = 0.13
 CN_SIDE = 2.15                      # xcn_* unit, w = l
-CN_COUNT = 8                        # units a side, plus one spare a side
+CN_COUNT = 2                        # units a side, xcn_p1..2 and xcn_n1..2
+CN_SPARES = 4                       # a side, both plates on the gate
+CN_PER_ROW = 3
 MIMS = {                            # w, l
     "cin": (36.5, 36.5),
-    "ct": (15.5, 15.5),
     "cvcas": (36.5, 36.5),
     "cvb": (25.8, 25.8),
+    "csense": (25.8, 25.8),
     "cdec": (57.7, 57.7),
 }
 RESISTORS = {                       # kind, w, l
     "rb": ("rppd", 0.5, 40.0),
-    "rl": ("rppd", 2.0, 3.5),
-    "rcas": ("rppd", 1.0, 11.0),
-    "rdec": ("rppd", 7.0, 0.5),
+    "rl": ("rsil", 1.0, 37.7),
+    "rlp": ("rppd", 2.0, 1.44),
+    "rcas": ("rppd", 1.0, 10.0),
+    "rdec": ("rppd", 5.0, 0.5),
 }
 BIAS_MOS = {                        # kind, w, l, ng
     "mninv": ("nmos", 1.0, 0.13, 1),
@@ -36,8 +39,11 @@ BIAS_MOS = {                        # kind, w, l, ng
     "mpinv": ("pmos", 2.0, 0.13, 1),
     "mpsw": ("pmos", 10.0, 0.13, 5),
     "mpoff": ("pmos", 2.0, 0.13, 1),
-    "mpd": ("pmos", 20.0, 0.5, 4),
-    "mpm": ("pmos", 20.0, 0.5, 4),
+    "mpstart": ("pmos", 1.0, 1.0, 1),
+    "mpd": ("pmos", 40.0, 1.0, 8),
+    "mpm": ("pmos", 40.0, 1.0, 8),
+    "mpu": ("pmos", 16.0, 1.0, 4),
+    "mpsh": ("pmos", 20.0, 0.13, 4),
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -149,11 +155,14 @@ def shapes(cell, layer):
 # Every MOS is the kit's PCell with straps added below and above its fingers.
 # A poly strap below the fingers joins the gates, with one contact under each
 # drain strip. The sources run down to an M1 bar under the strap. The drains
-# either rise to a via at the top (RF rows) or join in an M1 bar above the
-# fingers that returns down the right side (bias row). Each terminal ends in
-# an M2 stub whose top end is returned, so a channel below can pick it up.
+# either join in an M1 bar above the fingers that returns down the right side
+# (bias rows), or rise on Metal1 into the source bar of the M2 unit above (M1
+# units, drain="link" with the link's top). Each terminal ends in an M2 stub
+# whose top end is returned, so a channel below can pick it up. M1 units leave
+# their sources to the row, which taps them between units of the same side. A
+# flipped device is mirrored about its bottom edge, so its stubs face up.
 
-def mos(d, device, x, y, drain="side", dummy=False):
+def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     cell = d.library[device]
     active = max(shapes(cell, "activ"), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     width, height = active[1][0], active[1][1]
@@ -163,10 +172,11 @@ def mos(d, device, x, y, drain="side", dummy=False):
     gates = shapes(cell, "poly")
     pmos = bool(shapes(cell, "nwell"))
     sources, drains = strips[0::2], strips[1::2]
-    d.place(device, x, y)
+    sign = -1 if flip else 1
+    d.place(device, x, y, x_reflection=flip)
 
     def r(layer, x0, y0, x1, y1):
-        d.rect(layer, x + x0, y + y0, x + x1, y + y1)
+        d.rect(layer, x + x0, y + sign * y0, x + x1, y + sign * y1)
 
     # gate strap and contacts
     left = min(gates[0][0][0], drains[0] - 0.15)
@@ -174,7 +184,7 @@ def mos(d, device, x, y, drain="side", dummy=False):
     r("poly", left, -0.52, right, -0.18)
     for c in drains:
         r("cont", c - 0.08, -0.45, c + 0.08, -0.29)
-        r("m1", c - 0.16, -0.55, c + 0.16, -0.19)
+        r("m1", c - 0.13, -0.545, c + 0.13, -0.195)
         if not dummy:
             r("v1", c - 0.095, -0.465, c + 0.095, -0.275)
     if pmos:
@@ -186,16 +196,12 @@ def mos(d, device, x, y, drain="side", dummy=False):
     for c in sources:
         r("m1", c - 0.08, -1.05, c + 0.08, 0)
     r("m1", sources[0] - 0.15, -1.05, sources[-1] + 0.15, -0.75)
-    stubs = {"g": [(x + drains[0], y - 0.225)]}
-    source_taps = sources[:1]
-    if drain == "up":
-        # RF rows tap the sources left of the device, away from the gate stub
-        r("m1", sources[0] - 0.5, -1.05, sources[0], -0.75)
-        source_taps = [sources[0] - 0.35]
+    stubs = {"g": [(x + drains[0], y - sign * 0.225)]}
+    source_taps = sources[:1] if drain == "side" else []
     if not dummy:
         for c in source_taps:
             r("v1", c - 0.095, -0.995, c + 0.095, -0.805)
-        stubs["s"] = [(x + c, y - 0.75) for c in source_taps]
+        stubs["s"] = [(x + c, y - sign * 0.75) for c in source_taps]
 
     # drains
     top = height + 0.6
@@ -203,22 +209,60 @@ def mos(d, device, x, y, drain="side", dummy=False):
         for c in sources + drains:
             r("m1", c - 0.08, height, c + 0.08, top)
         r("m1", sources[0] - 0.08, top - 0.3, sources[-1] + 0.08, top)
-        r("m1", drains[0] - 0.16, -0.75, drains[0] + 0.16, -0.55)
-        return {"t": [(x + sources[0], y - 1.05)]}
-    if drain == "up":
+        r("m1", drains[0] - 0.13, -0.75, drains[0] + 0.13, -0.545)
+        return {"t": [(x + sources[0], y - sign * 1.05)]}
+    if drain == "link":
         c = drains[0]
+        r("m1", c - 0.08, height, c + 0.08, link)
+        return stubs
+    for c in drains:
         r("m1", c - 0.08, height, c + 0.08, top)
-        r("m1", c - 0.145, height + 0.2, c + 0.145, top)
-        r("v1", c - 0.095, height + 0.305, c + 0.095, height + 0.495)
-        stubs["d"] = [(x + c, y + height + 0.255)]
-    else:
-        for c in drains:
-            r("m1", c - 0.08, height, c + 0.08, top)
-        edge = width + 0.22
-        r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
-        r("m1", edge, -1.5, edge + 0.3, top)
-        r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
-        stubs["d"] = [(x + edge + 0.15, y - 1.15)]
+    edge = width + 0.22
+    r("m1", drains[0] - 0.08, top - 0.3, edge + 0.3, top)
+    r("m1", edge, -1.5, edge + 0.3, top)
+    r("v1", edge + 0.055, -1.395, edge + 0.245, -1.205)
+    stubs["d"] = [(x + edge + 0.15, y - sign * 1.15)]
+    return stubs
+
+
+def cascode_mos(d, device, x, y):
+    """An M2 unit: its sources join in a bar under the fingers, its gate strap lies above them.
+
+    The gap under the unit then holds d1 alone. The drain is tapped low on its
+    strip by a via stack to Metal4, under the d1 track that crosses the unit.
+    Returns the Metal4 drain stubs.
+    """
+    cell = d.library[device]
+    height = max(b[1][1] for b in shapes(cell, "activ"))
+    strips = sorted(set(round((b[0][0] + b[1][0]) / 2, 3) for b in shapes(cell, "m1")
+                        if abs(b[1][1] - height) < 1e-6 and abs(b[0][1]) < 1e-6))
+    gates = shapes(cell, "poly")
+    sources, drains = strips[0::2], strips[1::2]
+    d.place(device, x, y)
+
+    def r(layer, x0, y0, x1, y1):
+        d.rect(layer, x + x0, y + y0, x + x1, y + y1)
+
+    # gate strap and contacts above the fingers
+    top = height + 0.18
+    r("poly", min(gates[0][0][0], drains[0] - 0.15), top, max(gates[-1][1][0], drains[-1] + 0.15), top + 0.34)
+    for c in drains:
+        r("cont", c - 0.08, top + 0.11, c + 0.08, top + 0.27)
+        r("m1", c - 0.13, top + 0.015, c + 0.13, top + 0.365)
+        r("v1", c - 0.095, top + 0.095, c + 0.095, top + 0.285)
+
+    # sources down to the bar
+    for c in sources:
+        r("m1", c - 0.08, -0.48, c + 0.08, 0)
+    r("m1", sources[0] - 0.15, -0.48, sources[-1] + 0.15, -0.18)
+
+    # drain via stack, its Metal2 and Metal3 pads grown to their minimum area
+    stubs = []
+    for c in drains:
+        d.via(x + c - 0.145, y + 0.35, x + c + 0.145, y + 0.64, "m1", "m4")
+        r("m2", c - 0.145, 0.25, c + 0.145, 0.75)
+        r("m3", c - 0.145, 0.25, c + 0.145, 0.75)
+        stubs.append((x + c, y + 0.35))
     return stubs
 
 
@@ -250,12 +294,19 @@ def ntap(d, x0, y0, x1, y1):
 # every strap of a p net has its mirror image carrying the n net.
 
 UNIT_PITCH = 2.0
-ROW_PITCH = 13.6
+LINK = 2.66                         # M2 unit above its M1 unit
+STACK_PITCH = 21.2
 CN_PITCH = 3.65
-STRAPS = [("out", 1.5), ("d1", 1.5), ("g", 1.5), ("s", 3.0), ("vcas", 1.5)]
-GATE_TRACKS = (-1.2, -2.7)
-SOURCE_TRACKS = (-4.3, -6.5)
-DRAIN_TRACKS = (3.4, 5.4)
+CN_ROW_PITCH = 5.0
+CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
+CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
+CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
+STRAPS = [("d1", 0.5, 1.0), ("out", 2.6, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0)]
+GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
+SOURCE_TRACKS = (-4.6, -7.9)
+DRAIN_TRACKS = (3.4, 6.0)           # above the M2 row
+D1_TRACKS = (-1.26, 1.25)           # from the M2 row: over the M1 units, over the M2 units
+D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
 
 
@@ -266,12 +317,12 @@ class Core(Drawing):
         self.height = height
         row_half = (max(RF_UNITS.values()) + 2) * UNIT_PITCH / 2
         self.straps = {}
-        x = row_half + 1.0
-        for name, width in STRAPS:
+        x = row_half
+        for name, width, gap in STRAPS:
+            x += gap
             for sign, side in ((-1, "p"), (1, "n")):
                 self.straps[name, side] = [sign * x, sign * (x + width), None, None]
-            x += width + 1.0
-        self.strap_edge = x
+            x += width
 
     def strap(self, net, side, y0, y1, bottom="m3", top="m4"):
         """Joins a horizontal wire at y0..y1 to a strap; top is the strap's layer (M4)."""
@@ -297,122 +348,194 @@ class Core(Drawing):
         self.strap(net, None if net == "vcas" else side, y - width / 2, y + width / 2)
 
     def draw_straps(self):
-        for (net, side), (x0, x1, y0, y1) in self.straps.items():
-            if y0 is not None:
-                self.rect("m4", x0, y0, x1, y1)
+        """Draws every strap over the span of both sides, so the halves stay mirror images."""
+        for net in {net for net, _ in self.straps}:
+            spans = [self.straps[net, side][2:] for side in ("p", "n")]
+            low, high = min(s[0] for s in spans), max(s[1] for s in spans)
+            for side in ("p", "n"):
+                self.straps[net, side][2:] = [low, high]
+                x0, x1 = self.straps[net, side][:2]
+                self.rect("m4", x0, low, x1, high)
 
 
-def rf_block(core, y, count, nets):
-    """Two rows of one pair, p and n units alternating in a checkerboard, dummies at the ends.
+def row_sides(first, count):
+    """Sides along one row: a single unit at each end and pairs of one side between.
 
-    nets maps the terminals g, s and d to strap names; a gate net without a side (vcas) is
-    shared. Row 1 takes the tracks in the opposite order, so each side's stubs add up to
-    the same length.
+    Unit j and its mirror image count - 1 - j belong to opposite sides, which
+    needs count = 2 mod 4.
     """
-    per_row = [(count + 1) // 2 + count // 2, count // 2 + (count + 1) // 2]
+    other = "n" if first == "p" else "p"
+    return [first if (j + 1) // 2 % 2 == 0 else other for j in range(count)]
+
+
+def cascode_stack(core, y, count, first):
+    """A row of M1 units at y with the row of their M2 units right above, dummies at the ends.
+
+    Every M1 drain rises on Metal1 into the source bar of the M2 unit above it,
+    so d1 never leaves the unit. Neighbours of one side share a source tap below
+    the M1 row and a d1 tap between the rows. The first side takes the nearer g,
+    s and out tracks and the d1 track over the M1 units, the other side the rest.
+    Returns the y of each side's d1 track.
+    """
+    if count % 4 != 2:
+        sys.exit(f"draw_core.py: {count} units a row cannot mirror, give 2 mod 4")
+    y2 = y + LINK
+    sides = row_sides(first, count)
     slots = count + 2
     left = -((slots - 1) * UNIT_PITCH + 1.32) / 2
-    for row in range(2):
-        y_row = y + row * ROW_PITCH
-        order = ("p", "n") if row == 0 else ("n", "p")
-        units = []
-        for i in range(count):
-            side = order[i % 2]
-            x = left + (i + 1) * UNIT_PITCH
-            units.append((side, mos(core, "rf", x, y_row, drain="up")))
-        for x in (left, left + (slots - 1) * UNIT_PITCH):
-            tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
-            core.rect("m1", tie[0] - 0.08, y_row - 1.71, tie[0] + 0.22, tie[1])
-        ptap(core, left - 1.0, y_row - 2.4, -left + 1.0, y_row - 1.62)
-        core.rect("m1", -core.half_width, y_row - 2.3, core.half_width, y_row - 1.72)
+    xs = [left + (j + 1) * UNIT_PITCH for j in range(count)]
+    stubs = {terminal: {"p": [], "n": []} for terminal in ("g", "s", "out", "d1")}
 
-        for terminal, tracks, width in (("g", GATE_TRACKS, 0.5), ("s", SOURCE_TRACKS, 1.2),
-                                        ("d", DRAIN_TRACKS, 1.0)):
-            net = nets[terminal]
-            for side in ("p", "n"):
-                rank = 0 if net == "vcas" else order.index(side)
-                y_track = y_row + tracks[rank]
-                xs = []
-                for unit_side, stubs in units:
-                    if unit_side != side:
-                        continue
-                    for x_stub, y_stub in stubs[terminal]:
-                        stub(core, x_stub, y_stub, y_track)
-                        xs.append(x_stub)
-                core.track(net, side, min(xs) - 0.3, max(xs) + 0.3, y_track, width)
-    return per_row
+    for x in xs:
+        mos(core, "rf", x, y, drain="link", link=LINK - 0.18)
+        cascode_mos(core, "rf", x, y2)
+    # the M2 dummies are flipped, so their gate straps lie above the fingers as well
+    for x in (left, left + (slots - 1) * UNIT_PITCH):
+        tie = mos(core, "rf", x, y, dummy=True)["t"][0]
+        core.rect("m1", tie[0] - 0.08, y - 1.71, tie[0] + 0.22, tie[1])
+        mos(core, "rf", x, y2 + FINGER_W, dummy=True, flip=True)
+    ptap(core, left - 1.0, y - 2.4, -left + 1.0, y - 1.62)
+    core.rect("m1", -core.half_width, y - 2.3, core.half_width, y - 1.72)
+
+    # A pair joins its source bars between the units, where the source and d1 taps
+    # sit, its gate vias on Metal2 and its drain stacks on Metal4, with one g and
+    # one out stub at the unit farther from the centre line. A single unit taps
+    # its outer end.
+    groups = []
+    for x, side in zip(xs, sides):
+        if groups and groups[-1][0] == side:
+            groups[-1][1].append(x)
+        else:
+            groups.append((side, [x]))
+    for side, members in groups:
+        first_x, last_x = members[0], members[-1]
+        if len(members) == 2:
+            x0, x1, tap = first_x + 1.32, last_x, first_x + 1.66
+        elif first_x < 0:
+            x0, x1, tap = first_x - 0.35, first_x, first_x - 0.2
+        else:
+            x0, x1, tap = first_x + 1.32, first_x + 1.67, first_x + 1.52
+        outer = (first_x if first_x < 0 else last_x) + 0.66
+        core.rect("m1", x0, y - 1.05, x1, y - 0.75)
+        core.rect("m1", x0, y2 - 0.48, x1, y2 - 0.18)
+        core.rect("m2", first_x + 0.53, y - 0.515, last_x + 0.79, y - 0.225)
+        core.rect("m4", first_x + 0.515, y2 + 0.35, last_x + 0.805, y2 + 0.64)
+        core.rect("v1", tap - 0.095, y - 0.995, tap + 0.095, y - 0.805)
+        core.via(tap - 0.145, y2 - 0.475, tap + 0.145, y2 - 0.185, "m1", "m3")
+        core.rect("m2", tap - 0.145, y2 - 0.78, tap + 0.145, y2 - 0.185)
+        stubs["g"][side].append((outer, y - 0.225))
+        stubs["s"][side].append((tap, y - 0.75))
+        stubs["out"][side].append((outer, y2 + 0.35))
+        stubs["d1"][side].append((tap, y2 - 0.33))
+
+    tracks = {}
+    for terminal, offsets, width, base in (("g", GATE_TRACKS, 0.5, y), ("s", SOURCE_TRACKS, 1.3, y),
+                                           ("out", DRAIN_TRACKS, 1.3, y2), ("d1", D1_TRACKS, 0.3, y2)):
+        for side in ("p", "n"):
+            y_track = base + offsets[0 if side == first else 1]
+            taps = [x for x, _ in stubs[terminal][side]]
+            for x_stub, y_stub in stubs[terminal][side]:
+                if terminal == "d1":
+                    core.rect("m3", x_stub - 0.15, y_stub, x_stub + 0.15, y_track)
+                elif terminal == "out":
+                    core.rect("m4", x_stub - 0.15, y_stub, x_stub + 0.15, y_track + 0.15)
+                    core.via(x_stub - 0.15, y_track - 0.15, x_stub + 0.15, y_track + 0.15, "m3", "m4")
+                else:
+                    stub(core, x_stub, y_stub, y_track)
+            core.track(terminal, side, min(taps) - 0.3, max(taps) + 0.3, y_track, width)
+            if terminal == "d1":
+                tracks[side] = y_track
+
+    # vcas joins every M2 gate on one Metal2 line, out to both vcas straps
+    x0, x1 = core.straps["vcas", "p"][1], core.straps["vcas", "n"][1]
+    y_vcas = y2 + FINGER_W + 0.37
+    core.rect("m2", x0, y_vcas - 0.145, x1, y_vcas + 0.145)
+    core.strap("vcas", None, y_vcas - 0.145, y_vcas + 0.145, "m2", "m4")
+    return tracks
 
 
-def cn_array(core, y, vss_below, vss_above):
-    """Neutralization units, two to a row, in rows P N N P N P P N inside a ring of dummies.
+def cn_array(core, y, vss, d1_tracks):
+    """Neutralization units in rows P N N P of three inside a ring of dummies.
 
-    Every unit of a P row has g_p on its top plate (TopMetal1 strip); the xcn_p units
-    have d1_n below, the centre unit (a spare, or a shorted dummy) and the two ring units
-    at the row ends have g_p below as well. N rows mirror this with g_n and d1_p. The row
-    order follows the Thue-Morse sequence, so both sides share one centroid and each
-    meets the ring rows once.
+    Every unit of a P row has g_p on its top plate, a TopMetal1 strip that runs on to
+    the g_p strap. The centre unit is an xcn_p with d1_n below, on a Metal3 line to a
+    Metal4 drop that runs down to the d1_n track of the cascode stack below. The two
+    spares beside it and the ring units at the row ends have g_p below as well. N rows
+    mirror this with g_n and d1_p. The row order follows the Thue-Morse sequence, so
+    both sides share one centroid.
     """
-    columns = 5
-    kinds = ["ring"] + ["n" if bin(i).count("1") % 2 else "p" for i in range(CN_COUNT)] + ["ring"]
+    columns = CN_PER_ROW + 2
+    inner = [("n" if bin(i).count("1") % 2 else "p") for i in range(2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW)]
+    if 2 * CN_COUNT != len(inner):
+        sys.exit("draw_core.py: the Cn array holds one unit at the centre of each inner row")
+    kinds = ["ring"] + inner + ["ring"]
     rows = len(kinds)
     x_first = -((columns - 1) * CN_PITCH + CN_SIDE) / 2
+    x_last = x_first + (columns - 1) * CN_PITCH
+    left, right = x_first - CN_PLATE, x_last + CN_SIDE + CN_PLATE
+    drops = {"p": [], "n": []}
     for r, kind in enumerate(kinds):
-        y0 = y + r * CN_PITCH
+        y0 = y + r * CN_ROW_PITCH
         yc = y0 + CN_SIDE / 2
-        x_last = x_first + (columns - 1) * CN_PITCH
-        if kind == "p":
-            nets = {"top": ("g", "p"), "cn": ("d1", "n")}
-        else:
-            nets = {"top": ("g", "n"), "cn": ("d1", "p")}
-        exit_left = kind in ("ring", "p")
-        line_cn = (yc - 1.5, yc - 0.6)
-        line_other = (yc + 0.6, yc + 1.5) if kind != "ring" else (yc - 0.45, yc + 0.45)
-        cn_xs, other_xs = [], []
+        cn_xs = []
         for c in range(columns):
             x0 = x_first + c * CN_PITCH
-            xc = x0 + CN_SIDE / 2
             core.place("cn", x0, y0)
-            if kind != "ring" and 0 < c < columns - 1 and c != columns // 2:
-                lo, hi = line_cn
+            if kind != "ring" and c == columns // 2:
+                xc = x0 + CN_SIDE / 2
+                core.via(xc - 0.25, yc - 1.3, xc + 0.25, yc - 0.8, "m3", "m5")
                 cn_xs.append(xc)
-            else:
-                lo, hi = line_other
-                other_xs.append(xc)
-            mid = (lo + hi) / 2
-            core.via(xc - 0.25, mid - 0.25, xc + 0.25, mid + 0.25, "m3", "m5")
-        # top plates
-        strip_x0 = x_first - 0.6
-        strip_x1 = x_last + CN_SIDE + 0.6
-        if exit_left:
-            pad = (strip_x0 - 2.2, strip_x0 - 0.56)
-            strip_x0 = pad[0]
-        else:
-            pad = (strip_x1 + 0.56, strip_x1 + 2.2)
-            strip_x1 = pad[1]
-        core.rect("tm1", strip_x0, yc - 0.82, strip_x1, yc + 0.82)
-        o0, o1 = line_other
-        core.via(pad[0], yc - 0.82 if kind == "ring" else o0 - 0.2, pad[1],
-                 yc + 0.82 if kind == "ring" else o1, "m3", "m5")
-        core.via(pad[0], yc - 0.82, pad[1], yc + 0.82, "m5", "tm1")
+            elif kind != "ring" and 0 < c < columns - 1:
+                # spare: its plate joins the shorted ring unit beside it
+                toward = -1 if c < columns // 2 else 1
+                edge = x0 - CN_PLATE if toward < 0 else x0 + CN_SIDE + CN_PLATE
+                core.rect("m5", edge, y0 - CN_PLATE, edge + toward * (CN_PITCH - CN_SIDE - 2 * CN_PLATE), y0 + CN_SIDE + CN_PLATE)
+
+        # shorted units: bottom plate to the top strip by TopVia1 beyond the row end
+        for edge, out in ((left, -1), (right, 1)):
+            core.rect("m5", edge, yc - 0.41, edge + out * 1.0, yc + 0.41)
+            core.rect("tv1", edge + out * 0.29, yc - 0.21, edge + out * 0.71, yc + 0.21)
+        strip = [left - 1.13, right + 1.13]
         if kind == "ring":
-            # tied to the substrate-tie line of the nearest row, outside the gate resistors
-            core.rect("m3", strip_x0, o0, strip_x1, o1)
-            reach = 54.0
-            core.rect("tm1", -reach, yc - 0.82, reach, yc + 0.82)
-            tie = vss_below if r == 0 else vss_above
-            for x0 in (-reach, reach - 1.64):
-                core.via(x0, yc - 0.82, x0 + 1.64, yc + 0.82, "m1", "tm1")
-                core.rect("m1", x0 + 0.5, min(yc, tie), x0 + 1.14, max(yc, tie))
+            # every plate on one Metal5 sheet, tied down beside the pair rows
+            core.rect("m5", left, y0 - CN_PLATE, right, y0 + CN_SIDE + CN_PLATE)
+            core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
+            for sign in (-1, 1):
+                x0, x1 = sorted((sign * CN_TIE, sign * (CN_TIE + 0.64)))
+                core.rect("m5", sign * right, yc - 0.41, x1 if sign > 0 else x0, yc + 0.41)
+                core.via(x0, yc - 0.41, x1, yc + 0.41, "m1", "m5")
+                core.rect("m1", x0, vss, x1, yc)
             continue
-        top_net, top_side = nets["top"]
-        cn_net, cn_side = nets["cn"]
-        if top_side == "p":
-            core.track(top_net, top_side, None, max(other_xs) + 0.25, (o0 + o1) / 2, o1 - o0)
-            core.track(cn_net, cn_side, min(cn_xs) - 0.25, None, sum(line_cn) / 2, 0.9)
+        drain = "n" if kind == "p" else "p"
+        x_drop = D1_DROP if drain == "n" else -D1_DROP
+        if kind == "p":
+            strip[0] = left - CN_BAR
         else:
-            core.track(top_net, top_side, min(other_xs) - 0.25, None, (o0 + o1) / 2, o1 - o0)
-            core.track(cn_net, cn_side, None, max(cn_xs) + 0.25, sum(line_cn) / 2, 0.9)
-    return y + rows * CN_PITCH
+            strip[1] = right + CN_BAR
+        core.rect("m3", cn_xs[0], yc - 1.25, x_drop, yc - 0.85)
+        core.via(x_drop - 0.15, yc - 1.25, x_drop + 0.15, yc - 0.85, "m3", "m4")
+        drops[drain].append(yc - 0.85)
+        core.rect("tm1", strip[0], yc - 0.82, strip[1], yc + 0.82)
+
+    # d1 drops down to the stack below, both over the span of the two, so the halves stay mirror images
+    low = min(d1_tracks.values()) - 0.15
+    high = max(max(tops) for tops in drops.values())
+    for side in drops:
+        x_drop = D1_DROP if side == "n" else -D1_DROP
+        y_track = d1_tracks[side]
+        core.rect("m4", x_drop - 0.15, low, x_drop + 0.15, high)
+        core.via(x_drop - 0.15, y_track - 0.15, x_drop + 0.15, y_track + 0.15, "m3", "m4")
+
+    # one TopMetal1 bar a side joins its rows and runs out to the g strap at mid height
+    y_first = y + CN_ROW_PITCH + CN_SIDE / 2
+    y_last = y_first + (rows - 3) * CN_ROW_PITCH
+    y_mid = (y_first + y_last) / 2
+    for side, x0, x1 in (("p", left - CN_BAR, left - CN_BAR + 1.64), ("n", right + CN_BAR - 1.64, right + CN_BAR)):
+        core.rect("tm1", x0, y_first - 0.82, x1, y_last + 0.82)
+        strap = core.straps["g", side][1]
+        core.rect("tm1", strap, y_mid - 0.82, x0 if side == "p" else x1, y_mid + 0.82)
+        core.strap("g", side, y_mid - 0.82, y_mid + 0.82, "m4", "tm1")
+    return y + rows * CN_ROW_PITCH - CN_ROW_PITCH + CN_SIDE + CN_PLATE
 
 
 def terminals(d, device, x, y, rotation=0):
@@ -425,19 +548,31 @@ def terminals(d, device, x, y, rotation=0):
     return sorted(set(boxes), key=lambda b: (b[1], b[0]))
 
 
-BIAS_TRACKS = ["vb", "vcas", "rep", "pg", "ncas", "enb", "en", "iref", "vdd", "vss"]
+# The NMOS row drops onto the upper half of the channel and the PMOS row rises to
+# the lower half, so stubs of the two rows never meet. Nets of both halves are
+# joined by M4 jumpers right of the rows, or run out to the ring and the straps.
+NMOS_TRACKS = ["rep", "nsrc", "ncas", "vb", "vcas", "sense", "iref", "en", "enb", "pg", "vss"]
+PMOS_TRACKS = ["vss", "vcas", "sense", "vb", "iref", "en", "enb", "pg", "vdd"]
+JUMPERS = ["vb", "sense", "iref", "en", "enb", "pg"]
+SENSE_RISER = 55.0
 
 
 def bias_block(core, y_row):
-    """Replica stack, vcas generator, switches and EN inverter in one row over a channel."""
-    track_y = {net: y_row - 2.0 - 0.8 * i for i, net in enumerate(BIAS_TRACKS)}
-    pins = {net: [] for net in BIAS_TRACKS}
+    """Replica stack, vcas loop, switches and EN inverter: NMOS over a channel, PMOS under it."""
+    tracks = {"n": {}, "p": {}}
+    y = y_row - 2.0
+    for half, names in (("n", NMOS_TRACKS), ("p", PMOS_TRACKS)):
+        for net in names:
+            tracks[half][net] = y
+            y -= 0.8
+    y_pmos = y + 0.8 - 2.0
+    pins = {half: {net: [] for net in tracks[half]} for half in tracks}
 
-    def wire(stubs, nets):
+    def wire(half, stubs, nets):
         for terminal, net in nets.items():
             for x_stub, y_stub in stubs[terminal]:
-                stub(core, x_stub, y_stub, track_y[net])
-                pins[net].append(x_stub)
+                stub(core, x_stub, y_stub, tracks[half][net])
+                pins[half][net].append(x_stub)
 
     x = -27.5
     # rcas, turned to lie along the row
@@ -447,68 +582,88 @@ def bias_block(core, y_row):
         xc = (x0 + x1) / 2
         core.rect("m1", x0, y_row - 1.45, x1, y1)
         core.rect("v1", xc - 0.095, y_row - 1.3, xc + 0.095, y_row - 1.11)
-        stub(core, xc, y_row - 1.06, track_y[net])
-        pins[net].append(xc)
+        stub(core, xc, y_row - 1.06, tracks["n"][net])
+        pins["n"][net].append(xc)
     x += length + 1.9
 
-    # replica stack between dummies, the same unit and orientation as M1 and M2
-    replica = [None, ("rep", "vb", "vss"), ("vb", "vcas", "rep"), ("pg", "vb", "vss"),
-               ("vcas", "vcas", "ncas"), None]
+    # replica stacks between dummies, the same unit and orientation as M1 and M2
+    replica = [None, ("rep", "vb", "vss"), ("iref", "vcas", "rep"), ("nsrc", "vb", "vss"),
+               ("pg", "vcas", "nsrc"), ("sense", "vcas", "ncas"), None]
     nmos_start = x
     for nets in replica:
         if nets is None:
             tie = mos(core, "rf", x, y_row, dummy=True)["t"][0]
             core.rect("v1", tie[0] - 0.095, tie[1] + 0.055, tie[0] + 0.095, tie[1] + 0.245)
-            stub(core, tie[0], tie[1] + 0.3, track_y["vss"])
+            stub(core, tie[0], tie[1] + 0.3, tracks["n"]["vss"])
         else:
-            wire(mos(core, "rf", x, y_row), dict(zip("dgs", nets)))
+            wire("n", mos(core, "rf", x, y_row), dict(zip("dgs", nets)))
         x += 2.2
     x += 0.4
     for name, nets in (("mninv", ("enb", "en", "vss")), ("mnsw", ("iref", "en", "vb")),
                        ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss"))):
-        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+        wire("n", mos(core, name, x, y_row), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.0
     ptap(core, nmos_start - 0.5, y_row + 3.0, x - 0.5, y_row + 3.78)
 
-    # PMOS in one well, tied at the top
-    x += 1.5
+    # PMOS in one well under the channel, tied at the bottom
+    x = -25.0
     pmos_start = x
     for name, nets in (("mpinv", ("enb", "en", "vdd")), ("mpsw", ("iref", "enb", "vb")),
-                       ("mpoff", ("pg", "en", "vdd")), ("mpd", ("pg", "pg", "vdd")),
-                       ("mpm", ("vcas", "pg", "vdd"))):
-        wire(mos(core, name, x, y_row), dict(zip("dgs", nets)))
+                       ("mpstart", ("vcas", "enb", "vdd")), ("mpoff", ("pg", "en", "vdd")),
+                       ("mpu", ("vcas", "pg", "vdd")), ("mpd", ("pg", "pg", "vdd")),
+                       ("mpm", ("sense", "pg", "vdd")), ("mpsh", ("vss", "sense", "vcas"))):
+        wire("p", mos(core, name, x, y_pmos, flip=True), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.2
-    core.rect("nwell", pmos_start - 0.8, y_row - 1.2, x + 1.2, y_row + 7.6)
-    ntap(core, pmos_start - 0.3, y_row + 6.1, x + 0.4, y_row + 7.1)
-    core.rect("m1", -1.2, y_row + 6.17, pmos_start, y_row + 7.03)
-    core.rect("m1", x - 0.2, track_y["vdd"] - 0.3, x + 0.33, y_row + 6.3)
-    core.via(x - 0.2, track_y["vdd"] - 0.2, x + 0.33, track_y["vdd"] + 0.2, "m1", "m3")
-    pins["vdd"].append(x)
-    core.via(-1.0, y_row + 5.6, 1.0, y_row + 7.6, "m1", "tm2")
+    core.rect("nwell", pmos_start - 0.8, y_pmos + 1.2, x + 1.2, y_pmos - 7.6)
+    ntap(core, pmos_start - 0.3, y_pmos - 6.1, x + 0.4, y_pmos - 7.1)
+    vdd_track = tracks["p"]["vdd"]
+    core.rect("m1", x - 0.2, vdd_track + 0.3, x + 0.33, y_pmos - 6.3)
+    core.via(x - 0.2, vdd_track - 0.2, x + 0.33, vdd_track + 0.2, "m1", "m3")
+    pins["p"]["vdd"].append(x)
+    core.via(-1.0, y_pmos - 8.5, 1.0, y_pmos - 6.5, "m1", "tm2")
 
     # channel, and the nets that leave it
-    exports = {"vb": (-50.3, 58.8), "vss": (-core.half_width, core.half_width),
-               "iref": (-24.3, -24.3), "en": (-22.3, -22.3)}
-    for net, y in track_y.items():
-        x0, x1 = min(pins[net]) - 0.3, max(pins[net]) + 0.3
-        if net in exports:
-            x0, x1 = min(x0, exports[net][0]), max(x1, exports[net][1])
-        if net == "vcas":
-            core.track("vcas", None, x0, x1, y, 0.4)
-        else:
-            core.rect("m3", x0, y - 0.2, x1, y + 0.2)
+    jumper_x = {net: x + 1.5 + 0.9 * i for i, net in enumerate(JUMPERS)}
+    exports = {"n": {"vb": (-50.3, 58.8), "sense": (SENSE_RISER, SENSE_RISER + 1.64)},
+               "p": {"iref": (-24.3, -24.3), "en": (-22.3, -22.3)}}
+    for half in tracks:
+        exports[half]["vss"] = (-core.half_width, core.half_width)
+        for net in JUMPERS:
+            if net in tracks[half]:
+                span = exports[half].get(net, (jumper_x[net], jumper_x[net]))
+                exports[half][net] = (min(span[0], jumper_x[net]), max(span[1], jumper_x[net] + 0.4))
+        for net, y in tracks[half].items():
+            x0, x1 = min(pins[half][net]) - 0.3, max(pins[half][net]) + 0.3
+            if net in exports[half]:
+                x0, x1 = min(x0, exports[half][net][0]), max(x1, exports[half][net][1])
+            if net == "vcas":
+                core.track("vcas", None, x0, x1, y, 0.4)
+            else:
+                core.rect("m3", x0, y - 0.2, x1, y + 0.2)
+    for net, xj in jumper_x.items():
+        y0, y1 = tracks["p"][net], tracks["n"][net]
+        core.via(xj, y0 - 0.2, xj + 0.4, y0 + 0.2, "m3", "m4")
+        core.via(xj, y1 - 0.2, xj + 0.4, y1 + 0.2, "m3", "m4")
+        core.rect("m4", xj, y0 - 0.2, xj + 0.4, y1 + 0.2)
     for net in ("iref", "en"):
-        x0 = exports[net][0]
-        core.via(x0, track_y[net] - 0.2, x0 + 0.8, track_y[net] + 0.2, "m3", "m4")
-        core.rect("m4", x0, 0.3, x0 + 0.8, track_y[net] + 0.2)
+        x0 = exports["p"][net][0]
+        y = tracks["p"][net]
+        core.via(x0, y - 0.2, x0 + 0.8, y + 0.2, "m3", "m4")
+        core.rect("m4", x0, 0.3, x0 + 0.8, y + 0.2)
         core.label(net, "m4", x0 + 0.4, 1.0)
-    return track_y
+    for net in ("sense", "ncas"):
+        core.label(net, "m3", min(pins["n"][net]), tracks["n"][net])
+    y = tracks["n"]["sense"]
+    core.via(SENSE_RISER, y - 0.2, SENSE_RISER + 1.64, y + 0.2, "m3", "m4")
+    return tracks["n"], y_pmos - 8.5
 
 
 def device_width(core, device):
     (x0, _), (x1, _) = max(shapes(core.library[device], "activ"),
                            key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
     return x1 - x0
+
+
 def ring(core):
     """Substrate tie around the core, with Metal1 to Metal3 over it as the vss ring."""
     w, h = core.half_width, core.height
@@ -529,19 +684,23 @@ def main():
     cin_w, cin_l = MIMS["cin"]
     cdec_w, cdec_l = MIMS["cdec"]
     half_width = 100.0
-    y_bias = 28.0
+    y_bias = 34.0
     y_m1 = 44.0
-    y_cn = y_m1 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    y_m2 = y_cn + (CN_COUNT + 2) * CN_PITCH - SOURCE_TRACKS[1] + 1.5
-    y_top = y_m2 + ROW_PITCH + DRAIN_TRACKS[1] + 2.5
-    height = y_top + cdec_l + 5.0
+    y_stack = y_m1 + STACK_PITCH
+    y_cn = y_stack + LINK + DRAIN_TRACKS[1] + 2.5
+    cn_rows = 2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW + 2
+    y_top = y_cn + (cn_rows - 1) * CN_ROW_PITCH + CN_SIDE + CN_PLATE + 1.0
+    y_side = y_m1 + 2.0 + MIMS["cvb"][1] + 3.5 + MIMS["csense"][1] + 3.0
+    height = max(y_top, y_side) + cdec_l + 5.0
     core = Core(library, half_width, height)
 
     ring(core)
-    track_y = bias_block(core, y_bias)
-    rf_block(core, y_m1, RF_UNITS["m1"], {"g": "g", "s": "s", "d": "d1"})
-    cn_array(core, y_cn, y_m1 + ROW_PITCH - 2.0, y_m2 - 2.0)
-    rf_block(core, y_m2, RF_UNITS["m2"], {"g": "vcas", "s": "d1", "d": "out"})
+    track_y, y_vdd = bias_block(core, y_bias)
+    if RF_UNITS["m1"] != RF_UNITS["m2"]:
+        sys.exit("draw_core.py: every M1 unit needs its M2 unit above it")
+    cascode_stack(core, y_m1, RF_UNITS["m1"], "p")
+    d1_tracks = cascode_stack(core, y_stack, RF_UNITS["m1"], "n")
+    cn_array(core, y_cn, y_stack - 2.0, d1_tracks)
 
     for sign, side in ((-1, "p"), (1, "n")):
         # input capacitor: in on TopMetal1 at the bottom edge, g on its Metal5 plate
@@ -571,31 +730,27 @@ def main():
         core.rect("m5", rb_x - 0.05, high[1], g1, high[3] + 0.4)
         core.strap("g", side, high[1], high[3] + 0.4, "m4", "m5")
 
-        # tank trim and load above the cascode pair
-        ct_w, ct_l = MIMS["ct"]
+        # load above the cascode pair: rppd from out, then rsil up to the vdd rail
         o0, o1 = core.straps["out", side][:2]
         out_x = (o0 + o1) / 2
-        ct_x = out_x - ct_w / 2 - sign * 3.0
-        ct_y = y_top + 4.0
-        core.place("ct", ct_x, ct_y)
-        core.rect("tm1", out_x - 0.82, y_top, out_x + 0.82, ct_y + 2.0)
-        core.via(out_x - 0.82, y_top, out_x + 0.82, y_top + 1.64, "m4", "tm1")
-        corner = ct_x - 0.6 if sign < 0 else ct_x + ct_w + 0.1
-        core.via(corner, ct_y + 1.0, corner + 0.5, ct_y + 1.5, "m3", "m5")
-        to_ring(core, corner + (0.5 if sign > 0 else 0), ct_y + 1.0, ct_y + 1.5, sign)
         core.straps["out", side][3] = height - 0.3
         core.label("out_" + side, "m4", out_x, height - 1.0)
 
-        rl_w, rl_l = RESISTORS["rl"][1:]
-        rl_x = out_x - sign * 4.0 - rl_w / 2
-        rl_y = ct_y + ct_l + 4.0
-        core.place("rl", rl_x, rl_y)
-        low, high = terminals(core, "rl", rl_x, rl_y)
-        core.via(rl_x, low[1] - 1.0, rl_x + rl_w, low[3], "m1", "m3")
-        core.rect("m3", rl_x, low[1] - 1.0, out_x, low[3])
+        load_x = out_x - sign * 4.0
+        rlp_w = RESISTORS["rlp"][1]
+        rlp_x, rlp_y = load_x - rlp_w / 2, y_top + 3.0
+        core.place("rlp", rlp_x, rlp_y)
+        low, top = terminals(core, "rlp", rlp_x, rlp_y)
+        core.via(rlp_x, low[1] - 1.0, rlp_x + rlp_w, low[3], "m1", "m3")
+        core.rect("m3", rlp_x, low[1] - 1.0, out_x, low[3])
         core.strap("out", side, low[1] - 1.0, low[3])
-        core.via(rl_x, high[1], rl_x + rl_w, high[1] + 2.0, "m1", "tm2")
-        core.rect("tm2", rl_x, high[1], rl_x + rl_w, height - 4.0)
+        rl_w = RESISTORS["rl"][1]
+        rl_x, rl_y = load_x - rl_w / 2, rlp_y + 3.5
+        core.place("rl", rl_x, rl_y)
+        bottom, high = terminals(core, "rl", rl_x, rl_y)
+        core.rect("m1", bottom[0], top[1], bottom[2], bottom[3])
+        core.via(load_x - 1.0, high[1], load_x + 1.0, high[1] + 2.0, "m1", "tm2")
+        core.rect("tm2", load_x - 1.0, high[1], load_x + 1.0, height - 4.0)
 
         # supply decoupling: vdd on TopMetal1, dec on Metal5 down to its damping resistor
         cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
@@ -620,11 +775,12 @@ def main():
         core.via(corner, cy + 1.0, corner + 0.5, cy + 1.5, "m3", "m5")
         to_ring(core, corner + (0.5 if sign > 0 else 0), cy + 1.0, cy + 1.5, sign)
         if sign < 0:
+            # the tab runs to the vcas strap under the first M2 row, clear of its vcas line
             tab = cx + cw + 0.85
-            core.rect("tm1", cx + cw - 2.0, cy + 8.0, tab + 1.64, cy + 9.64)
-            core.via(tab, cy + 8.0, tab + 1.64, cy + 9.64, "m3", "tm1")
-            core.rect("m3", tab, cy + 8.0, core.straps["vcas", "p"][1], cy + 9.64)
-            core.strap("vcas", "p", cy + 8.0, cy + 9.64)
+            core.rect("tm1", cx + cw - 2.0, cy + 0.6, tab + 1.64, cy + 2.24)
+            core.via(tab, cy + 0.6, tab + 1.64, cy + 2.24, "m3", "tm1")
+            core.rect("m3", tab, cy + 0.6, core.straps["vcas", "p"][1], cy + 2.24)
+            core.strap("vcas", "p", cy + 0.6, cy + 2.24)
         else:
             tab = 57.16
             core.rect("tm1", tab, cy + 8.0, cx + 2.0, cy + 9.64)
@@ -632,16 +788,33 @@ def main():
             core.rect("m4", tab, track_y["vb"] - 0.2, tab + 1.64, cy + 9.64)
             core.via(tab, track_y["vb"] - 0.2, tab + 1.64, track_y["vb"] + 0.2, "m3", "m4")
 
+            # loop compensation above cvb, sense on a riser of its own
+            sy = cy + cl + 3.5
+            core.place("csense", cx, sy)
+            corner = cx + cw + 0.1
+            core.via(corner, sy + 1.0, corner + 0.5, sy + 1.5, "m3", "m5")
+            to_ring(core, corner + 0.5, sy + 1.0, sy + 1.5, sign)
+            riser = (SENSE_RISER, SENSE_RISER + 1.64)
+            core.rect("tm1", riser[0], sy + 14.0, cx + 2.0, sy + 15.64)
+            core.via(riser[0], sy + 14.0, riser[1], sy + 15.64, "m4", "tm1")
+            core.rect("m4", riser[0], track_y["sense"] - 0.2, riser[1], sy + 15.64)
+
     # vdd: TopMetal2 rail over the decoupling capacitors, down the centre to the bias
     rail = (height - 8.0, height - 3.5)
     core.rect("tm2", -half_width + 3.0, rail[0], half_width - 3.0, rail[1])
     for sign in (-1, 1):
         cdec_x = -half_width + 2.5 if sign < 0 else half_width - 2.5 - cdec_w
         core.array("tv2", cdec_x + 2.0, rail[0] + 0.5, cdec_x + cdec_w - 2.0, rail[1] - 0.5, 0.9, 1.06)
-    core.rect("tm2", -1.0, y_bias + 5.6, 1.0, rail[1])
+    core.rect("tm2", -1.0, y_vdd, 1.0, rail[1])
     core.label("vdd", "tm2", 0.0, rail[0] + 2.0)
 
     core.draw_straps()
+    for side in ("p", "n"):
+        for net in ("g", "d1"):
+            x0, x1, y0, y1 = core.straps[net, side]
+            core.label(f"{net}_{side}", "m4", (x0 + x1) / 2, (y0 + y1) / 2)
+    x0, x1, y0, y1 = core.straps["vcas", "p"]
+    core.label("vcas", "m4", (x0 + x1) / 2, (y0 + y1) / 2)
     lib = gdstk.Library("moina_core")
     lib.add(core.cell)
     lib.add(*core.cell.dependencies(True))

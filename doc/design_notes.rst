@@ -79,6 +79,15 @@ maximum, and the figure settles. At tt it is +1.72 dBm, and 1 ps, 2 ps,
 reltol 1e-5 and reltol 1e-6 agree within 0.05 dB (IM3 at -63.4 dBc with
 -30 dBm tones). The run takes about 3 minutes a corner.
 
+On the own extracted netlist of the drawn core the same run took 24 minutes
+of CPU at tt while seven other runs shared the machine, since Magic's
+netlist has each two-finger device as two one-finger devices, with the
+dummies, and 180 wiring capacitors. Five corners of that in parallel would
+have left little of CI's 30 minutes. A 4 ps step gave +2.17 dBm against
++2.20 dBm at 2 ps on the schematic and +2.37 dBm against +2.33 dBm on the
+own extracted netlist (iip3 bench at tt), in 416 s of CPU on an idle
+machine, so the bench now steps at 4 ps.
+
 Gain spread over the corners
 ----------------------------
 
@@ -107,7 +116,10 @@ the five corners and the four crossings (schematic):
 
 The span is now 15.86 dB (ss_hot_bcs) to 19.07 dB (ff_cold_wcs) over the
 corners and crossings on the schematic, with the tt band at 17.51 to
-18.06 dB.
+18.06 dB. After the core was drawn and centred again on its extracted
+netlist (Input match on the extracted core), the ac bench gives 16.36 dB
+(ff_hot) to 19.21 dB (ss_cold) over the corners and 16.33 dB (ss_hot_bcs)
+to 18.97 dB (ff_cold_wcs) over the crossings, on the own extracted netlist.
 
 The coil model's shunt resistor
 -------------------------------
@@ -270,8 +282,11 @@ at tt (ac bench, own extracted netlist of that drawing). The four units
 taken out stay in the array as spares with both plates on the gate, so a
 later trim moves one unit without changing the array's neighbours.
 
-Ld then sets the gain level, about 1.2 dB for 0.3 nH, and 3.05 nH centres
-the window between ff_hot and ss_cold.
+Ld then sets the gain level, about 1.2 dB for 0.3 nH, and 3.05 nH centred
+the window between ff_hot and ss_cold on that drawing. On the restacked
+drawing (Noise of the cascode node) the same search over a grid of Lg, Ls
+and Ld, each point judged by its worst corner, gave Lg 3.7 nH, Ls 1.2 nH and
+Ld 2.85 nH, with S11 -16.1 dB at its worst (ss_hot).
 
 Common-mode K and the shared vss bond wire
 ------------------------------------------
@@ -301,3 +316,9 @@ the d1 wiring to 30% in a trial copy of the netlist took 0.37 dB off NF, and
 the same for the source nodes 0.22 dB, while halving the gate wiring moved
 NF by less than 0.1 dB. So the drawing stacks each M2 unit over its M1 unit
 and keeps the d1 tracks of the two sides apart.
+
+The restacked drawing (doc/layout.rst, Cascode stacks) carries 59.5 fF on
+d1_p, 16.4 fF of it to out_p and 6.3 fF to d1_n, against about 105 fF
+before, and 58.7 fF on s_p. With Ls at 1.2 nH and Ld at 2.85 nH the noise
+bench gives NF 2.65 dB at tt and 3.39 dB at ff_hot, its worst corner (own
+extracted netlist), the same as the schematic with its estimates.

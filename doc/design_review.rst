@@ -22,63 +22,71 @@ schematic unless a row says otherwise.
      - Fixed. M1 and M2 are 26 repeated two-finger instances a side. The kit's
        formula gives 67.5 ohm an instance, 2.60 ohm a side, written beside M1
        in moina_input. The device tables use the same instance.
-     - ac and noise benches at tt: S11 -14.6 dB, NF 2.59 dB. The schematic
-       against extracted comparison waits for the drawn core (pending
-       core-layout).
+     - ac and noise benches at tt on the own extracted netlist: S11
+       -16.30 dB, NF 2.65 dB. The README sets the schematic, Magic's netlist
+       and the own netlist side by side (tools/compare.py, ac, noise and sp
+       at the five corners).
    * - 2
      - Once the core is drawn, the IIP3 row runs on the extracted netlist,
        not the schematic that the specification names.
      - low
-     - Kept, since the extracted netlist is the stricter case. The datasheet
-       will give the schematic figure beside it.
-     - iip3 row; datasheet (pending).
+     - Kept, since the extracted netlist is the stricter case. The README
+       gives the schematic figure beside it, and the datasheet will too.
+     - iip3 row at the five corners on the own extracted netlist; iip3
+       bench on the schematic at the five corners (README, Results);
+       datasheet (pending).
    * - 3
      - With iref shunted to vss when EN is low, the disabled draw is the
        whole 100 uA reference.
      - high
      - Fixed. EN low opens the iref path with a transmission gate and grounds
-       vb and vcas. The bench reference is a PMOS mirror whose output stops
-       when the pin rises, on a supply source of its own, and the mixer has
-       its own supply.
+       vb and vcas. The bench reference is a cascoded PMOS mirror on a supply
+       source of its own, and the mixer has its own supply.
      - disabled_current row at every corner (3.0 nA at tt, 0.17 uA at
        ff_hot) and the power row (5.90 mW at tt).
    * - 4
      - Constant-current bias was said to spread the gain beyond 15 to 20 dB.
      - reported high
      - Not confirmed for gm: the port-referred gain barely follows the bias.
-       The crossings show a spread all the same, from the rppd load and MIM
-       trim corners and the inductor loss over temperature. It is open.
-     - ``make crossings`` (doc/crossings.rst: 13.6 to 20.7 dB, three of four
-       crossings outside), gain_min and gain_max rows (pending).
+       The spread came from the load and MIM trim corners and the inductor
+       loss over temperature, and finding 12 closed it.
+     - gain_min and gain_max rows at the five corners and at the four
+       crossings (signoff/moina_crossings.toml); ``make crossings``
+       (doc/crossings.rst: 16.33 to 18.97 dB on the own extracted netlist).
    * - 5
      - With the cascode gates at vdd the replica copies the Vds of M1 only at
        low supply, and the mirror runs 30% high at ff_hot.
      - medium
      - Fixed. vcas is a 1:26 copy of M2 above 0.3 V of rppd, and the replica
        is the whole stack at that vcas.
-     - power bench, core current a side: 2.28 mA at tt and 2.09 to 2.39 mA
-       at the other corners (signoff sim power at each).
+     - power bench, core current a side: 2.48 mA at tt and 2.45 to 2.52 mA
+       at the other corners (signoff sim power at each, own extracted
+       netlist); core_current row of signoff/moina_core.toml.
    * - 6
      - sp ports at DC 0 on the outputs would draw 22 mA a side and judge K at
        a false operating point.
      - medium
      - Fixed. Every port is AC-coupled, and the pads keep DC through a
        bias-tee choke.
-     - The sp bench prints 4.818 mA beside the ac bench's 4.818 mA at tt, and both print it at every corner.
+     - The sp bench prints the supply current beside the ac bench's at
+       every corner; both print 5.223 mA at tt (own extracted netlist).
    * - 7
      - The gain budget missed the 2 Cgd gate shunt, the cascode node and the
        mixer coupling.
      - high
      - Fixed by simulation rather than by the budget. The shunt is larger on
        this kit than planned (Cgd is 0.3 of Cgg), so M1 is smaller and
-       denser, Ls is 1.3 nH and Lg 4.3 nH.
-     - gain_min and gain_max at tt: 16.39 and 18.40 dB.
+       denser. On the extracted core Ls is 1.2 nH and Lg 3.7 nH (finding
+       13).
+     - gain_min and gain_max at tt: 17.42 and 18.11 dB (own extracted
+       netlist).
    * - 8
      - The noise budget underrated the cascode and the M1 term.
      - medium
      - Fixed. The noise bench prints the five largest contributors, grouped
        over repeated instances.
-     - nf row at every corner: 2.59 dB at tt, 3.44 dB at ss_hot.
+     - nf row at every corner: 2.65 dB at tt, 3.39 dB at ff_hot (own
+       extracted netlist).
    * - 9
      - A function transient that carries a tone through the whole start-up
        would take 6 to 13 minutes a corner.
@@ -92,7 +100,8 @@ schematic unless a row says otherwise.
      - One 10 pF decoupling MIM breaks MIM.g (5625 um2 at most).
      - low
      - Fixed. Two 5.0 pF devices of 57.7 by 57.7 um (3329 um2).
-     - DRC of the drawn core (pending core-layout).
+     - DRC of the drawn core (signoff run signoff/moina_core.toml, 0
+       errors).
    * - 11
      - The 100 ohm source stayed across the S-parameter ports, a 20 mS shunt
        a side that would hide a differential K below 1 out of band.
@@ -126,7 +135,10 @@ of the drawn core unless a row says otherwise.
        MIM, so its loaded Q is near 2.6. Ld sets the level on the extracted
        core.
      - gain_min and gain_max rows at every corner, and the same rows at the
-       four crossings in signoff/moina_crossings.toml. XXGAIN
+       four crossings in signoff/moina_crossings.toml. On the own extracted netlist
+       16.36 dB (ff_hot) to 19.21 dB (ss_cold) over the corners and 16.33
+       to 18.97 dB over the crossings; on the schematic 15.90 to 19.35 dB
+       and 15.80 to 19.11 dB.
    * - 13
      - Extraction changes the device capacitances the design was centred
        on. Magic's netlist has ``pre_layout=0`` and adds back almost none of
@@ -136,7 +148,8 @@ of the drawn core unless a row says otherwise.
        ``pre_layout=1`` on every MOS device, and both configurations name it
        in their ``extracted`` key. Cn, Lg, Ls and Ld were centred again on it.
      - README, the main rows on the schematic, on Magic's netlist as it
-       comes and on the own netlist side by side (tools/compare.py). XXCOMPARE
+       comes and on the own netlist side by side (tools/compare.py). At tt, S11 is -14.09,
+       -7.19 and -16.30 dB on the three.
    * - 14
      - The match was sensitive to Cn and to gate-drain wiring, which the
        wire estimates did not carry.
@@ -145,7 +158,8 @@ of the drawn core unless a row says otherwise.
        gate, so a trim moves one unit. The estimates carry gate-drain
        coupling on both paths and the feed resistances.
      - ``make cn_sensitivity`` (doc/cn_sensitivity.rst, ac bench at ss_hot
-       with Cn at -20% and +20%, schematic). XXCN
+       with Cn at -20% and +20%, schematic). S11 -13.94, -13.87 and
+       -13.78 dB at -20%, 0 and +20%.
    * - 15
      - The vcas generator's output device ran in triode, so vcas followed
        vdd and M1 kept 53 mV above Vdsat at ss_cold.
@@ -153,7 +167,9 @@ of the drawn core unless a row says otherwise.
      - Fixed. A loop holds vcas at the replica's current through a PMOS
        follower, which needs no headroom to vdd.
      - power bench at each corner, saturation margins of M1, M2 and the
-       follower. XXMARGIN
+       follower. On the own
+       extracted netlist, M1 88 mV (ff_hot) to 118 mV (ss_cold), M2 0.54 to
+       0.83 V, the follower 0.67 to 0.93 V.
    * - 16
      - The iref pin sat at 0.80 V at ss_cold, and the bench's reference
        left saturation and gave 89.8 uA.
@@ -161,7 +177,9 @@ of the drawn core unless a row says otherwise.
      - Fixed. iref flows into the replica cascode's drain, so the switch
        carries no DC current. The bench's reference is a cascoded mirror of
        wide devices, and the README's port table gives the pin's range.
-     - power bench at each corner, iref_ua and iref_pin_v. XXIREF
+     - power bench at each corner, iref_ua and iref_pin_v. 100 uA within
+       0.2% at every corner, the pin at 0.56 V (ff_hot) to 0.73 V
+       (ss_cold).
    * - 17
      - The replica ratio was 9% off, because the lumped Ls loss also acted
        at DC, and one replica instance sets the whole core current.
@@ -169,10 +187,14 @@ of the drawn core unless a row says otherwise.
      - Fixed for the ratio. Each coil has a DC resistance of its own. One
        replica instance is kept, and its spread is recorded.
      - power bench, replica_ratio at each corner; ac bench with ten
-       mismatch samples at tt. XXRATIO
+       mismatch samples at tt. Ratio
+       0.943 (ss_hot) to 0.969 (ff_cold); supply current 4.79 to 5.46 mA and
+       lowest gain 17.13 to 17.55 dB over the samples (own extracted
+       netlist).
    * - 18
      - The RF inputs carried no pad capacitance.
      - medium
      - Fixed. Each RF pad has 42 fF of plate and feed and the kit's 2 kV ESD
        diodes at rf_p and rf_n, in moina_inductors.
-     - s11 row at every corner. XXS11
+     - s11 row at every corner. -16.12 dB at its worst
+       (ss_hot, own extracted netlist), -13.87 dB on the schematic.

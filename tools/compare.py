@@ -11,6 +11,7 @@ NETLISTS = {
     "Magic's netlist": ["-D", "own="],
     "own extracted": [],
 }
+FOLDERS = {"schematic": "schematic", "Magic's netlist": "magic", "own extracted": "own"}
 # figure, bench, worst is max or min, row text
 ROWS = [
     ("s11_max_db", "ac", max, "S11 over the band, dB"),
@@ -29,7 +30,7 @@ FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+)")
 def figures(netlist, extra):
     benches = sorted({row[1] for row in ROWS})
     done = subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", CORNERS, "--samples", "0",
-                           "-j", "5", "--out", f"build/compare/{netlist.split()[0].strip('\'s')}", *extra],
+                           "-j", "5", "--out", f"build/compare/{FOLDERS[netlist]}", *extra],
                           capture_output=True, text=True)
     found = {}
     for line in done.stdout.splitlines():

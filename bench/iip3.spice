@@ -12,8 +12,8 @@ ven en_drive 0 {vdd}
 * trtol=50 keeps every time step at the 4 ps maximum. Steps that follow the
 * signal made IM3 of their own, 8 dB above the circuit's. With even steps,
 * 1 and 2 ps agree within 0.05 dB, and so do reltol 1e-5 and 1e-6; 4 ps
-* agrees with 2 ps within 0.04 dB at tt on the schematic and on the own
-* extracted netlist, in half the run time.
+* agrees with 2 ps within 0.09 dB at the five corners on the own extracted
+* netlist, in half the run time.
 .option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)

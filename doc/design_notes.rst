@@ -86,7 +86,9 @@ dummies, and 180 wiring capacitors. Five corners of that in parallel would
 have left little of CI's 30 minutes. A 4 ps step gave +2.17 dBm against
 +2.20 dBm at 2 ps on the schematic and +2.37 dBm against +2.33 dBm on the
 own extracted netlist (iip3 bench at tt), in 416 s of CPU on an idle
-machine, so the bench now steps at 4 ps.
+machine, and the two steps agree within 0.09 dB at the four other corners
+on the own extracted netlist (ss_cold +1.52 against +1.60 dBm), so the bench
+now steps at 4 ps.
 
 Gain spread over the corners
 ----------------------------

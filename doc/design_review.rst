@@ -94,8 +94,9 @@ schematic unless a row says otherwise.
      - Fixed. The function bench settles for 1 us with no tone and takes
        start-up from the supply current. The 20 ns tone is a repeated PWL
        period, whose breakpoints hold the time step only while it runs.
-     - Bench CPU times at tt and the CI wall time (219 s for make check on
-       8 cores) in the README.
+     - Bench CPU times at tt on the own extracted netlist and the CI wall
+       time in the README (CPU time). The iip3 bench steps at 4 ps on the
+       extracted core (Design notes, Two-tone IIP3 and the time step).
    * - 10
      - One 10 pF decoupling MIM breaks MIM.g (5625 um2 at most).
      - low

@@ -17,10 +17,13 @@ enable pin shuts the whole macro down to a few nA.
                  |    M2p     M2n    |  <-- vcas
             d1_p +   moina_neutral   + d1_n          Cn: g_p to d1_n, g_n to d1_p
                  |    M1p     M1n    |
-  rf_p -Lg_p- Cin -g_p  moina_input  g_n- Cin -Lg_n- rf_n    Lg lumped, Q 30
+  rf_p -pad-Lg_p- Cin -g_p  moina_input  g_n- Cin -Lg_n-pad- rf_n   Lg lumped, Q 30;
+                                                                pad 42 fF and ESD diodes
                  |                   |
                 Ls_p               Ls_n              lumped, Q 10
                  +---------+---------+
+                           |
+                          Lt                 tail coil, 0.4 nH, common mode only
                            |
                           vss
 
@@ -33,58 +36,103 @@ enable pin shuts the whole macro down to a few nA.
 |---|---|---|---|
 | rf_p, rf_n | in | 100 ohm differential, DC 0 | RF pads with the kit's 2 kV ESD diodes; Lg between pad and core |
 | out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
-| iref | in | 100 uA sunk; the pin sits at 0.57 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
+| iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
 | en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
 | vdd | supply | 1.08 to 1.32 V | one 1 nH bond wire of Q 20 in the benches |
 | vss | ground | 0 V | one 1 nH bond wire of Q 20 in the benches |
 
 The iref range is the pin voltage that the power bench prints at each corner
-(`signoff sim signoff/moina.toml power --corner CORNER`, schematic). The
-bench's reference holds 100 uA within 0.4% up to 0.79 V.
+(`signoff sim signoff/moina.toml power --corner CORNER`, own extracted
+netlist; the schematic gives the same operating point). The bench's
+reference holds 100 uA within 0.4% up to 0.79 V, and delivers 99.84 to
+100.15 uA over the five corners.
 
 ## Results
 
 Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`
-on the schematic with its estimated wire loads, before the core was drawn. The
-tt column is 1.2 V and 27 C.
-The last column gives the worst of the four other corners and names it. Only
-`signoff run` judges the rows, and its last line is the verdict.
+(`signoff sim signoff/moina_crossings.toml` for the crossings). "Extracted" is
+the own extracted netlist of the drawn core (`make extracted`: Magic's netlist
+with the kit's `pre_layout=1` on every MOS device), which `signoff run` judges.
+"Schematic" is `--schematic -D schematics=build/estimated`, the schematic with
+its wire load estimates (`make estimated`). The tt corner is 1.2 V and 27 C;
+the worst corner is the worst of the five and is named. Only `signoff run`
+judges the rows, and its last line is the verdict.
 
-| Row | Limit | signoff sim, tt, schematic | signoff sim, worst corner, schematic | Bench |
-|---|---|---|---|---|
-| S11 over the band | -10 dB at most | -14.56 dB | -12.95 dB (ss_hot) | ac |
-| Gain, lowest in the band | 15 dB at least | 16.39 dB | 13.99 dB (ff_hot), missed | ac |
-| Gain, highest in the band | 20 dB at most | 18.40 dB | 20.31 dB (ss_cold), missed | ac |
-| NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.59 dB | 3.44 dB (ss_hot) | noise |
-| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +1.72 dBm | -0.83 dBm (ss_cold) | iip3 |
-| K, differential mode | above 1 | 134.4 | 83.7 (ff_cold) | sp |
-| abs(delta), differential mode | below 1 | 0.951 | 0.959 (ss_cold) | sp |
-| K, common mode | above 1 | 1.124 | 1.116 (ss_cold) | sp |
-| abs(delta), common mode | below 1 | 0.731 | 0.743 (ss_cold) | sp |
-| K and abs(delta), ten mismatch samples at tt | as above | K_dm 122.4, K_cm 1.123, delta_dm 0.951, delta_cm 0.733 (worst samples) | | sp |
-| Supply power, reference branch included | 8 mW at most | 5.90 mW | tt only | power |
-| Gain through the whole circuit after EN rises | 15 to 20 dB | 18.05 dB | 15.83 dB (ff_hot) to 19.73 dB (ss_cold) | function |
-| Start-up, EN to supply current within 1% | 1000 ns at most | 333 ns | 412 ns (ss_cold) | function |
-| Current with EN low, vdd and reference | 10 uA at most | 0.0030 uA | 0.17 uA (ff_hot) | function |
+| Row | Limit | tt, schematic | tt, extracted | worst corner, schematic | worst corner, extracted | Bench |
+|---|---|---|---|---|---|---|
+| S11 over the band | -10 dB at most | -14.09 dB | -16.30 dB | -13.87 dB (ss_hot) | -16.12 dB (ss_hot) | ac |
+| Gain, lowest in the band | 15 dB at least | 16.90 dB | 17.42 dB | 15.90 dB (ff_hot) | 16.36 dB (ff_hot) | ac |
+| Gain, highest in the band | 20 dB at most | 18.20 dB | 18.11 dB | 19.35 dB (ss_cold) | 19.21 dB (ss_cold) | ac |
+| NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.65 dB | 2.65 dB | 3.39 dB (ff_hot) | 3.39 dB (ff_hot) | noise |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.37 dBm | +1.52 dBm (ss_cold) | +1.52 dBm (ss_cold) | iip3 |
+| K, differential mode | above 1 | 17.28 | 11.38 | 16.89 (ss_hot) | 10.46 (ss_cold) | sp |
+| abs(delta), differential mode | below 1 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | sp |
+| K, common mode | above 1 | 1.110 | 1.091 | 1.100 (ss_hot) | 1.081 (ss_hot) | sp |
+| abs(delta), common mode | below 1 | 0.793 | 0.793 | 0.812 (ss_cold) | 0.812 (ss_cold) | sp |
+| K and abs(delta), ten mismatch samples at tt | as above | | K_dm 11.22, K_cm 1.090, delta_dm 0.911, delta_cm 0.793 (worst samples) | | | sp |
+| Supply power, reference branch included | 8 mW at most, tt | 6.39 mW | 6.39 mW | | 5.64 (ss_hot) to 7.16 mW (ff_cold), not a row | power |
+| Gain through the whole circuit after EN rises | 15 to 20 dB | 17.84 dB | 17.90 dB | 16.69 dB (ff_hot) to 18.88 dB (ss_cold) | 16.73 dB (ff_hot) to 18.98 dB (ss_cold) | function |
+| Start-up, EN to supply current within 1% | 1000 ns at most | 213 ns | 246 ns | 377 ns (ss_hot) | 390 ns (ss_hot) | function |
+| Current with EN low, vdd and reference | 10 uA at most | 0.0039 uA | 0.0039 uA | 0.17 uA (ff_hot) | 0.17 uA (ff_hot) | function |
 
-The core draws 2.28 mA a side at tt, and 2.09 to 2.39 mA a side over the
-other corners (power bench). The sp bench's supply current (4.818 mA at tt)
-equals the ac bench's, so the AC-coupled ports leave the operating point
-alone. The largest noise contributors at tt are the input pair (15% a side),
-the cascode pair (10% a side) and the load rppd (8% a side), so the kit's
-rppd model makes thermal noise (tests/test_kit_noise.py checks it against
-4kTR as well).
+The crossings (`signoff/moina_crossings.toml`: ss hot and ss cold at 1.08 V
+with best-case passives, ff cold at 1.32 V with worst-case passives, ff hot at
+1.08 V) hold S11, the gain window and NF to the same limits. Over the four, the
+extracted core gives S11 -14.69 dB at worst (ff_cold_wcs), a gain of 16.33 dB
+(ss_hot_bcs) to 18.97 dB (ff_cold_wcs) and NF 3.40 dB at worst (ss_hot_bcs);
+the schematic gives -13.21 dB, 15.80 to 19.11 dB and 3.41 dB. doc/crossings.rst
+has each crossing (`make crossings`).
 
-The gain spread over the corners is not closed yet. The behavioural model,
-its IIP3 agreement row and the SFDR stretch row are not built yet. Everything
-not met or not built stands in `signoff/pending`, which CI prints.
+Over the ten fixed-seed mismatch samples at tt (ac and power benches,
+`--samples 10`, extracted) the supply current spreads from 4.79 to 5.46 mA,
+the gain from 17.13 to 17.55 dB at its lowest and 17.72 to 18.29 dB at its
+highest, S11 from -16.63 to -15.54 dB, and the power from 5.87 to 6.67 mW.
+One replica instance sets the whole core current (Design notes, Core current
+under the replica ratio).
 
-The core is now drawn (Drawn core, in doc/) and passes DRC and LVS, and
-signoff/moina.toml simulates its extracted netlist. The wiring the drawing
-adds detunes the input match. At tt the ac bench gives S11 -2.6 dB and a gain
-of 7.9 to 14.2 dB, and the noise bench NF 5.35 dB, against -11.9 dB, 15.2 to
-18.2 dB and 2.50 dB on the schematic without wire estimates (Design notes,
-Wiring load of the drawn core).
+The power bench (extracted) gives 2.48 mA a side at tt and 2.45 to 2.52 mA
+over the other corners, a replica ratio of 0.943 (ss_hot) to 0.969
+(ff_cold), and these saturation margins (Vds - Vdsat): M1 88 mV (ff_hot) to
+118 mV (ss_cold), M2 0.54 to 0.83 V, the vcas follower 0.67 to 0.93 V. The
+vcas loop's sensing device xm2c sits at the edge of saturation (-55 to
++57 mV), where it still compares currents.
+
+### Three netlists
+
+The main rows at tt and at the worst of the five corners on the schematic
+with its wire estimates, on Magic's netlist as it comes (`-D own=`, with
+`pre_layout=0`) and on the own extracted netlist, from `python3
+tools/compare.py` (ac, noise and sp benches at the five corners on each):
+
+| Row | tt, schematic | tt, Magic's netlist | tt, own extracted | worst corner, schematic | worst corner, Magic's netlist | worst corner, own extracted |
+|---|---|---|---|---|---|---|
+| S11 over the band, dB | -14.1 | -7.18 | -16.3 | -13.9 (ss_hot) | -7.04 (ss_hot) | -16.1 (ss_hot) |
+| Gain, lowest in the band, dB | 16.9 | 16 | 17.4 | 15.9 (ff_hot) | 15.1 (ff_hot) | 16.4 (ff_hot) |
+| Gain, highest in the band, dB | 18.2 | 19.8 | 18.1 | 19.3 (ss_cold) | 20.8 (ss_cold) | 19.2 (ss_cold) |
+| NF at 5.5 GHz, dB | 2.65 | 2.16 | 2.65 | 3.39 (ff_hot) | 2.81 (ff_hot) | 3.39 (ff_hot) |
+| K, differential mode | 17.3 | 10.7 | 11.4 | 16.9 (ss_hot) | 9.79 (ss_cold) | 10.5 (ss_cold) |
+| abs(delta), differential mode | 0.911 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | 0.932 (ss_cold) |
+| K, common mode | 1.11 | 1.08 | 1.09 | 1.1 (ss_hot) | 1.04 (ff_cold) | 1.08 (ss_hot) |
+| abs(delta), common mode | 0.793 | 0.793 | 0.793 | 0.812 (ss_cold) | 0.812 (ss_cold) | 0.812 (ss_cold) |
+
+Magic's netlist leaves out the in-device gate capacitance that `pre_layout=0`
+expects an extractor to add, and its S11 of -7.2 dB shows how much the match
+rests on it (Design notes, Own extracted netlist).
+
+### Layout
+
+![moina_core as drawn](doc/moina_core_layout.png)
+
+The drawn core, 200 by 167.8 um (33,562 um2), from `make layout_png`
+(layout/plot_core.py on build/gds/moina_core.gds). `signoff run
+signoff/moina_core.toml` gives DRC 0 errors, LVS matched and the core current
+row (core_op bench) met, and catches both of its planted faults;
+`make rules` (layout/rules.py) finds no LU.b or wide-metal spacing violation.
+doc/layout.rst describes the floorplan and the wiring.
+
+The behavioural model, its IIP3 agreement row and the SFDR stretch row are
+not built yet. Everything not met or not built stands in `signoff/pending`,
+which CI prints.
 
 ## Tools
 
@@ -94,8 +142,12 @@ The project needs:
   is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`.
-- Python 3.11 with numpy and scikit-rf (mixed-mode conversion), and pytest for
-  the tests (requirements.txt).
+- Magic and netgen, which `signoff` runs for extraction and LVS, and KLayout
+  with the kit's PCells in the Python of `$PYTHON_EXE`, which draws the
+  devices of the core.
+- Python 3.11 with numpy, scipy, scikit-rf (mixed-mode conversion), gdstk
+  (the drawing), matplotlib (the layout plot) and pytest for the tests
+  (requirements.txt).
 
 ## Commands
 
@@ -109,10 +161,19 @@ writes Magic's netlist of it and our own copy with `pre_layout=1`
 (build/extracted/moina_core_own.spice), and `make layout_png` renders
 doc/moina_core_layout.png.
 
-Other targets are `make tables` (the gm/ID and fT tables of sg13_lv_nmos in
-tables/), `make netlists` (types out the repeated device instances with
-spice/repeat.py) and `make crossings` (the ac bench at four crossings of the
-specification's ranges, written to doc/crossings.rst, outside CI).
+`make rules` runs layout/rules.py, our own measure of the kit's LU.b and
+wide-metal spacing rules, on the drawn core; CI runs it. `make estimated`
+writes the schematic of the core with its wire load estimates
+(spice/moina_core_estimates.spice) to build/estimated, which schematic runs
+take with `--schematic -D schematics=build/estimated`.
+
+Other targets, outside CI: `make tables` (the gm/ID and fT tables of
+sg13_lv_nmos in tables/), `make netlists` (types out the repeated device
+instances with spice/repeat.py), `make crossings` (the ac and noise benches
+at the four crossings on both netlists, written to doc/crossings.rst) and
+`make cn_sensitivity` (the ac bench at ss_hot with Cn 20% small and large,
+written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
+three-netlist table of the Results.
 
 ## Layout of the repository
 
@@ -123,25 +184,27 @@ specification's ranges, written to doc/crossings.rst, outside CI).
 | layout/ | the gdstk script that draws the core, its PCell step and its plot |
 | moina/ | measurement code: raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence |
 | tables/ | device tables and their generator |
-| signoff/ | the configurations (moina, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
-| tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review table, design notes, crossings record, drawn core |
+| signoff/ | the configurations (moina, moina_crossings, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
+| tests/ | pytest tests, their cases and the planted faults (tests/faults/README.md) |
+| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings and the Cn sensitivity |
+| doc/ | design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
 
 ## CPU time
 
-Each bench's CPU time at tt on the schematic, from `make run` on this 8-core
-machine:
+Each bench's CPU time at tt on the own extracted netlist, from `make run`
+(tools/results.py, one ngspice thread a run) on this 8-core machine with
+nothing else running:
 
-| Bench | CPU time | Runs in signoff run |
+| Bench | CPU time at tt | Runs in signoff run |
 |---|---|---|
-| ac | 4 s | 5 corners, and again under the planted fault |
-| noise | 4 s | 5 corners |
-| sp | 36 s for the tt run and its ten mismatch samples | 5 corners and 10 samples |
-| power | 12 s | tt |
-| function | 64 s | 5 corners |
-| iip3 | 175 s | 5 corners |
+| ac | 19 s | 5 corners (moina), 4 crossings (moina_crossings) |
+| noise | 24 s | 5 corners, 4 crossings |
+| sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault |
+| power | 47 s | tt |
+| function | 292 s | 5 corners |
+| iip3 | 478 s | 5 corners |
+| core_op | a few seconds | 5 corners (moina_core) |
 
-A whole CI run (`bash .ci/run` on a fresh clone, empty HOME) took 219 s of
-wall time for `make check`, of which `signoff run` took most, with signoff
-spreading the runs over the 8 cores. The CI script prints this time as its
-last line.
+A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
+took CI_WALL of wall time for `make check`, with signoff spreading the runs
+over the 8 cores. The CI script prints this time as its last line.

@@ -6,7 +6,7 @@ project. Its first lines say so.
 | Patch | Configuration | Slip | Caught by |
 |---|---|---|---|
 | tail_coil_bypassed.patch | signoff/moina.toml | both Ls coils wired to vss past the tail coil | k_cm row |
-| cn_last_column.patch | signoff/moina_core.toml | off-by-one in the neutralization array's column test of draw_core.py | LVS |
+| cn_last_column.patch | signoff/moina_core.toml | off-by-one in the spare test of the neutralization array in draw_core.py, which leaves the last spare of each inner row with a floating plate | LVS |
 | neutral_same_side.patch | signoff/moina_core.toml | neutralization capacitors tied to their own side's drain in the schematic | LVS |
 
 ## Listed miss

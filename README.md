@@ -203,7 +203,7 @@ nothing else running:
 | power | 47 s | tt |
 | function | 292 s | 5 corners |
 | iip3 | 478 s | 5 corners |
-| core_op | a few seconds | 5 corners (moina_core) |
+| core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
 took CI_WALL of wall time for `make check`, with signoff spreading the runs

@@ -36,6 +36,13 @@ def run(config, bench, corner, extra=()):
     return figures, rows, cpu, elapsed
 
 
+def write_record(path, title, intro, rule, header, lines):
+    """Write a generated record of doc/ as a titled paragraph and one simple table, and print it."""
+    text = [title, "=" * len(title), "", *intro, "", rule, header, rule, *lines, rule, ""]
+    path.write_text("\n".join(text))
+    print("\n".join(text))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("benches", nargs="+")

@@ -206,5 +206,9 @@ nothing else running:
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
-took CI_WALL of wall time for `make check`, with signoff spreading the runs
-over the 8 cores. The CI script prints this time as its last line.
+took 1353 s of wall time for `make check`, with signoff spreading the runs
+over the 8 cores; `signoff run signoff/moina.toml` took most of it (1231 s
+for its spec check). The CI script prints this time as its last line. In
+that run moina ended SIGNOFF OPEN, with model_iip3 as its only failed row,
+which stands in signoff/pending, and moina_core and moina_crossings ended
+SIGNOFF PASS.

@@ -16,7 +16,7 @@ rbw_vss bw_vss 0 1.728
 * The generator has a supply source of its own, so that vsup carries moina alone
 * and vref_meter the reference branch that moina sinks. Wide devices at low
 * overdrive hold 100 uA within 0.4% up to 0.79 V at the pin at every corner,
-* against a pin range of 0.57 to 0.73 V. xrref_cas sets the mirror's Vds at
+* against a pin range of 0.56 to 0.73 V. xrref_cas sets the mirror's Vds at
 * about 0.22 V under the cascode gates.
 vref_supply vdd_ref 0 {vdd}
 iref_ideal ref_cas 0 100u

@@ -191,7 +191,7 @@ saturation (-0.06 to +0.06 V), where it still compares currents.
 
 The reference switch moved out of the DC path. iref now flows into the
 drain of the replica's cascode device (xm2r), and the transmission gate only
-joins the pin to vb, so it drops nothing. The pin sits at 0.57 V (ff_hot) to
+joins the pin to vb, so it drops nothing. The pin sits at 0.56 V (ff_hot) to
 0.73 V (ss_cold).
 
 Operating point of the vcas loop

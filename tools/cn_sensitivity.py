@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,19 +44,19 @@ def schematic(step, area, perimeter):
     side = float(UNIT.search(text).group(2))
     new = round(scaled_side(side, 1 + step / 100, area, perimeter), 3)
     neutral.write_text(UNIT.sub(lambda m: f"{m.group(1)} w={new:g}u l={new:g}u", text))
-    core = (folder / "moina_core.spice").read_text()
-    core = core.replace(".ends moina_core", "xestimates g_p g_n d1_p d1_n s_p s_n out_p out_n vss moina_core_estimates\n.ends moina_core")
-    (folder / "moina_core.spice").write_text(".include moina_core_estimates.spice\n" + core)
-    return folder, new
+    estimated = folder / "estimated"
+    subprocess.run(["make", "--no-print-directory", "estimated", f"ESTIMATED_FROM={folder}",
+                    f"ESTIMATED={estimated}"], check=True)
+    return estimated, new
 
 
 def main():
     area, perimeter = mim_constants()
     lines = []
     for step in STEPS:
-        folder, side = schematic(step, area, perimeter)
-        figures = dict(run(CONFIG, "ac", CORNER, ["--schematic", "-D", f"schematics={folder}",
-                                                  "--out", str(folder / "run")])[0])
+        estimated, side = schematic(step, area, perimeter)
+        figures = dict(run(CONFIG, "ac", CORNER, ["--schematic", "-D", f"schematics={estimated}",
+                                                  "--out", str(estimated.parent / "run")])[0])
         lines.append(f"   {step:+4d} %  {side:8.3f}  {float(figures['s11_max_db']):8.2f}"
                      f"  {float(figures['gain_min_db']):8.2f}  {float(figures['gain_max_db']):8.2f}")
     rule = "   ======  ========  ========  ========  ========"

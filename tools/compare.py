@@ -4,10 +4,12 @@ import re
 import subprocess
 import sys
 
+from results import SCHEMATIC
+
 CONFIG = "signoff/moina.toml"
 CORNERS = "tt,ss_cold,ss_hot,ff_cold,ff_hot"
 NETLISTS = {
-    "schematic": ["--schematic", "-D", "schematics=build/estimated"],
+    "schematic": SCHEMATIC,
     "Magic's netlist": ["-D", "own="],
     "own extracted": [],
 }

@@ -3,11 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/moina.toml
-BENCHES := ac noise sp power function iip3
+BENCHES := ac noise sp power function iip3 model_small_signal model
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity
+.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity touchstone
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -76,6 +76,10 @@ cn_sensitivity: install
 # the ac bench at the crossings of the specification's ranges, outside CI
 crossings: install
 	$(PYTHON) tools/crossings.py
+
+# four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
+touchstone: install extracted
+	$(PYTHON) tools/touchstone.py --out build/touchstone
 
 clean:
 	rm -rf build

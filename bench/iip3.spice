@@ -3,9 +3,11 @@
 .include environment.spice
 .include rf_source.spice
 
-* -30 dBm a tone available from 100 ohm, 28.28 mV peak EMF each
-vrf emf tone_2 sin(0 28.28m 5.50e9)
-vrf_2 tone_2 0 sin(0 28.28m 5.52e9)
+* -30 dBm a tone available from 100 ohm, 28.28 mV peak EMF each; the
+* datasheet sweeps tone for its intercept plot
+.param tone=28.28m
+vrf emf tone_2 sin(0 {tone} 5.50e9)
+vrf_2 tone_2 0 sin(0 {tone} 5.52e9)
 ven en_drive 0 {vdd}
 
 * 10 ns to settle, then one 50 ns beat period for the FFT.

@@ -1,0 +1,205 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from moina import model, model_bench
+from moina.errors import MeasureError
+from rawwriter import write_raw
+
+ROOT = Path(__file__).resolve().parent.parent
+NETWORK = Path(__file__).parent / "cases" / "model_network.sp"
+TEMPERATURE = 300.15
+# every fitted value within 1% of the one the case was built with
+TOLERANCE = 0.01
+
+EXPECTED = {
+    "c_pad_ff": 97, "l_g_nh": 3.7, "r_g_ohm": 6.262, "c_in_pf": 2.06, "c_shunt_ff": 136,
+    "r_gate_ohm": 1.5, "c_gs_ff": 225, "f_t_ghz": 27.5e-3 / (2 * np.pi * 225e-15) / 1e9,
+    "tau_ps": 11, "l_s_nh": 1.2, "r_s_ohm": 5.04, "f_cascode_ghz": 25e-3 / (2 * np.pi * 227e-15) / 1e9,
+    "r_p_ohm": 255, "l_d_nh": 2.6, "c_d_ff": 242, "k_mix": 0.963, "gamma": 0.6, "g_excess_ms": 2,
+}
+
+
+def simulate_network(folder, changes=None):
+    """Run the case deck in folder, with .param values changed, and fit it."""
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    text = NETWORK.read_text()
+    for name, value in (changes or {}).items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        assert count == 1, name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / NETWORK.name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", NETWORK.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0 and "rror" not in done.stdout + done.stderr, done.stdout + done.stderr
+
+    net, _ = model.fit_network(model_bench.read_small_signal(folder))
+    frequency, nf_db = model_bench.read_noise(folder)
+    net.gamma, net.g_excess = model.fit_noise(net, frequency, nf_db, TEMPERATURE)
+    return model.parameters(net)
+
+
+def off(fitted):
+    """Names of the fitted values more than TOLERANCE away from EXPECTED, with their ratio."""
+    return {name: fitted[name] / value for name, value in EXPECTED.items()
+            if abs(fitted[name] / value - 1) > TOLERANCE}
+
+
+@pytest.fixture(scope="module")
+def nominal(tmp_path_factory):
+    return simulate_network(tmp_path_factory.mktemp("nominal"))
+
+
+def test_fit_recovers_network(nominal):
+    assert off(nominal) == {}
+
+
+def test_fit_catches_degeneration_off_by_two(tmp_path):
+    fitted = simulate_network(tmp_path, {"l_s": "2.4n"})
+    assert list(off(fitted)) == ["l_s_nh"]
+    assert off(fitted)["l_s_nh"] == pytest.approx(2, rel=TOLERANCE)
+
+
+def test_fit_catches_tank_resistance_off_by_two(tmp_path):
+    fitted = simulate_network(tmp_path, {"r_p": "127.5"})
+    assert list(off(fitted)) == ["r_p_ohm"]
+    assert off(fitted)["r_p_ohm"] == pytest.approx(0.5, rel=TOLERANCE)
+
+
+def test_model_figures_follow_the_network(tmp_path):
+    """The model's gain, S11 and NF match the network's own simulation."""
+    folder = tmp_path / "figures"
+    simulate_network(folder)
+    _, _, report = model_bench.small_signal(folder, TEMPERATURE)
+    figures = report.figures()
+    assert figures["gain_residual_db"] < 0.01
+    assert figures["s11_residual_db"] < 0.05
+    assert figures["nf_residual_db"] < 0.01
+
+
+# Memoryless cubic
+
+A1 = 3.86
+A3 = -3.1
+
+
+def sweep(a1, a3, dbm=(-20, -12, -8, -5)):
+    amplitude = model.emf_amplitude(np.array(dbm, dtype=float))
+    return amplitude, np.abs(a1 * amplitude + 0.75 * a3 * amplitude ** 3)
+
+
+def closed_form_dbm(a1, a3):
+    return model.available_dbm(np.sqrt(4 / 3 * abs(a1 / a3)))
+
+
+def test_cubic_recovers_a3():
+    cubic, compression = model.fit_cubic(*sweep(A1, A3))
+    assert cubic.a1 == pytest.approx(A1, rel=1e-6)
+    assert cubic.a3 == pytest.approx(A3, rel=1e-6)
+    assert compression.max() > 1
+
+
+def test_cubic_two_tone_matches_closed_form():
+    cubic, _ = model.fit_cubic(*sweep(A1, A3))
+    assert model.cubic_two_tone(cubic) == pytest.approx(closed_form_dbm(A1, A3), abs=0.1)
+
+
+def test_cubic_catches_doubled_a3():
+    cubic, _ = model.fit_cubic(*sweep(A1, 2 * A3))
+    assert model.cubic_two_tone(cubic) == pytest.approx(closed_form_dbm(A1, A3) - 10 * np.log10(2), abs=0.1)
+
+
+def test_levels_past_one_db_are_left_out():
+    """A level beyond 1 dB of compression that saturates harder than the cubic is not fitted."""
+    amplitude, fundamental = sweep(A1, A3, dbm=(-20, -12, -8, -5, 0))
+    fundamental[-1] *= 0.5
+    cubic, _ = model.fit_cubic(amplitude, fundamental)
+    assert cubic.a3 == pytest.approx(A3, rel=1e-6)
+
+
+def test_sweep_that_never_compresses_fails():
+    with pytest.raises(MeasureError, match="never compresses"):
+        model.fit_cubic(*sweep(A1, A3 / 100))
+
+
+def test_expanding_sweep_fails():
+    amplitude, fundamental = sweep(A1, A3)
+    with pytest.raises(MeasureError, match="never compresses"):
+        model.fit_cubic(amplitude, fundamental[0] / amplitude[0] * amplitude * np.linspace(1, 1.2, 4))
+
+
+def test_sfdr_closed_form():
+    # floor -173.98 + 3 + 60 dBm, two thirds of the way to +2 dBm
+    assert model.sfdr_db(2.0, 3.0) == pytest.approx(2 / 3 * (2 + 173.98 - 3 - 60), abs=0.01)
+
+
+# Files
+
+def compression_record(path, levels, step=2e-9):
+    """The cubic driven by a tone that rises in steps of 11 periods, on 4 ps."""
+    time = np.arange(0, len(levels) * step + 1e-15, 4e-12)
+    level = np.asarray(levels)[np.minimum((time / step).astype(int), len(levels) - 1)]
+    emf = level * np.sin(2 * np.pi * 5.5e9 * time)
+    write_raw(path, "Transient Analysis", {"time": time, "v(vemf)": emf, "v(vout_d)": A1 * emf + A3 * emf ** 3},
+              kinds={"time": "time"})
+
+
+def test_compression_from_file(tmp_path):
+    amplitude = model.emf_amplitude(np.array([-20.0, -12, -8, -5]))
+    compression_record(tmp_path / "compression.raw", amplitude)
+    measured, fundamental = model_bench.read_compression(tmp_path)
+    assert measured == pytest.approx(amplitude, rel=1e-5)
+    cubic, _ = model.fit_cubic(measured, fundamental)
+    assert cubic.a3 == pytest.approx(A3, rel=1e-3)
+
+
+def test_compression_record_of_broken_steps_fails(tmp_path):
+    compression_record(tmp_path / "compression.raw", [0.1, 0.2, 0.3], step=1.7e-9)
+    with pytest.raises(MeasureError, match="2 ns steps"):
+        model_bench.read_compression(tmp_path)
+
+
+@pytest.mark.parametrize("reader, name", [
+    (model_bench.read_compression, "compression.raw"),
+    (model_bench.read_small_signal, "model_ac.raw"),
+    (model_bench.read_noise, "model_noise.raw"),
+])
+def test_missing_file_fails(tmp_path, reader, name):
+    with pytest.raises(MeasureError, match=name):
+        reader(tmp_path)
+
+
+@pytest.mark.parametrize("reader, name", [
+    (model_bench.read_compression, "compression.raw"),
+    (model_bench.read_small_signal, "model_ac.raw"),
+    (model_bench.read_noise, "model_noise.raw"),
+])
+def test_garbled_file_fails(tmp_path, reader, name):
+    (tmp_path / name).write_bytes(b"Title: moina\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 9\n\x00\x13")
+    with pytest.raises(MeasureError):
+        reader(tmp_path)
+
+
+def test_small_signal_without_coil_current_fails(tmp_path):
+    frequency = np.linspace(4.5e9, 6.5e9, 81)
+    vectors = {"frequency": frequency + 0j}
+    for name in ("v_rf", "v_in", "v_g", "v_s", "v_out", "v_mix", "i_g"):
+        vectors[f"v({name})"] = np.full(81, 0.1 + 0.1j)
+    write_raw(tmp_path / "model_ac.raw", "AC Analysis", vectors, kinds={"frequency": "frequency"})
+    with pytest.raises(MeasureError, match="i_s"):
+        model_bench.read_small_signal(tmp_path)
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    environment = {key: value for key, value in __import__("os").environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "moina.model_bench", "model"], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode != 0
+    assert "SIGNOFF_DIR" in done.stderr
+    assert "=" not in done.stdout

@@ -10,7 +10,8 @@ vrf emf tone_2 sin(0 {tone} 5.50e9)
 vrf_2 tone_2 0 sin(0 {tone} 5.52e9)
 ven en_drive 0 {vdd}
 
-* 10 ns to settle, then one 50 ns beat period for the FFT.
+* 3 ns to settle, then one 50 ns beat period for the FFT. 10 ns of settling
+* gave the same IIP3 within 0.02 dB at tt on the own extracted netlist.
 * trtol=50 keeps every time step at the 4 ps maximum. Steps that follow the
 * signal made IM3 of their own, 8 dB above the circuit's. With even steps,
 * 1 and 2 ps agree within 0.05 dB, and so do reltol 1e-5 and 1e-6; 4 ps
@@ -19,7 +20,7 @@ ven en_drive 0 {vdd}
 .option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
-tran 4p 60n
+tran 4p 53n
 let vemf = v(emf)
 let vout_d = v(mix_g_p) - v(mix_g_n)
 write iip3.raw vemf vout_d

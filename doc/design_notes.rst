@@ -324,3 +324,60 @@ d1_p, 16.4 fF of it to out_p and 6.3 fF to d1_n, against about 105 fF
 before, and 58.7 fF on s_p. With Ls at 1.2 nH and Ld at 2.85 nH the noise
 bench gives NF 2.65 dB at tt and 3.39 dB at ff_hot, its worst corner (own
 extracted netlist), the same as the schematic with its estimates.
+
+Fitting the small-signal model
+------------------------------
+
+The first fit took S11 and the gain of the whole circuit over 3 to 8.5 GHz
+and adjusted every element of the model at once. It ran to values with no
+meaning (Cgs 15 aF, Ls 5e-19 H, fT 150 THz) and still matched S11 within
+0.9 dB, because the loss in series with the gate and wT Ls both add a real
+part that does not change with frequency, and the tank resistance and the
+transconductance both set the level of the gain. The model bench now saves
+the voltage at the pin, the core's input, the gate, the source, the drain
+and the mixer gate, and the currents in the gate and degeneration coils, and
+fits each block from its own terminals: a linear least-squares fit where the
+block is linear in its values, and a search over one value where it is not
+(the gate shunt, the delay of the transconductance and the cascode pole).
+The test network in tests/cases/model_network.sp, built from the model's own
+elements, comes back within 1e-4 of every value it was built with.
+
+The fitted gate resistance goes to its bound of zero, and the
+transconductance needs a delay instead (11 ps at tt, 22 degrees at 5.5 GHz).
+Without the delay the source voltage over the gate current had a negative
+reactance, where a lossy coil and a plain g_m give a positive one. The kit's
+rfmode=1 device has its gate resistance inside a network with non-quasi-static
+charge, and at the terminals it shows as a delay of the drain current rather
+than as a resistor in series with Cgs.
+
+One channel noise factor alone fitted the noise figure to 0.34 dB, with a
+slope across the band twice the simulated one. A second term, white noise
+current at the drain (the cascode, the mixer's input and the bias), brings
+the fit within 0.01 dB. The fit then gives gamma about 0.13, far under the
+device's channel noise factor, because the two terms have almost the same
+shape over 4.8 to 6.2 GHz and the fit shares the noise between them. They
+are fitted numbers, and the model's NF rests on their sum.
+
+The cubic and the compression sweep
+------------------------------------
+
+The first cubic was a straight line through the gain against A^2 at -20,
+-12, -8 and -5 dBm (compression bench, tt, own extracted netlist). Its IIP3
+was +4.02 dBm against +2.37 dBm from the transistors' two-tone, 1.65 dB apart,
+and model_iip3 missed at tt. The compression at the top levels is softer
+than a cubic's. Taking a3 from -30 dBm and one higher level in separate runs
+gave IIP3 +2.41, +2.19, +2.55, +3.12 and +3.71 dBm as that level rose from
+-20 to -6 dBm. The fit now takes a fifth-order term beside a1 and a3 and
+then leaves it out of the model, so a3 is the small-signal coefficient that
+sets IM3. With six levels from -20 to -5 dBm the model gives +2.86 dBm at tt
+(0.50 dB from the transistors) and +3.43 dBm at ff_hot (0.22 dB).
+
+Each level first ran as a transient of its own from the operating point.
+Every run repeated the operating point, which needs gmin stepping here, and
+a level took one to two minutes of CPU. The sweep is now one transient whose
+tone rises in steps at zeros of the tone. After a step the gain settles
+within 0.003 dB in 0.75 ns, so each 2 ns step is measured over its last five
+periods.
+
+An 8 ps step in the two-tone bench gave IIP3 -4.43 dBm at tt against
++2.37 dBm at 4 ps (own extracted netlist), so every two-tone run keeps 4 ps.

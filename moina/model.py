@@ -310,15 +310,18 @@ def emf_amplitude(dbm):
 
 
 def fit_cubic(amplitude, fundamental):
-    """Cubic from a single-tone sweep: the gain falls as a1 + 3/4 a3 A^2.
+    """Cubic from a single-tone sweep, where the gain falls as a1 + 3/4 a3 A^2.
 
     The levels up to the first one that compresses by 1 dB are used, and the
-    sweep must reach at least 0.5 dB.
+    sweep must reach at least 0.5 dB. The top levels compress more softly than
+    a cubic, so a fifth-order term 5/8 a5 A^4 is fitted beside a1 and a3 and
+    then left out of the model; a3 is then the small-signal coefficient that
+    sets IM3. Returns the cubic, a5 and the compression of each level in dB.
     """
     amplitude = np.asarray(amplitude, dtype=float)
     fundamental = np.asarray(fundamental, dtype=float)
-    if amplitude.size < 3 or amplitude.size != fundamental.size:
-        raise MeasureError(f"a compression sweep needs at least 3 levels with one output each, "
+    if amplitude.size < 4 or amplitude.size != fundamental.size:
+        raise MeasureError(f"a compression sweep needs at least 4 levels with one output each, "
                            f"got {amplitude.size} and {fundamental.size}")
     if np.any(np.diff(amplitude) <= 0) or np.any(amplitude <= 0) or np.any(fundamental <= 0):
         raise MeasureError("compression levels must rise and every output must be positive")
@@ -331,15 +334,16 @@ def fit_cubic(amplitude, fundamental):
                            f"{LEAST_COMPRESSION_DB} dB is needed")
     past = np.nonzero(compression_db >= COMPRESSION_DB)[0]
     used = past[0] + 1 if past.size else amplitude.size
-    if used < 3:
-        raise MeasureError("fewer than 3 levels lie below 1 dB of compression")
+    if used < 4:
+        raise MeasureError("fewer than 4 levels lie below 1 dB of compression")
 
-    (a1, a3_term), *_ = np.linalg.lstsq(np.column_stack([np.ones(used), amplitude[:used] ** 2]),
-                                        gain[:used], rcond=None)
+    powers = amplitude[:used] ** 2
+    (a1, a3_term, a5_term), *_ = np.linalg.lstsq(np.column_stack([np.ones(used), powers, powers ** 2]),
+                                                 gain[:used], rcond=None)
     a3 = a3_term / 0.75
     if a3 * a1 >= 0:
         raise MeasureError("the fitted cubic expands rather than compresses")
-    return Cubic(a1, a3), compression_db
+    return Cubic(a1, a3), a5_term / 0.625, compression_db
 
 
 def cubic_two_tone(cubic, pin_dbm=-30.0, samples=1 << 14):

@@ -164,15 +164,16 @@ def read_compression(folder):
 def whole(folder, header, netlist, temperature):
     # The two-tone run takes longest, so the three run at once.
     simulate([TWO_TONE_DECK, COMPRESSION_DECK, SMALL_SIGNAL_DECK], folder, header, netlist)
-    net, nf_spot, report = small_signal(folder, temperature)
+    _, nf_spot, report = small_signal(folder, temperature)
 
     amplitude, fundamental = read_compression(folder)
-    cubic, compression_db = model.fit_cubic(amplitude, fundamental)
+    cubic, a5, compression_db = model.fit_cubic(amplitude, fundamental)
     iip3_model = model.cubic_two_tone(cubic)
     iip3_transistors = tones.measure(str(folder)).figures()["iip3_dbm"]
 
     report.figure("a1", cubic.a1)
     report.figure("a3_per_v2", cubic.a3)
+    report.figure("a5_per_v4", a5)
     report.figure("compression_max_db", compression_db.max())
     report.figure("iip3_model_dbm", iip3_model)
     report.figure("iip3_transistors_dbm", iip3_transistors)

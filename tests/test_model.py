@@ -88,9 +88,12 @@ A1 = 3.86
 A3 = -3.1
 
 
-def sweep(a1, a3, dbm=(-20, -12, -8, -5)):
+LEVELS_DBM = (-20, -14, -11, -8, -6.5, -5)
+
+
+def sweep(a1, a3, a5=0.0, dbm=LEVELS_DBM):
     amplitude = model.emf_amplitude(np.array(dbm, dtype=float))
-    return amplitude, np.abs(a1 * amplitude + 0.75 * a3 * amplitude ** 3)
+    return amplitude, np.abs(a1 * amplitude + 0.75 * a3 * amplitude ** 3 + 0.625 * a5 * amplitude ** 5)
 
 
 def closed_form_dbm(a1, a3):
@@ -98,27 +101,34 @@ def closed_form_dbm(a1, a3):
 
 
 def test_cubic_recovers_a3():
-    cubic, compression = model.fit_cubic(*sweep(A1, A3))
+    cubic, a5, compression = model.fit_cubic(*sweep(A1, A3))
     assert cubic.a1 == pytest.approx(A1, rel=1e-6)
     assert cubic.a3 == pytest.approx(A3, rel=1e-6)
+    assert a5 == pytest.approx(0, abs=1e-6)
     assert compression.max() > 1
 
 
+def test_cubic_recovers_a3_under_a_fifth_order_term():
+    cubic, a5, _ = model.fit_cubic(*sweep(A1, A3, a5=4.0))
+    assert cubic.a3 == pytest.approx(A3, rel=1e-6)
+    assert a5 == pytest.approx(4.0, rel=1e-6)
+
+
 def test_cubic_two_tone_matches_closed_form():
-    cubic, _ = model.fit_cubic(*sweep(A1, A3))
+    cubic, _, _ = model.fit_cubic(*sweep(A1, A3))
     assert model.cubic_two_tone(cubic) == pytest.approx(closed_form_dbm(A1, A3), abs=0.1)
 
 
 def test_cubic_catches_doubled_a3():
-    cubic, _ = model.fit_cubic(*sweep(A1, 2 * A3))
+    cubic, _, _ = model.fit_cubic(*sweep(A1, 2 * A3))
     assert model.cubic_two_tone(cubic) == pytest.approx(closed_form_dbm(A1, A3) - 10 * np.log10(2), abs=0.1)
 
 
 def test_levels_past_one_db_are_left_out():
     """A level beyond 1 dB of compression that saturates harder than the cubic is not fitted."""
-    amplitude, fundamental = sweep(A1, A3, dbm=(-20, -12, -8, -5, 0))
+    amplitude, fundamental = sweep(A1, A3, dbm=LEVELS_DBM + (0,))
     fundamental[-1] *= 0.5
-    cubic, _ = model.fit_cubic(amplitude, fundamental)
+    cubic, _, _ = model.fit_cubic(amplitude, fundamental)
     assert cubic.a3 == pytest.approx(A3, rel=1e-6)
 
 
@@ -130,7 +140,7 @@ def test_sweep_that_never_compresses_fails():
 def test_expanding_sweep_fails():
     amplitude, fundamental = sweep(A1, A3)
     with pytest.raises(MeasureError, match="never compresses"):
-        model.fit_cubic(amplitude, fundamental[0] / amplitude[0] * amplitude * np.linspace(1, 1.2, 4))
+        model.fit_cubic(amplitude, fundamental[0] / amplitude[0] * amplitude * np.linspace(1, 1.2, amplitude.size))
 
 
 def test_sfdr_closed_form():
@@ -150,11 +160,11 @@ def compression_record(path, levels, step=2e-9):
 
 
 def test_compression_from_file(tmp_path):
-    amplitude = model.emf_amplitude(np.array([-20.0, -12, -8, -5]))
+    amplitude = model.emf_amplitude(np.array(LEVELS_DBM, dtype=float))
     compression_record(tmp_path / "compression.raw", amplitude)
     measured, fundamental = model_bench.read_compression(tmp_path)
     assert measured == pytest.approx(amplitude, rel=1e-5)
-    cubic, _ = model.fit_cubic(measured, fundamental)
+    cubic, _, _ = model.fit_cubic(measured, fundamental)
     assert cubic.a3 == pytest.approx(A3, rel=1e-3)
 
 

@@ -64,7 +64,7 @@ judges the rows, and its last line is the verdict.
 | Gain, lowest in the band | 15 dB at least | 16.90 dB | 17.42 dB | 15.90 dB (ff_hot) | 16.36 dB (ff_hot) | ac |
 | Gain, highest in the band | 20 dB at most | 18.20 dB | 18.11 dB | 19.35 dB (ss_cold) | 19.21 dB (ss_cold) | ac |
 | NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.65 dB | 2.65 dB | 3.39 dB (ff_hot) | 3.39 dB (ff_hot) | noise |
-| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.37 dBm | +1.52 dBm (ss_cold) | +1.52 dBm (ss_cold) | iip3 |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.38 dBm | +1.52 dBm (ss_cold) | +1.38 dBm (ss_cold) | iip3 |
 | K, differential mode | above 1 | 17.28 | 11.38 | 16.89 (ss_hot) | 10.46 (ss_cold) | sp |
 | abs(delta), differential mode | below 1 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | sp |
 | K, common mode | above 1 | 1.110 | 1.091 | 1.100 (ss_hot) | 1.081 (ss_hot) | sp |
@@ -130,11 +130,48 @@ row (core_op bench) met, and catches both of its planted faults;
 `make rules` (layout/rules.py) finds no LU.b or wide-metal spacing violation.
 doc/layout.rst describes the floorplan and the wiring.
 
-The behavioural model, its IIP3 agreement row and the SFDR stretch row are
-not built yet. Everything not met or not built stands in `signoff/pending`,
-which CI prints.
+### Behavioural model
 
-## Tools
+moina/model.py is the behavioural model: the half circuit's input network
+(pad, Lg, Cin, the gate shunt, Cgs, the gate resistance, Ls and a
+transconductance with fT and a delay), the cascode pole, the tank and the
+mixer's divider give gain and S11 against frequency, and the thermal noise of
+the losses, M1's channel and a white drain-node term give NF. Each block is
+fitted at the corner being judged from one ac and one .noise run of the whole
+circuit that the bench makes itself (node voltages and coil currents), and a
+memoryless cubic y = a1 x + a3 x^3 is fitted from a single-tone compression
+sweep at 5.5 GHz (-20 to -5 dBm in six 2 ns steps). The cubic's two-tone
+IIP3 is measured through the same FFT as the transistors'. Design notes
+(Fitting the small-signal model, The cubic and the compression sweep) give
+the reasons for each choice.
+
+Two command benches run it (moina/model_bench.py). `model_small_signal`
+runs the fit alone and prints the fitted values, the worst residual over
+the band (gain, S11 and NF in dB) and the model's gain, S11 and NF, which
+four rows of our own in signoff/moina.toml hold to the specification's
+limits. `model` adds the compression sweep and the iip3 bench's own
+two-tone deck, and prints iip3_error_db and sfdr_db.
+
+Figures of `signoff sim signoff/moina.toml model --corner CORNER` on the own
+extracted netlist (the model's gain, S11 and NF are those of
+`model_small_signal`, which runs the same fit):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Model gain over the band, dB | 17.21 to 18.05 | 18.13 to 19.18 | 17.07 to 17.96 | 17.13 to 17.81 | 16.20 to 16.84 |
+| Model S11, worst in the band, dB | -16.05 | -16.24 | -15.90 | -15.82 | -15.82 |
+| Model NF at 5.5 GHz, dB | 2.65 | 1.90 | 3.25 | 2.04 | 3.39 |
+| Worst residual in the band: gain, S11, NF (dB) | 0.21, 2.25, 0.004 | 0.23, 2.39, 0.003 | 0.21, 2.17, 0.006 | 0.18, 2.33, 0.003 | 0.16, 2.13, 0.005 |
+| IIP3 of the cubic, dBm | +2.96 | +2.16 | +2.85 | +2.73 | +3.56 |
+| IIP3 of the transistors (same bench), dBm | +2.38 | +1.38 | +2.36 | +2.28 | +3.23 |
+| iip3_error_db (model_iip3 row, 1.5 dB at most) | 0.58 | 0.78 | 0.49 | 0.45 | 0.33 |
+| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 76.19 | 76.15 | 75.71 | 76.45 | 76.10 |
+
+The S11 residual is largest at the deep null of S11 (near -28 dB), where a
+small error in impedance is a large one in dB. At tt the worst S11 of model
+and circuit, at the band edges, agree within 0.25 dB.
+
+## Tools## Tools
 
 The project needs:
 

@@ -381,3 +381,11 @@ periods.
 
 An 8 ps step in the two-tone bench gave IIP3 -4.43 dBm at tt against
 +2.37 dBm at 4 ps (own extracted netlist), so every two-tone run keeps 4 ps.
+
+The model bench runs the iip3 bench's own deck for the transistors' two-tone,
+so CI runs that 4 ps transient ten times. Its settling time went from 10 ns
+to 3 ns, which moved IIP3 by 0.01 dB at tt and by 0.14 dB at ss_cold
+(+1.52 to +1.38 dBm, own extracted netlist). The compression sweep runs at
+reltol 1e-4, where it takes 5553 time points at tt against 11414 at 1e-5, and
+the model's IIP3 moves from +2.86 to +2.96 dBm. The model bench starts its
+three decks at once, so its wall time is that of the two-tone run.

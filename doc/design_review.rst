@@ -32,9 +32,10 @@ schematic unless a row says otherwise.
      - low
      - Kept, since the extracted netlist is the stricter case. The README
        gives the schematic figure beside it, and the datasheet will too.
-     - iip3 row at the five corners on the own extracted netlist; iip3
-       bench on the schematic at the five corners (README, Results);
-       datasheet (pending).
+     - iip3 row at the five corners on the own extracted netlist (+1.38 dBm
+       at worst, ss_cold); iip3 bench on the schematic at the five corners
+       (README, Results). The datasheet that sets both side by side is not
+       in place yet and stands in signoff/pending.
    * - 3
      - With iref shunted to vss when EN is low, the disabled draw is the
        whole 100 uA reference.
@@ -95,8 +96,11 @@ schematic unless a row says otherwise.
        start-up from the supply current. The 20 ns tone is a repeated PWL
        period, whose breakpoints hold the time step only while it runs.
      - Bench CPU times at tt on the own extracted netlist and the CI wall
-       time in the README (CPU time). The iip3 bench steps at 4 ps on the
-       extracted core (Design notes, Two-tone IIP3 and the time step).
+       time in the README (CPU time), the model benches included. The iip3
+       bench steps at 4 ps on the extracted core (Design notes, Two-tone
+       IIP3 and the time step). The small-signal model runs as a bench of
+       its own, model_small_signal, and the planted fault
+       gate_coil_loss_decimal reruns only that bench.
    * - 10
      - One 10 pF decoupling MIM breaks MIM.g (5625 um2 at most).
      - low

@@ -212,6 +212,13 @@ at the four crossings on both netlists, written to doc/crossings.rst) and
 written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
 three-netlist table of the Results.
 
+`make touchstone` writes the macro's four-port S-parameters at each corner
+(build/touchstone/moina_CORNER.s4p, Touchstone 1.0, ports rf_p, rf_n, out_p
+and out_n at 50 ohm, 0.1 to 20 GHz) from the sp bench on the own extracted
+netlist, with the mixer input still on the outputs. Any RF tool loads them as
+a four-port block; pairing ports 1 with 2 and 3 with 4 gives the mixed-mode
+view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -219,11 +226,11 @@ three-netlist table of the Results.
 | spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_inductors, moina |
 | bench/ | ngspice decks, the bench environment and the RF source |
 | layout/ | the gdstk script that draws the core, its PCell step and its plot |
-| moina/ | measurement code: raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence |
+| moina/ | measurement code (raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence) and the behavioural model with its benches |
 | tables/ | device tables and their generator |
 | signoff/ | the configurations (moina, moina_crossings, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/README.md) |
-| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings and the Cn sensitivity |
+| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity and the Touchstone files |
 | doc/ | design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
 
 ## CPU time
@@ -239,7 +246,9 @@ nothing else running:
 | sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault |
 | power | 47 s | tt |
 | function | 292 s | 5 corners |
-| iip3 | 478 s | 5 corners |
+| iip3 | 478 s (measured with the 60 ns record it had before; it now settles 3 ns instead of 10 ns) | 5 corners |
+| model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted gate coil fault |
+| model | 709 s of CPU in 746 s of wall time for a tt run with an earlier compression sweep (four 3 ns steps) and the 60 ns two-tone, with other runs on the machine; the present settings were not timed alone | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)

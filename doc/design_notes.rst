@@ -389,3 +389,15 @@ to 3 ns, which moved IIP3 by 0.01 dB at tt and by 0.14 dB at ss_cold
 reltol 1e-4, where it takes 5553 time points at tt against 11414 at 1e-5, and
 the model's IIP3 moves from +2.86 to +2.96 dBm. The model bench starts its
 three decks at once, so its wall time is that of the two-tone run.
+
+CI time with the model bench
+----------------------------
+
+With the model bench at five corners the whole CI run took 1822 s on a fresh
+clone, 22 s over its 30-minute aim, of which 1682 s was the spec check of
+signoff/moina.toml (part of the time other simulations shared the machine).
+The 4 ps two-tone transient runs ten times, once in the iip3 bench and once
+in the model bench at each corner, and makes most of the CPU time. Larger
+steps are no way out (8 ps gave IIP3 6.8 dB wrong), KLU stopped on the ESD
+diodes' operating point, and raising the transient iteration limit took no
+time point out of the compression sweep. Not fixed yet.

@@ -252,9 +252,12 @@ nothing else running:
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
-took 1353 s of wall time for `make check`, with signoff spreading the runs
-over the 8 cores; `signoff run signoff/moina.toml` took most of it (1231 s
-for its spec check). The CI script prints this time as its last line. In
-that run moina ended SIGNOFF OPEN, with model_iip3 as its only failed row,
-which stands in signoff/pending, and moina_core and moina_crossings ended
-SIGNOFF PASS.
+took 1822 s of wall time for `make check`, 22 s over the 30 minutes that CI
+aims at, with signoff spreading the runs over the 8 cores and, for part of
+the run, other simulations on the machine. `signoff run signoff/moina.toml`
+took most of it (1682 s for its spec check), and the two 4 ps two-tone runs
+at each corner (iip3 and model) are most of that. The CI script prints this
+time as its last line. In that run moina, moina_core and moina_crossings
+each ended SIGNOFF PASS, with every row met, model_iip3 included, and every
+planted fault caught. The datasheet is not in place yet and stands in
+signoff/pending.

@@ -398,6 +398,6 @@ clone, 22 s over its 30-minute aim, of which 1682 s was the spec check of
 signoff/moina.toml (part of the time other simulations shared the machine).
 The 4 ps two-tone transient runs ten times, once in the iip3 bench and once
 in the model bench at each corner, and makes most of the CPU time. Larger
-steps are no way out (8 ps gave IIP3 6.8 dB wrong), KLU stopped on the ESD
-diodes' operating point, and raising the transient iteration limit took no
+steps are no way out (8 ps gave IIP3 6.8 dB wrong), KLU stopped the
+transient at its first step on an ESD diode, and raising the transient iteration limit took no
 time point out of the compression sweep. Not fixed yet.

@@ -75,6 +75,11 @@ judges the rows, and its last line is the verdict.
 | Start-up, EN to supply current within 1% | 1000 ns at most | 213 ns | 246 ns | 377 ns (ss_hot) | 390 ns (ss_hot) | function |
 | Current with EN low, vdd and reference | 10 uA at most | 0.0039 uA | 0.0039 uA | 0.17 uA (ff_hot) | 0.17 uA (ff_hot) | function |
 
+The extracted IIP3 figures are from the iip3 bench as it is now, with 3 ns of
+settling before the 50 ns beat. The schematic IIP3 figures are from the same
+bench with 10 ns of settling and were not run again; on the extracted core,
+the shorter settling moved IIP3 by 0.01 dB at tt and 0.14 dB at ss_cold.
+
 The crossings (`signoff/moina_crossings.toml`: ss hot and ss cold at 1.08 V
 with best-case passives, ff cold at 1.32 V with worst-case passives, ff hot at
 1.08 V) hold S11, the gain window and NF to the same limits. Over the four, the

@@ -7,7 +7,7 @@ BENCHES := ac noise sp power function iip3 model_small_signal model
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity touchstone
+.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -80,6 +80,11 @@ crossings: install
 # four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
+
+# doc/datasheet.rst and its plots from fresh runs of every bench, outside CI; it
+# takes the extracted core as it stands, so run make extracted first
+datasheet: install estimated
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

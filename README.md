@@ -64,7 +64,7 @@ judges the rows, and its last line is the verdict.
 | Gain, lowest in the band | 15 dB at least | 16.90 dB | 17.42 dB | 15.90 dB (ff_hot) | 16.36 dB (ff_hot) | ac |
 | Gain, highest in the band | 20 dB at most | 18.20 dB | 18.11 dB | 19.35 dB (ss_cold) | 19.21 dB (ss_cold) | ac |
 | NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.65 dB | 2.65 dB | 3.39 dB (ff_hot) | 3.39 dB (ff_hot) | noise |
-| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.37 dBm | +1.52 dBm (ss_cold) | +1.52 dBm (ss_cold) | iip3 |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.38 dBm | +1.52 dBm (ss_cold) | +1.38 dBm (ss_cold) | iip3 |
 | K, differential mode | above 1 | 17.28 | 11.38 | 16.89 (ss_hot) | 10.46 (ss_cold) | sp |
 | abs(delta), differential mode | below 1 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | sp |
 | K, common mode | above 1 | 1.110 | 1.091 | 1.100 (ss_hot) | 1.081 (ss_hot) | sp |
@@ -74,6 +74,11 @@ judges the rows, and its last line is the verdict.
 | Gain through the whole circuit after EN rises | 15 to 20 dB | 17.84 dB | 17.90 dB | 16.69 dB (ff_hot) to 18.88 dB (ss_cold) | 16.73 dB (ff_hot) to 18.98 dB (ss_cold) | function |
 | Start-up, EN to supply current within 1% | 1000 ns at most | 213 ns | 246 ns | 377 ns (ss_hot) | 390 ns (ss_hot) | function |
 | Current with EN low, vdd and reference | 10 uA at most | 0.0039 uA | 0.0039 uA | 0.17 uA (ff_hot) | 0.17 uA (ff_hot) | function |
+
+The extracted IIP3 figures are from the iip3 bench as it is now, with 3 ns of
+settling before the 50 ns beat. The schematic IIP3 figures are from the same
+bench with 10 ns of settling and were not run again; on the extracted core,
+the shorter settling moved IIP3 by 0.01 dB at tt and 0.14 dB at ss_cold.
 
 The crossings (`signoff/moina_crossings.toml`: ss hot and ss cold at 1.08 V
 with best-case passives, ff cold at 1.32 V with worst-case passives, ff hot at
@@ -130,11 +135,48 @@ row (core_op bench) met, and catches both of its planted faults;
 `make rules` (layout/rules.py) finds no LU.b or wide-metal spacing violation.
 doc/layout.rst describes the floorplan and the wiring.
 
-The behavioural model, its IIP3 agreement row and the SFDR stretch row are
-not built yet. Everything not met or not built stands in `signoff/pending`,
-which CI prints.
+### Behavioural model
 
-## Tools
+moina/model.py is the behavioural model: the half circuit's input network
+(pad, Lg, Cin, the gate shunt, Cgs, the gate resistance, Ls and a
+transconductance with fT and a delay), the cascode pole, the tank and the
+mixer's divider give gain and S11 against frequency, and the thermal noise of
+the losses, M1's channel and a white drain-node term give NF. Each block is
+fitted at the corner being judged from one ac and one .noise run of the whole
+circuit that the bench makes itself (node voltages and coil currents), and a
+memoryless cubic y = a1 x + a3 x^3 is fitted from a single-tone compression
+sweep at 5.5 GHz (-20 to -5 dBm in six 2 ns steps). The cubic's two-tone
+IIP3 is measured through the same FFT as the transistors'. Design notes
+(Fitting the small-signal model, The cubic and the compression sweep) give
+the reasons for each choice.
+
+Two command benches run it (moina/model_bench.py). `model_small_signal`
+runs the fit alone and prints the fitted values, the worst residual over
+the band (gain, S11 and NF in dB) and the model's gain, S11 and NF, which
+four rows of our own in signoff/moina.toml hold to the specification's
+limits. `model` adds the compression sweep and the iip3 bench's own
+two-tone deck, and prints iip3_error_db and sfdr_db.
+
+Figures of `signoff sim signoff/moina.toml model --corner CORNER` on the own
+extracted netlist (the model's gain, S11 and NF are those of
+`model_small_signal`, which runs the same fit):
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Model gain over the band, dB | 17.21 to 18.05 | 18.13 to 19.18 | 17.07 to 17.96 | 17.13 to 17.81 | 16.20 to 16.84 |
+| Model S11, worst in the band, dB | -16.05 | -16.24 | -15.90 | -15.82 | -15.82 |
+| Model NF at 5.5 GHz, dB | 2.65 | 1.90 | 3.25 | 2.04 | 3.39 |
+| Worst residual in the band: gain, S11, NF (dB) | 0.21, 2.25, 0.004 | 0.23, 2.39, 0.003 | 0.21, 2.17, 0.006 | 0.18, 2.33, 0.003 | 0.16, 2.13, 0.005 |
+| IIP3 of the cubic, dBm | +2.96 | +2.16 | +2.85 | +2.73 | +3.56 |
+| IIP3 of the transistors (same bench), dBm | +2.38 | +1.38 | +2.36 | +2.28 | +3.23 |
+| iip3_error_db (model_iip3 row, 1.5 dB at most) | 0.58 | 0.78 | 0.49 | 0.45 | 0.33 |
+| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 76.19 | 76.15 | 75.71 | 76.45 | 76.10 |
+
+The S11 residual is largest at the deep null of S11 (near -28 dB), where a
+small error in impedance is a large one in dB. At tt the worst S11 of model
+and circuit, at the band edges, agree within 0.25 dB.
+
+## Tools## Tools
 
 The project needs:
 
@@ -175,6 +217,13 @@ at the four crossings on both netlists, written to doc/crossings.rst) and
 written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
 three-netlist table of the Results.
 
+`make touchstone` writes the macro's four-port S-parameters at each corner
+(build/touchstone/moina_CORNER.s4p, Touchstone 1.0, ports rf_p, rf_n, out_p
+and out_n at 50 ohm, 0.1 to 20 GHz) from the sp bench on the own extracted
+netlist, with the mixer input still on the outputs. Any RF tool loads them as
+a four-port block; pairing ports 1 with 2 and 3 with 4 gives the mixed-mode
+view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -182,11 +231,11 @@ three-netlist table of the Results.
 | spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_inductors, moina |
 | bench/ | ngspice decks, the bench environment and the RF source |
 | layout/ | the gdstk script that draws the core, its PCell step and its plot |
-| moina/ | measurement code: raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence |
+| moina/ | measurement code (raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence) and the behavioural model with its benches |
 | tables/ | device tables and their generator |
 | signoff/ | the configurations (moina, moina_crossings, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/README.md) |
-| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings and the Cn sensitivity |
+| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity and the Touchstone files |
 | doc/ | design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
 
 ## CPU time
@@ -202,13 +251,18 @@ nothing else running:
 | sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault |
 | power | 47 s | tt |
 | function | 292 s | 5 corners |
-| iip3 | 478 s | 5 corners |
+| iip3 | 478 s (measured with the 60 ns record it had before; it now settles 3 ns instead of 10 ns) | 5 corners |
+| model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted gate coil fault |
+| model | 709 s of CPU in 746 s of wall time for a tt run with an earlier compression sweep (four 3 ns steps) and the 60 ns two-tone, with other runs on the machine; the present settings were not timed alone | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
-took 1353 s of wall time for `make check`, with signoff spreading the runs
-over the 8 cores; `signoff run signoff/moina.toml` took most of it (1231 s
-for its spec check). The CI script prints this time as its last line. In
-that run moina ended SIGNOFF OPEN, with model_iip3 as its only failed row,
-which stands in signoff/pending, and moina_core and moina_crossings ended
-SIGNOFF PASS.
+took 1822 s of wall time for `make check`, 22 s over the 30 minutes that CI
+aims at, with signoff spreading the runs over the 8 cores and, for part of
+the run, other simulations on the machine. `signoff run signoff/moina.toml`
+took most of it (1682 s for its spec check), and the two 4 ps two-tone runs
+at each corner (iip3 and model) are most of that. The CI script prints this
+time as its last line. In that run moina, moina_core and moina_crossings
+each ended SIGNOFF PASS, with every row met, model_iip3 included, and every
+planted fault caught. The datasheet is not in place yet and stands in
+signoff/pending.

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The moina datasheet, doc/datasheet.rst and doc/datasheet_*.png, from fresh signoff sim runs."""
 import argparse
-import csv
 import os
 import re
 import resource
@@ -42,7 +41,7 @@ NEEDED = {
     DOC / "moina_core_layout.png": "make layout_png",
 }
 GDS = Path("build/gds/moina_core.gds")
-JOBS = "4"
+JOBS = "8"
 
 # EMF peak per tone for -40, -30 and -20 dBm available from 100 ohm
 TONES = ["8.944m", "28.28m", "89.44m"]
@@ -152,7 +151,6 @@ class Run:
     truncated: set
     faults: dict
     rows: dict
-    values: list
 
     def folder(self, bench, point):
         return self.call.out / "spec" / bench / re.sub(r"[^\w.+-]", "_", point)
@@ -164,7 +162,7 @@ class Run:
             fail(f"{self.call.name}: signoff sim gave no figures for {label}: {self.faults.get(label)}")
         found = self.figures[label].get(name)
         if found is None and label in self.truncated:
-            found = self.row_value(bench, point, name)
+            found = self.logged_value(bench, point, name)
         if found is None:
             fail(f"{self.call.name}: signoff sim printed no figure {name} for {label}")
         low, high = found
@@ -172,11 +170,10 @@ class Run:
             fail(f"{self.call.name}: {label} gives a range for {name}, not one figure")
         return low
 
-    def row_value(self, bench, point, name):
-        """A figure that the stdout line left out, from the row values that signoff sim writes."""
-        rows = {row["name"] for row in ROWS if row["figure"] == f"{bench}.{name}"}
-        found = [float(entry["value"]) for entry in self.values if entry["row"] in rows and entry["where"] == point]
-        return (found[0], found[0]) if found and len(set(found)) == 1 else None
+    def logged_value(self, bench, point, name):
+        """A figure that the stdout line left out, from the command bench's own log in its run folder."""
+        value = logged(self.folder(bench, point), [name], ("command.log",))[name]
+        return value, value
 
 
 def parse_summary(summary):
@@ -226,13 +223,7 @@ def parse(call, stdout, returncode):
     missed = [name for name, (status, _) in rows.items() if not status.startswith("met")]
     if returncode not in (0, 1) or returncode == 1 and not faults and not missed:
         fail(f"{call.name}: signoff sim exited with status {returncode} and no failed run or row to show for it")
-
-    values_path = call.out / "spec" / "values.csv"
-    if not values_path.is_file():
-        fail(f"{call.name}: {values_path} is missing")
-    with open(values_path, newline="") as stream:
-        values = list(csv.DictReader(stream))
-    return Run(call, figures, truncated, faults, rows, values)
+    return Run(call, figures, truncated, faults, rows)
 
 
 def cpu_seconds():
@@ -265,10 +256,10 @@ def simulate(call, reuse):
 
 # Data from the run folders
 
-def logged(folder, names):
+def logged(folder, names, logs=("run.log", "post.log")):
     """Figures that a run printed in its logs, as 'name = number' lines."""
     found = {}
-    for log in ("run.log", "post.log"):
+    for log in logs:
         path = folder / log
         if path.is_file():
             for line in path.read_text(errors="replace").splitlines():
@@ -361,7 +352,7 @@ def fitted(run, corner):
     folder = run.folder("model", corner)
     net, _, report = model_bench.small_signal(folder, kelvin(corner))
     amplitude, fundamental = model_bench.read_compression(folder)
-    cubic, _ = model.fit_cubic(amplitude, fundamental)
+    cubic, _, _ = model.fit_cubic(amplitude, fundamental)
     refit = report.figures() | {"a1": cubic.a1, "a3_per_v2": cubic.a3}
     for name, value in refit.items():
         printed = run.figure("model", corner, name)

@@ -894,6 +894,8 @@ def write(runs, samples, points, models, plots):
          f"{figure('model', corner, 'sfdr_db'):.1f}"] for corner in CORNERS]))
     status = corners.rows.get(model_limit["name"], ("not printed",))[0]
     outside = [corner for corner in CORNERS if error[corner] > model_limit["max"]]
+    beyond = (f"{len(outside)} of the {len(CORNERS)} corners ({', '.join(outside)})" if outside
+              else "no corner")
     pending = f"moina:spec:{model_limit['name']}" in (ROOT / "signoff" / "pending").read_text()
     above = ""
     if all(figure("model", corner, "iip3_model_dbm") > figure("model", corner, "iip3_transistors_dbm")
@@ -902,8 +904,8 @@ def write(runs, samples, points, models, plots):
                  "by two thirds of the IIP3 error.")
     paragraph(f"The transistors' IIP3 here is the iip3 bench's deck run inside the model bench on the extracted "
               f"netlist. The model's IIP3 must agree with it within {model_limit['max']:g} dB. The largest "
-              f"difference is {error[worst_error]:.2f} dB at {worst_error}, with {len(outside)} of the "
-              f"{len(CORNERS)} corners beyond the limit, and signoff sim reports the row {model_limit['name']} as "
+              f"difference is {error[worst_error]:.2f} dB at {worst_error}, with {beyond} beyond the limit, and "
+              f"signoff sim reports the row {model_limit['name']} as "
               f"{status}{' (it stands in signoff/pending)' if pending else ''}. SFDR in 1 MHz is the model's, "
               f"from its NF at 5.5 GHz and its IIP3, against a stretch goal of {sfdr_row['min']:g} dB.{above}")
 

@@ -400,4 +400,22 @@ The 4 ps two-tone transient runs ten times, once in the iip3 bench and once
 in the model bench at each corner, and makes most of the CPU time. Larger
 steps are no way out (8 ps gave IIP3 6.8 dB wrong), KLU stopped the
 transient at its first step on an ESD diode, and raising the transient iteration limit took no
-time point out of the compression sweep. Not fixed yet.
+time point out of the compression sweep.
+
+The two-tone deck at tt (the deck the model bench writes, run alone in
+ngspice, five side by side on the 8 cores) was then timed against its IIP3,
++2.378 dBm as it stands at 619 s of CPU:
+
+- reltol 1e-4 instead of 1e-5: 577 s, +2.388 dBm;
+- 5 ps steps: 599 s, +2.382 dBm;
+- both: 492 s, +2.435 dBm;
+- reltol 1e-4 and 6 ps: 425 s, +2.500 dBm.
+
+The accurate settings save 3 to 7% of the run, and the cheaper ones move the
+IIP3 row up by 0.06 to 0.12 dB, towards the optimistic side, so the deck was
+left as it is. The benches now start longest first (model, iip3, function),
+so that the short ones fill the cores at the end. The spec check of
+signoff/moina.toml takes about 15,000 s of CPU (the same benches at the five
+corners took 15,316 s in ``make datasheet``), more than 30 minutes of the
+8 cores. Not fixed: the aim is missed while the two-tone runs twice at every
+corner.

@@ -30,12 +30,13 @@ schematic unless a row says otherwise.
      - Once the core is drawn, the IIP3 row runs on the extracted netlist,
        not the schematic that the specification names.
      - low
-     - Kept, since the extracted netlist is the stricter case. The README
-       gives the schematic figure beside it, and the datasheet will too.
+     - Kept, since the extracted netlist is the stricter case at the worst
+       corner. The README and the datasheet give the schematic figure beside
+       it.
      - iip3 row at the five corners on the own extracted netlist (+1.38 dBm
        at worst, ss_cold); iip3 bench on the schematic at the five corners
-       (README, Results). The datasheet that sets both side by side is not
-       in place yet and stands in signoff/pending.
+       (+1.50 dBm at worst, ss_cold), both from ``make datasheet`` and set
+       side by side in the datasheet (Linearity) and the README (Results).
    * - 3
      - With iref shunted to vss when EN is low, the disabled draw is the
        whole 100 uA reference.

@@ -64,7 +64,7 @@ judges the rows, and its last line is the verdict.
 | Gain, lowest in the band | 15 dB at least | 16.90 dB | 17.42 dB | 15.90 dB (ff_hot) | 16.36 dB (ff_hot) | ac |
 | Gain, highest in the band | 20 dB at most | 18.20 dB | 18.11 dB | 19.35 dB (ss_cold) | 19.21 dB (ss_cold) | ac |
 | NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.65 dB | 2.65 dB | 3.39 dB (ff_hot) | 3.39 dB (ff_hot) | noise |
-| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.17 dBm | +2.38 dBm | +1.52 dBm (ss_cold) | +1.38 dBm (ss_cold) | iip3 |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.22 dBm | +2.38 dBm | +1.50 dBm (ss_cold) | +1.38 dBm (ss_cold) | iip3 |
 | K, differential mode | above 1 | 17.28 | 11.38 | 16.89 (ss_hot) | 10.46 (ss_cold) | sp |
 | abs(delta), differential mode | below 1 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | sp |
 | K, common mode | above 1 | 1.110 | 1.091 | 1.100 (ss_hot) | 1.081 (ss_hot) | sp |
@@ -75,10 +75,15 @@ judges the rows, and its last line is the verdict.
 | Start-up, EN to supply current within 1% | 1000 ns at most | 213 ns | 246 ns | 377 ns (ss_hot) | 390 ns (ss_hot) | function |
 | Current with EN low, vdd and reference | 10 uA at most | 0.0039 uA | 0.0039 uA | 0.17 uA (ff_hot) | 0.17 uA (ff_hot) | function |
 
-The extracted IIP3 figures are from the iip3 bench as it is now, with 3 ns of
-settling before the 50 ns beat. The schematic IIP3 figures are from the same
-bench with 10 ns of settling and were not run again; on the extracted core,
-the shorter settling moved IIP3 by 0.01 dB at tt and 0.14 dB at ss_cold.
+Both IIP3 columns are from the iip3 bench as it is now (3 ns of settling
+before the 50 ns beat), run at the five corners by `make datasheet`; the
+datasheet (doc/datasheet.rst, Linearity) gives every corner on both netlists.
+
+With the specification's mixer behind it (12 dB NF, +10 dBm IIP3, referred to
+100 ohm), moina's NF, gain at 5.5 GHz and IIP3 on the extracted netlist (noise,
+ac and iip3 benches at the five corners, `make datasheet`) give a receiver NF
+of 3.95 dB at worst (ff_hot) against the 5 dB target and a receiver IIP3 of
+-9.54 dBm at worst (ss_cold) against -15 dBm (datasheet, Receiver budget).
 
 The crossings (`signoff/moina_crossings.toml`: ss hot and ss cold at 1.08 V
 with best-case passives, ff cold at 1.32 V with worst-case passives, ff hot at
@@ -176,7 +181,7 @@ The S11 residual is largest at the deep null of S11 (near -28 dB), where a
 small error in impedance is a large one in dB. At tt the worst S11 of model
 and circuit, at the band edges, agree within 0.25 dB.
 
-## Tools## Tools
+## Tools
 
 The project needs:
 
@@ -224,6 +229,18 @@ netlist, with the mixer input still on the outputs. Any RF tool loads them as
 a four-port block; pairing ports 1 with 2 and 3 with 4 gives the mixed-mode
 view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
 
+`make datasheet` regenerates doc/datasheet.rst and its plots
+(doc/datasheet_*.png) from fresh `signoff sim` runs of every bench on the
+extracted netlist at the five corners, the iip3 bench on the schematic, the
+ten mismatch samples, a tone sweep of the iip3 bench at tt and the crossings
+on both netlists (tools/datasheet.py; run `make extracted` and
+`make layout_png` first). Its last run took 3645 s of wall time and 20146 s of
+CPU time with eight signoff jobs, with other simulations on the machine for
+its first 40 minutes. The datasheet is the document for an integrator: pins,
+operating conditions, min, typ and max over the corners with each figure's
+source, mismatch, crossings, start-up, IIP3 on both netlists, the model's
+fit, the receiver budget and how to load the Touchstone files.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -235,8 +252,8 @@ view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
 | tables/ | device tables and their generator |
 | signoff/ | the configurations (moina, moina_crossings, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/README.md) |
-| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity and the Touchstone files |
-| doc/ | design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
+| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity, the Touchstone files and the datasheet |
+| doc/ | the datasheet and its plots (generated), design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
 
 ## CPU time
 
@@ -251,9 +268,9 @@ nothing else running:
 | sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault |
 | power | 47 s | tt |
 | function | 292 s | 5 corners |
-| iip3 | 478 s (measured with the 60 ns record it had before; it now settles 3 ns instead of 10 ns) | 5 corners |
+| iip3 | 619 s (`/usr/bin/time ngspice -b` of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | 5 corners |
 | model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted gate coil fault |
-| model | 709 s of CPU in 746 s of wall time for a tt run with an earlier compression sweep (four 3 ns steps) and the 60 ns two-tone, with other runs on the machine; the present settings were not timed alone | 5 corners |
+| model | 1306 s of CPU in 1279 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with up to fifteen other runs on the machine) | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)

@@ -863,7 +863,8 @@ def write(runs, samples, points, models, plots):
     r_gate = max(figure("model", corner, "r_gate_ohm") for corner in CORNERS)
     if r_gate < 1e-3:
         paragraph(f"Note that r_gate_ohm sits at the fit's lower bound of zero at every corner (at most "
-                  f"{r_gate:.1g} ohm), so the gate's series loss shows up in r_g_ohm and r_s_ohm instead.")
+                  f"{r_gate:.1g} ohm): the fit finds no loss in series with Cgs that it can tell apart from the "
+                  f"other losses of the input (r_g_ohm, r_s_ohm) and the delay of the transconductance (tau_ps).")
     paragraph("The residuals are the worst in-band differences between the model and the extracted netlist's "
               "own runs in the model bench, and the figures beside them are the model's over the band against "
               "the ac and noise benches'.")

@@ -235,8 +235,8 @@ extracted netlist at the five corners, the iip3 bench on the schematic, the
 ten mismatch samples, a tone sweep of the iip3 bench at tt and the crossings
 on both netlists (tools/datasheet.py; run `make extracted` and
 `make layout_png` first). Its last run took 3645 s of wall time and 20146 s of
-CPU time with eight signoff jobs, with other simulations on the machine for
-its first 40 minutes. The datasheet is the document for an integrator: pins,
+CPU time with eight signoff jobs, with up to five other simulations on the
+machine for most of it. The datasheet is the document for an integrator: pins,
 operating conditions, min, typ and max over the corners with each figure's
 source, mismatch, crossings, start-up, IIP3 on both netlists, the model's
 fit, the receiver budget and how to load the Touchstone files.

@@ -413,9 +413,16 @@ ngspice, five side by side on the 8 cores) was then timed against its IIP3,
 
 The accurate settings save 3 to 7% of the run, and the cheaper ones move the
 IIP3 row up by 0.06 to 0.12 dB, towards the optimistic side, so the deck was
-left as it is. The benches now start longest first (model, iip3, function),
-so that the short ones fill the cores at the end. The spec check of
-signoff/moina.toml takes about 15,000 s of CPU (the same benches at the five
-corners took 15,316 s in ``make datasheet``), more than 30 minutes of the
-8 cores. Not fixed: the aim is missed while the two-tone runs twice at every
-corner.
+left as it is.
+
+Starting the longest benches first (model, iip3, function) made it worse:
+on an otherwise idle machine the spec check took 2017 s against 1682 s with
+the list in its old order and other simulations on the machine. The model
+bench runs three decks a corner side by side, so from the start eighteen
+ngspice runs shared the 8 cores, and the five two-tone decks inside the model
+bench, the longest runs of all, were left to finish alone at the end. The old
+order, short benches first and the model bench last, was restored: the model
+bench's three decks then fill the cores that the other benches leave at the
+end. The same benches at the five corners took 15,316 s of CPU in
+``make datasheet``, more than 30 minutes of the 8 cores, so the aim stays
+missed while the two-tone runs twice at every corner.

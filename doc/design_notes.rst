@@ -415,14 +415,15 @@ The accurate settings save 3 to 7% of the run, and the cheaper ones move the
 IIP3 row up by 0.06 to 0.12 dB, towards the optimistic side, so the deck was
 left as it is.
 
-Starting the longest benches first (model, iip3, function) made it worse:
-on an otherwise idle machine the spec check took 2017 s against 1682 s with
-the list in its old order and other simulations on the machine. The model
-bench runs three decks a corner side by side, so from the start eighteen
-ngspice runs shared the 8 cores, and the five two-tone decks inside the model
-bench, the longest runs of all, were left to finish alone at the end. The old
-order, short benches first and the model bench last, was restored: the model
-bench's three decks then fill the cores that the other benches leave at the
-end. The same benches at the five corners took 15,316 s of CPU in
+Starting the longest benches first (model, iip3, function) did not help.
+On a fresh clone, with nothing else of ours on the machine, the spec check
+took 2017 s in that order and 1969 s in the old one, run one after the
+other the same day (the earlier 1682 s was on another day, with other
+simulations sharing the machine, so the machine's own speed moves these
+figures by more than the order does). In either order the model bench's
+three decks a corner and the other benches together keep more ngspice runs
+than cores busy for most of the check, so the order only moves which runs
+end last. The old order, short benches first and the model bench last, was
+kept. The same benches at the five corners took 15,316 s of CPU in
 ``make datasheet``, more than 30 minutes of the 8 cores, so the aim stays
 missed while the two-tone runs twice at every corner.

@@ -273,13 +273,14 @@ nothing else running:
 | model | 1306 s of CPU in 1279 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with up to fifteen other runs on the machine) | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
-A whole CI run (`bash .ci/run` on a fresh clone beside ../shared, empty HOME)
-took 1822 s of wall time for `make check`, 22 s over the 30 minutes that CI
-aims at, with signoff spreading the runs over the 8 cores and, for part of
-the run, other simulations on the machine. `signoff run signoff/moina.toml`
-took most of it (1682 s for its spec check), and the two 4 ps two-tone runs
-at each corner (iip3 and model) are most of that. The CI script prints this
-time as its last line. In that run moina, moina_core and moina_crossings
-each ended SIGNOFF PASS, with every row met, model_iip3 included, and every
-planted fault caught. The datasheet is not in place yet and stands in
-signoff/pending.
+A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
+nothing else of ours on the machine) took 2113 s of wall time for
+`make check`, 313 s over the 30 minutes that CI aims at, with signoff
+spreading the runs over the 8 cores. `signoff run signoff/moina.toml` took
+most of it (1969 s for its spec check and 51 s for the planted faults). The
+two 4 ps two-tone runs at each corner (iip3 and model) are most of that; the
+two-tone settings tried either saved 3 to 7% of a run or moved IIP3 by
+0.06 dB or more (Design notes, CI time with the model bench). The CI script prints this time as its
+last line. In that run moina, moina_core and moina_crossings each ended
+SIGNOFF PASS, with all 23 rows met, model_iip3 and the SFDR stretch row
+included, and both planted faults of moina caught. signoff/pending is empty.

@@ -81,9 +81,9 @@ crossings: install
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
 
-# doc/datasheet.rst and its plots from fresh runs of every bench, outside CI; it
-# takes the extracted core as it stands, so run make extracted first
-datasheet: install estimated
+# doc/datasheet.rst and its plots from fresh runs of every bench, outside CI,
+# on the core drawn and extracted afresh, with the layout plot redrawn
+datasheet: install estimated extracted layout_png
 	$(PYTHON) tools/datasheet.py
 
 clean:

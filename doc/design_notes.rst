@@ -399,11 +399,12 @@ signoff/moina.toml (part of the time other simulations shared the machine).
 The 4 ps two-tone transient runs ten times, once in the iip3 bench and once
 in the model bench at each corner, and makes most of the CPU time. Larger
 steps are no way out (8 ps gave IIP3 6.8 dB wrong), KLU stopped the
-transient at its first step on an ESD diode, and raising the transient iteration limit took no
-time point out of the compression sweep.
+transient at its first step on an ESD diode, and raising the transient
+iteration limit took no time point out of the compression sweep.
 
 The two-tone deck at tt (the deck the model bench writes, run alone in
-ngspice, five side by side on the 8 cores) was then timed against its IIP3,
+ngspice, five variants side by side with up to three other runs on the
+8 cores) was then timed against its IIP3,
 +2.378 dBm as it stands at 619 s of CPU:
 
 - reltol 1e-4 instead of 1e-5: 577 s, +2.388 dBm;

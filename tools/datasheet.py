@@ -352,8 +352,8 @@ def fitted(run, corner):
     folder = run.folder("model", corner)
     net, _, report = model_bench.small_signal(folder, kelvin(corner))
     amplitude, fundamental = model_bench.read_compression(folder)
-    cubic, _, _ = model.fit_cubic(amplitude, fundamental)
-    refit = report.figures() | {"a1": cubic.a1, "a3_per_v2": cubic.a3}
+    cubic, a5, _ = model.fit_cubic(amplitude, fundamental)
+    refit = report.figures() | {"a1": cubic.a1, "a3_per_v2": cubic.a3, "a5_per_v4": a5}
     for name, value in refit.items():
         printed = run.figure("model", corner, name)
         if not close(value, printed, 2e-4, 1e-6):

@@ -233,8 +233,8 @@ view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
 (doc/datasheet_*.png) from fresh `signoff sim` runs of every bench on the
 extracted netlist at the five corners, the iip3 bench on the schematic, the
 ten mismatch samples, a tone sweep of the iip3 bench at tt and the crossings
-on both netlists (tools/datasheet.py; run `make extracted` and
-`make layout_png` first). Its last run took 3645 s of wall time and 20146 s of
+on both netlists (tools/datasheet.py), after drawing and extracting the core
+and redrawing the layout plot. Its last run took 3645 s of wall time and 20146 s of
 CPU time with eight signoff jobs, with up to five other simulations on the
 machine for most of it. The datasheet is the document for an integrator: pins,
 operating conditions, min, typ and max over the corners with each figure's
@@ -280,7 +280,8 @@ spreading the runs over the 8 cores. `signoff run signoff/moina.toml` took
 most of it (1969 s for its spec check and 51 s for the planted faults). The
 two 4 ps two-tone runs at each corner (iip3 and model) are most of that; the
 two-tone settings tried either saved 3 to 7% of a run or moved IIP3 by
-0.06 dB or more (Design notes, CI time with the model bench). The CI script prints this time as its
-last line. In that run moina, moina_core and moina_crossings each ended
-SIGNOFF PASS, with all 23 rows met, model_iip3 and the SFDR stretch row
-included, and both planted faults of moina caught. signoff/pending is empty.
+0.06 dB or more (Design notes, CI time with the model bench). The CI script
+prints this time as its last line. In that run moina, moina_core and
+moina_crossings each ended SIGNOFF PASS, with all 23 rows met, model_iip3
+and the SFDR stretch row included, and both planted faults of moina caught.
+signoff/pending is empty.

@@ -274,10 +274,11 @@ nothing else running:
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
-nothing else of ours on the machine) took 2113 s of wall time for
-`make check`, 313 s over the 30 minutes that CI aims at, with signoff
-spreading the runs over the 8 cores. `signoff run signoff/moina.toml` took
-most of it (1969 s for its spec check and 51 s for the planted faults). The
+nothing else of ours on the machine) took 2239 s of wall time for
+`make check`, 439 s over the 30 minutes that CI aims at, with signoff
+spreading the runs over the 8 cores (2113 s for the run before it, with the
+same benches). `signoff run signoff/moina.toml` took most of it (2077 s for
+its spec check and 54 s for the planted faults). The
 two 4 ps two-tone runs at each corner (iip3 and model) are most of that; the
 two-tone settings tried either saved 3 to 7% of a run or moved IIP3 by
 0.06 dB or more (Design notes, CI time with the model bench). The CI script

@@ -11,7 +11,7 @@ op
 let isupply_ac_ma = -i(vsup) * 1000
 print isupply_ac_ma
 ac lin 141 4.8e9 6.2e9
-let vin_d = v(rf_p) - v(rf_n)
+let vin_d = v(port_p) - v(port_n)
 let vout_d = v(mix_g_p) - v(mix_g_n)
 write ac.raw vin_d vout_d
 .endc

@@ -5,6 +5,14 @@
 
 xdut rf_p rf_n out_p out_n iref en vdd vss moina
 
+* off-chip gate coils, each with its RF bond wire, between the 100 ohm port
+* (port_p, port_n) and the pads; Q 30 at 5.5 GHz, copper at 3900 ppm/K
+.param lg=3.7n
+llg_p port_p lg_p {lg}
+rlg_p lg_p rf_p {6.2832*5.5e9*lg/30} tc1=3.9e-3
+llg_n port_n lg_n {lg}
+rlg_n lg_n rf_n {6.2832*5.5e9*lg/30} tc1=3.9e-3
+
 * supply, moina alone on its own bond wires (1 nH, Q 20 at 5.5 GHz)
 vsup vdd_board 0 {vdd}
 lbw_vdd vdd_board bw_vdd 1n

@@ -5,14 +5,14 @@
 ven en_drive 0 {vdd}
 
 * Four 50 ohm ports, each AC-coupled so that no port moves the operating point.
-* The ports are the only terminations at rf_p and rf_n, and the pads keep their
-* DC path through a bias-tee choke.
+* The input ports sit at the 100 ohm port before the off-chip gate coils, and
+* the pads keep their DC path through the coils and a bias-tee choke.
 vport_1 port_1 0 dc 0 ac 1 portnum 1 z0 50
-cport_1 port_1 rf_p 10n
-lchoke_1 rf_p 0 1m
+cport_1 port_1 port_p 10n
+lchoke_1 port_p 0 1m
 vport_2 port_2 0 dc 0 ac 1 portnum 2 z0 50
-cport_2 port_2 rf_n 10n
-lchoke_2 rf_n 0 1m
+cport_2 port_2 port_n 10n
+lchoke_2 port_n 0 1m
 vport_3 port_3 0 dc 0 ac 1 portnum 3 z0 50
 cport_3 port_3 out_p 10n
 vport_4 port_4 0 dc 0 ac 1 portnum 4 z0 50

@@ -1,4 +1,4 @@
-* moina_inductors: lumped Lg, Ls and Ld with their loss, and the RF pads
+* moina_inductors: lumped Ls, Ld and tail coil with their loss, and the RF pads
 
 * The kit has no inductor model. Each on-chip coil is its DC resistance (the
 * TopMetal2 trace, 11 mohm/sq) in series with the inductance, a share of which
@@ -17,7 +17,8 @@ r_dc n b {r_dc} tc1=3.8e-3
 
 .subckt moina_inductors rf_p rf_n in_p in_n s_p s_n out_p out_n vdd vss
 
-* RF pads, which are the macro's pins rf_p and rf_n, each a 60 by 60 um
+* RF pads, which are the macro's pins rf_p and rf_n; the gate coils are off
+* chip, between the 100 ohm port and the pads. Each pad is a 60 by 60 um
 * TopMetal2 pad (22 fF as a plate with fringe), its feed (20 fF), and the
 * kit's 2 kV ESD diodes to vdd and vss (55 fF at 0 V), near 100 fF in all
 cpad_p rf_p vss 42f
@@ -27,18 +28,10 @@ cpad_n rf_n vss 42f
 xesd_vdd_n vdd rf_n vss diodevdd_2kv
 xesd_vss_n vdd rf_n vss diodevss_2kv
 
-* Lg, 3.7 nH, Q 30, from the pad to the core
-* centred on the extracted core, whose gate wiring (about 80 fF a side) takes
-* the place of 0.9 nH of Lg
-llg_p rf_p lg_p 3.7n
-rlg_p lg_p feed_g_p 4.262 tc1=3.8e-3
-llg_n rf_n lg_n 3.7n
-rlg_n lg_n feed_g_n 4.262 tc1=3.8e-3
-
-* wiring resistance of the gate and source feeds and of the core's own
+* wiring resistance of the pad to gate and source feeds and of the core's own
 * straps, which a capacitance-only extraction leaves out
-rfeed_g_p feed_g_p in_p 2 tc1=3.8e-3
-rfeed_g_n feed_g_n in_n 2 tc1=3.8e-3
+rfeed_g_p rf_p in_p 2 tc1=3.8e-3
+rfeed_g_n rf_n in_n 2 tc1=3.8e-3
 rfeed_s_p s_p feed_s_p 1 tc1=3.8e-3
 rfeed_s_n s_n feed_s_n 1 tc1=3.8e-3
 

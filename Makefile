@@ -7,7 +7,7 @@ BENCHES := ac noise sp power function iip3 model_small_signal model
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet
+.PHONY: run check test signoff install netlists tables crossings rules clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -55,6 +55,12 @@ estimated:
 	  sed -e 's#^\.include #.include $(abspath $(ESTIMATED_FROM))/#' \
 	      -e 's#^\.ends moina_core#xestimates g_p g_n d1_p d1_n s_p s_n out_p out_n vss moina_core_estimates\n.ends moina_core#' \
 	      $(ESTIMATED_FROM)/moina_core.spice ) > $(ESTIMATED)/moina_core.spice
+
+# the RF pad, drawn, and the capacitance at an RF pin: the pad and the kit's
+# bondpad from Magic, the ESD diodes from ngspice at 5.5 GHz, outside CI
+pad:
+	$(PYTHON) layout/draw_pad.py
+	$(PYTHON) layout/pad_capacitance.py
 
 layout_png: gds
 	$(PYTHON) layout/plot_core.py build/gds/moina_core.gds doc/moina_core_layout.png

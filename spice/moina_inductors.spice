@@ -17,14 +17,17 @@ r_dc n b {r_dc} tc1=3.8e-3
 
 .subckt moina_inductors rf_p rf_n in_p in_n s_p s_n out_p out_n vdd vss
 
-* RF pads, which are the macro's pins rf_p and rf_n; the gate coils are off
-* chip, between the 100 ohm port and the pads. Each pad is a 60 by 60 um
-* TopMetal2 pad (22 fF as a plate with fringe), its feed (20 fF), and the
-* kit's 2 kV ESD diodes to vdd and vss (55 fF at 0 V), near 100 fF in all
-cpad_p rf_p vss 42f
+* RF pads, which are the macro's pins rf_p and rf_n. The gate coils are off
+* chip, between the 100 ohm port and the pads. Each pad is a 60 um TopMetal2
+* octagon with nothing below it and a 4 by 40 um TopMetal2 feed toward the
+* core (layout/draw_pad.py). Magic gives 15.84 fF for the plate and 3.01 fF
+* for the feed (make pad), against 94.61 fF for the kit's 80 um bondpad. The
+* kit's 2 kV ESD diodes to vdd and vss add 54.67 fF at 0 V and 5.5 GHz at tt
+* (52.02 fF at ss_cold, 56.65 fF at ff_hot, make pad), 73.52 fF a pin in all.
+cpad_p rf_p vss 18.85f
 xesd_vdd_p vdd rf_p vss diodevdd_2kv
 xesd_vss_p vdd rf_p vss diodevss_2kv
-cpad_n rf_n vss 42f
+cpad_n rf_n vss 18.85f
 xesd_vdd_n vdd rf_n vss diodevdd_2kv
 xesd_vss_n vdd rf_n vss diodevss_2kv
 

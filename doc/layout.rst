@@ -226,3 +226,52 @@ On the extracted core (own netlist) the noise bench gives NF 2.65 dB at tt,
 the previous drawing. At tt the ac bench gives S11 -16.6 dB and a gain of
 18.2 to 18.8 dB peaking at 5.51 GHz, against -15.6 dB and 17.3 to 18.1 dB
 peaking at 5.62 GHz before, since the heavier out nodes pull the tank down.
+
+RF pad
+------
+
+Each RF pin (rf_p, rf_n) is a pad of its own, drawn by layout/draw_pad.py
+into build/gds/moina_pad.gds. The pad is a 60 um TopMetal2 octagon (across
+flats) with dfpad over the whole plate and a passivation opening 2.1 um
+inside the metal (Pas.c), which leaves a 55.8 um opening for one RF bond
+wire. A 4 um TopMetal2 feed leaves the top flat and runs 40 um toward the
+core. It stands for the run past the ESD diodes to the Cin plate, and the
+diodes must keep 11.2 um from the opening (Pad.d1R).
+
+Nothing is drawn under the plate. The kit's pad rules do not ask for
+TopMetal1 and forbid TopVia2 under the opening (Pad.kR), and every lower
+plate would only bring the pad closer to the substrate. The kit's bondpad
+(80 um octagon, with rings from Metal3 to TopMetal1 under its TopMetal2
+plate) carries five times the capacitance of ours, most of it in the lower
+rings. Every fF at the pin sits in parallel with the core's input and must
+be tuned out by the off-chip gate coil, so the small pad leaves the ESD
+diodes as the largest load on the pin.
+
+=====================  ====================================  ===========
+Part                   Drawn                                 C, fF
+=====================  ====================================  ===========
+Kit bondpad            80 um octagon, Metal3 to TopMetal2    94.61
+Pad plate              60 um octagon, TopMetal2              15.84
+Feed                   4 by 40 um, TopMetal2                 3.01
+ESD diodes, tt         diodevdd_2kv and diodevss_2kv         54.67
+ESD diodes, ss_cold                                          52.02
+ESD diodes, ff_hot                                           56.65
+Pin, tt                pad, feed and ESD diodes              73.52
+=====================  ====================================  ===========
+
+``make pad`` draws the pad and prints these figures. It builds the kit's
+bondpad with its default parameters through layout/pcells.py and extracts
+both pads with Magic (the kit's magicrc, capacitance to substrate). The
+feed is the whole pad less the plate alone. The ESD diodes are taken from an
+ngspice .ac run at 5.5 GHz with the pin at its DC level of 0 V and vdd at
+the corner's supply. spice/moina_inductors.spice carries the pad and feed
+(18.85 fF) as cpad_p and cpad_n beside the diode instances.
+
+The kit's KLayout DRC on moina_pad, main and maximal decks on one thread
+with density rules off, reports no violations, the pad rules included::
+
+   $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+       --path=build/gds/moina_pad.gds --topcell=moina_pad --mp=1 --no_density
+
+Pas.c is only checked inside a seal ring, so the 2.1 um enclosure is drawn
+to the rule but not checked on the pad alone.

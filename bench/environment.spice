@@ -5,13 +5,20 @@
 
 xdut rf_p rf_n out_p out_n iref en vdd vss moina
 
-* off-chip gate coils, each with its RF bond wire, between the 100 ohm port
-* (port_p, port_n) and the pads; Q 30 at 5.5 GHz, copper at 3900 ppm/K
-.param lg=3.7n
+* board match: a shunt capacitor at the connector side and the gate coil,
+* each coil with its RF bond wire, from the 100 ohm port (port_p, port_n) to
+* the pads. The core's real part is about 40 ohm behind Cin, and the pad's
+* shunt C can only lower it, so the step down from 50 ohm is made on the
+* board. Coils Q 30 and capacitors Q 50 at 5.5 GHz, copper at 3900 ppm/K.
+.param lg=3.35n cb=0.34p
 llg_p port_p lg_p {lg}
 rlg_p lg_p rf_p {6.2832*5.5e9*lg/30} tc1=3.9e-3
 llg_n port_n lg_n {lg}
 rlg_n lg_n rf_n {6.2832*5.5e9*lg/30} tc1=3.9e-3
+ccb_p port_p cb_p {cb}
+rcb_p cb_p 0 {1/(6.2832*5.5e9*cb*50)}
+ccb_n port_n cb_n {cb}
+rcb_n cb_n 0 {1/(6.2832*5.5e9*cb*50)}
 
 * supply, moina alone on its own bond wires (1 nH, Q 20 at 5.5 GHz)
 vsup vdd_board 0 {vdd}

@@ -12,8 +12,9 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 KT0_DBM_HZ = 10 * np.log10(BOLTZMANN * T0 / 1e-3)
 
-# The model is the half circuit of one side. The benches' 1 V differential EMF
-# puts 0.5 V behind 50 ohm on each side.
+# The model is the half circuit of one side, from the port node through the
+# off-chip gate coil to the pad. The benches' 1 V differential EMF puts 0.5 V
+# behind 50 ohm on each side.
 SOURCE_OHMS = 50.0
 EMF = 0.5
 PORT_OHMS = 2 * SOURCE_OHMS
@@ -30,9 +31,10 @@ LEAST_COMPRESSION_DB = 0.5
 class Network:
     """Element values of the half circuit, in SI units."""
 
-    c_pad: float      # pad, ESD and feed capacitance at the pin
-    l_g: float        # gate coil and its feed
-    r_g: float        # gate coil loss and feed wiring
+    l_g: float        # off-chip gate coil with its bond wire
+    r_g: float        # its loss
+    c_pad: float      # pad, ESD diodes and input wiring at the pin
+    r_feed: float     # pad to Cin wiring
     c_in: float       # input coupling capacitor
     c_shunt: float    # gate to ground: Cgd and Cn in differential mode, wiring
     r_gate: float     # gate resistance in series with Cgs
@@ -73,12 +75,22 @@ def gate_admittance(net, s):
 
 
 def series_path(net, s):
-    return net.r_g + s * net.l_g + 1 / (s * net.c_in) + 1 / gate_admittance(net, s)
+    """Impedance from the pad into the feed, Cin and the gate."""
+    return net.r_feed + 1 / (s * net.c_in) + 1 / gate_admittance(net, s)
+
+
+def pad_load(net, s):
+    return 1 / (s * net.c_pad + 1 / series_path(net, s))
+
+
+def gate_coil(net, s):
+    return net.r_g + s * net.l_g
 
 
 def input_impedance(net, frequency):
+    """Impedance at the port, before the gate coil."""
     s = laplace(frequency)
-    return 1 / (s * net.c_pad + 1 / series_path(net, s))
+    return gate_coil(net, s) + pad_load(net, s)
 
 
 def s11(net, frequency):
@@ -95,29 +107,34 @@ def cascode(net, s):
 
 
 def gain(net, frequency):
-    """Voltage at the mixer gates over that at the pin."""
+    """Voltage at the mixer gates over that at the port."""
     s = laplace(frequency)
-    v_gate = 1 / series_path(net, s) / gate_admittance(net, s)
+    v_pad = pad_load(net, s) / (gate_coil(net, s) + pad_load(net, s))
+    v_gate = v_pad / series_path(net, s) / gate_admittance(net, s)
     i_drain = net.g_m(s) * v_gate / device_branch(net, s) / (s * net.c_gs)
     return -net.k_mix * tank(net, s) * cascode(net, s) * i_drain
 
 
 # Noise
 
-def mixer_voltage(net, s, v_source=0, e_series=0, e_branch=0, i_channel=0, i_drain=0):
+def mixer_voltage(net, s, v_source=0, e_coil=0, e_feed=0, e_branch=0, i_channel=0, i_drain=0):
     """Voltage at the mixer gate for sources at each place in the half circuit.
 
-    v_source is the Thevenin EMF of the source and pad, e_series a voltage in
-    the gate coil path, e_branch one in the device branch (gate or degeneration
-    loss), i_channel M1's drain to source noise and i_drain a current into the
-    drain node.
+    v_source is the source's EMF, e_coil a voltage in series with the gate
+    coil, e_feed one in the pad to Cin wiring, e_branch one in the device
+    branch (gate or degeneration loss), i_channel M1's drain to source noise
+    and i_drain a current into the drain node.
     """
     z_branch = device_branch(net, s)
-    z_source = SOURCE_OHMS / (1 + s * net.c_pad * SOURCE_OHMS)
-    z_feed = z_source + net.r_g + s * net.l_g + 1 / (s * net.c_in)
+
+    # source and gate coil as seen from the pad
+    z_upstream = SOURCE_OHMS + gate_coil(net, s)
+    divider = 1 / (1 + s * net.c_pad * z_upstream)
+    z_feed = z_upstream * divider + net.r_feed + 1 / (s * net.c_in)
+    e_feed = (v_source + e_coil) * divider + e_feed
+
     v_branch = e_branch + degeneration(net, s) * i_channel
-    v_gate = ((v_source + e_series) / z_feed + v_branch / z_branch) / \
-        (1 / z_feed + s * net.c_shunt + 1 / z_branch)
+    v_gate = (e_feed / z_feed + v_branch / z_branch) / (1 / z_feed + s * net.c_shunt + 1 / z_branch)
     i_gs = (v_gate - v_branch) / z_branch
     i_out = (net.g_m(s) * i_gs / (s * net.c_gs) + i_channel) * cascode(net, s)
     return -net.k_mix * tank(net, s) * (i_out + i_drain)
@@ -128,9 +145,9 @@ def noise_parts(net, frequency, temperature):
     and what one unit of gamma and of g_excess add."""
     s = laplace(frequency)
     thermal = 4 * BOLTZMANN * temperature
-    source_emf = 1 / (1 + s * net.c_pad * SOURCE_OHMS)
-    source = 4 * BOLTZMANN * T0 * SOURCE_OHMS * abs(mixer_voltage(net, s, v_source=source_emf)) ** 2
-    fixed = thermal * (net.r_g * abs(mixer_voltage(net, s, e_series=1)) ** 2
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHMS * abs(mixer_voltage(net, s, v_source=1)) ** 2
+    fixed = thermal * (net.r_g * abs(mixer_voltage(net, s, e_coil=1)) ** 2
+                       + net.r_feed * abs(mixer_voltage(net, s, e_feed=1)) ** 2
                        + (net.r_gate + net.r_s) * abs(mixer_voltage(net, s, e_branch=1)) ** 2
                        + abs(mixer_voltage(net, s, i_drain=1)) ** 2 / net.r_p)
     channel = thermal * abs(net.g_m(0)) * abs(mixer_voltage(net, s, i_channel=1)) ** 2
@@ -149,10 +166,13 @@ def noise_figure_db(net, frequency, temperature):
 class SmallSignalData:
     """Half-circuit phasors of the whole circuit for a 0.5 V EMF behind 50 ohm.
 
-    i_g is the current in the gate coil and i_s that in the degeneration coil.
+    v_port is the port node before the gate coil and v_rf the pad. i_g is the
+    current in the gate coil, which is also the port's, and i_s that in the
+    degeneration coil.
     """
 
     frequency: np.ndarray
+    v_port: np.ndarray
     v_rf: np.ndarray
     v_in: np.ndarray
     v_g: np.ndarray
@@ -163,8 +183,8 @@ class SmallSignalData:
     i_s: np.ndarray
 
     @property
-    def i_pin(self):
-        return (EMF - self.v_rf) / SOURCE_OHMS
+    def i_port(self):
+        return (EMF - self.v_port) / SOURCE_OHMS
 
 
 def linear_fit(columns, target, lower=None):
@@ -208,25 +228,31 @@ def fit_network(data):
     f, s = data.frequency, laplace(data.frequency)
     residuals = {}
 
-    # pad: i_pin - i_g = s c_pad v_rf
-    (c_pad,), _, residuals["pad"] = linear_fit([s * data.v_rf], data.i_pin - data.i_g)
+    # gate coil: v_port - v_rf = (r_g + s l_g) i_g
+    (r_g, l_g), _, residuals["gate_coil"] = linear_fit([data.i_g, s * data.i_g], data.v_port - data.v_rf)
 
-    # gate coil: v_rf - v_in = (r_g + s l_g) i_g
-    (r_g, l_g), _, residuals["gate_coil"] = linear_fit([data.i_g, s * data.i_g], data.v_rf - data.v_in)
-
-    # coupling capacitor: v_in - v_g = i_g / (s c_in)
-    (elastance,), _, residuals["coupling"] = linear_fit([data.i_g / s], data.v_in - data.v_g)
+    # The pad's current is not simulated (ngspice gives no branch current of
+    # R or C in .ac), so the pad comes from the coupling capacitor, whose
+    # current is i_feed = i_g - s c_pad v_rf:
+    # v_in - v_g = i_g / (s c_in) - (c_pad / c_in) v_rf
+    (elastance, ratio), _, residuals["pad_and_coupling"] = linear_fit([data.i_g / s, -data.v_rf],
+                                                                     data.v_in - data.v_g)
     c_in = 1 / positive("1/c_in", elastance)
+    c_pad = positive("c_pad / c_in", ratio) * c_in
+    i_feed = data.i_g - s * c_pad * data.v_rf
 
-    # gate node: i_gs = i_g - s c_shunt v_g, and v_g - v_s = i_gs (r_gate + 1 / (s c_gs))
+    # feed: v_rf - v_in = r_feed i_feed
+    (r_feed,), _, residuals["feed"] = linear_fit([i_feed], data.v_rf - data.v_in)
+
+    # gate node: i_gs = i_feed - s c_shunt v_g, and v_g - v_s = i_gs (r_gate + 1 / (s c_gs))
     def gate_fit(c_shunt):
-        i_gs = data.i_g - s * c_shunt * data.v_g
+        i_gs = i_feed - s * c_shunt * data.v_g
         return linear_fit([i_gs, i_gs / s], data.v_g - data.v_s, lower=[0, 0])
 
     c_shunt = scalar_search(lambda value: gate_fit(value * 1e-15)[1], 0, 1000) * 1e-15
     (r_gate, elastance), _, residuals["gate_node"] = gate_fit(c_shunt)
     c_gs = 1 / positive("1/c_gs", elastance)
-    i_gs = data.i_g - s * c_shunt * data.v_g
+    i_gs = i_feed - s * c_shunt * data.v_g
 
     # degeneration: v_s = (r_s + s l_s) i_s
     (r_s, l_s), _, residuals["degeneration"] = linear_fit([data.i_s, s * data.i_s], data.v_s)
@@ -253,8 +279,8 @@ def fit_network(data):
     (k_mix,), _, residuals["mixer"] = linear_fit([data.v_out], data.v_mix)
 
     net = Network(
-        c_pad=positive("c_pad", c_pad), l_g=positive("l_g", l_g), r_g=positive("r_g", r_g),
-        c_in=c_in, c_shunt=c_shunt, r_gate=r_gate, c_gs=c_gs,
+        l_g=positive("l_g", l_g), r_g=positive("r_g", r_g), c_pad=c_pad,
+        r_feed=positive("r_feed", r_feed), c_in=c_in, c_shunt=c_shunt, r_gate=r_gate, c_gs=c_gs,
         f_t=positive("g_m", g_m) / (2 * np.pi * c_gs), tau=tau,
         l_s=positive("l_s", l_s), r_s=positive("r_s", r_s), f_cascode=f_cascode,
         r_p=1 / positive("1/r_p", g_p), l_d=1 / positive("1/l_d", inverse_l_d),
@@ -272,8 +298,8 @@ def fit_noise(net, frequency, nf_db, temperature):
 
 def parameters(net):
     """The fitted values in the units the figures use."""
-    units = {"c_pad": ("c_pad_ff", 1e15), "l_g": ("l_g_nh", 1e9), "r_g": ("r_g_ohm", 1),
-             "c_in": ("c_in_pf", 1e12), "c_shunt": ("c_shunt_ff", 1e15), "r_gate": ("r_gate_ohm", 1),
+    units = {"l_g": ("l_g_nh", 1e9), "r_g": ("r_g_ohm", 1), "c_pad": ("c_pad_ff", 1e15),
+             "r_feed": ("r_feed_ohm", 1), "c_in": ("c_in_pf", 1e12), "c_shunt": ("c_shunt_ff", 1e15), "r_gate": ("r_gate_ohm", 1),
              "c_gs": ("c_gs_ff", 1e15), "f_t": ("f_t_ghz", 1e-9), "tau": ("tau_ps", 1e12),
              "l_s": ("l_s_nh", 1e9), "r_s": ("r_s_ohm", 1), "f_cascode": ("f_cascode_ghz", 1e-9),
              "r_p": ("r_p_ohm", 1), "l_d": ("l_d_nh", 1e9), "c_d": ("c_d_ff", 1e15),

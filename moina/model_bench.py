@@ -78,7 +78,7 @@ def simulate(templates, folder, header, netlist):
 
 def read_small_signal(folder):
     path = os.path.join(folder, "model_ac.raw")
-    names = ["frequency", "v_rf", "v_in", "v_g", "v_s", "v_out", "v_mix", "i_g", "i_s"]
+    names = ["frequency", "v_port", "v_rf", "v_in", "v_g", "v_s", "v_out", "v_mix", "i_g", "i_s"]
     plot = rawfile.plot_with(path, names)
     if not plot.complex:
         raise MeasureError(f"{path}: the ac data are not complex")
@@ -117,8 +117,8 @@ def small_signal(folder, temperature):
     if np.count_nonzero(in_band) < 3:
         raise MeasureError("fewer than 3 ac points lie within 5.15 to 5.85 GHz")
     frequency = data.frequency[in_band]
-    gain_simulated = 20 * np.log10(np.abs(data.v_mix / data.v_rf))[in_band]
-    z_simulated = (data.v_rf / data.i_pin)[in_band]
+    gain_simulated = 20 * np.log10(np.abs(data.v_mix / data.v_port))[in_band]
+    z_simulated = (data.v_port / data.i_port)[in_band]
     s11_simulated = 20 * np.log10(np.abs((z_simulated - model.SOURCE_OHMS) / (z_simulated + model.SOURCE_OHMS)))
     noise_in_band = inside(noise_frequency, *model.BAND_HZ)
     if np.count_nonzero(noise_in_band) < 3:
@@ -161,25 +161,60 @@ def read_compression(folder):
     return np.array(amplitude), np.array(fundamental)
 
 
-def whole(folder, header, netlist, temperature):
-    # The two-tone run takes longest, so the three run at once.
-    simulate([TWO_TONE_DECK, COMPRESSION_DECK, SMALL_SIGNAL_DECK], folder, header, netlist)
-    _, nf_spot, report = small_signal(folder, temperature)
+def transistors_two_tone(folder):
+    """The transistors' own two-tone figures, under the model bench's names."""
+    figures = tones.measure(str(folder)).figures()
+    report = Report()
+    report.figure("iip3_transistors_dbm", figures["iip3_dbm"])
+    report.figure("im3_transistors_dbc", figures["im3_dbc"])
+    return figures["iip3_dbm"], report
 
+
+def cubic_fit(folder, iip3_transistors):
     amplitude, fundamental = read_compression(folder)
     cubic, a5, compression_db = model.fit_cubic(amplitude, fundamental)
     iip3_model = model.cubic_two_tone(cubic)
-    iip3_transistors = tones.measure(str(folder)).figures()["iip3_dbm"]
 
+    report = Report()
     report.figure("a1", cubic.a1)
     report.figure("a3_per_v2", cubic.a3)
     report.figure("a5_per_v4", a5)
     report.figure("compression_max_db", compression_db.max())
     report.figure("iip3_model_dbm", iip3_model)
-    report.figure("iip3_transistors_dbm", iip3_transistors)
     report.figure("iip3_error_db", abs(iip3_model - iip3_transistors))
-    report.figure("sfdr_db", model.sfdr_db(iip3_model, nf_spot))
-    return report
+    return iip3_model, report
+
+
+def whole(folder, header, netlist, temperature):
+    """Run the three decks, print the transistors' IIP3, then fit and print the model.
+
+    The IIP3 row reads the transistors' figure from this bench, so it is
+    printed before any fit. A fit that fails leaves its own figures out, and
+    with them the model's rows, while the bench still exits 0 because every
+    simulation ran.
+    """
+    # The two-tone run takes longest, so the three run at once.
+    simulate([TWO_TONE_DECK, COMPRESSION_DECK, SMALL_SIGNAL_DECK], folder, header, netlist)
+    iip3_transistors, report = transistors_two_tone(folder)
+    report.emit()
+    sys.stdout.flush()
+
+    iip3_model = nf_spot = None
+    try:
+        iip3_model, report = cubic_fit(folder, iip3_transistors)
+        report.emit()
+    except MeasureError as error:
+        print(f"moina model: the cubic fit failed, so its figures are left out: {error}", file=sys.stderr)
+    try:
+        _, nf_spot, report = small_signal(folder, temperature)
+        report.emit()
+    except MeasureError as error:
+        print(f"moina model: the small-signal fit failed, so its figures are left out: {error}",
+              file=sys.stderr)
+    if iip3_model is not None and nf_spot is not None:
+        report = Report()
+        report.figure("sfdr_db", model.sfdr_db(iip3_model, nf_spot))
+        report.emit()
 
 
 def main(arguments):
@@ -191,11 +226,11 @@ def main(arguments):
         header = signoff_setting("SIGNOFF_HEADER")
         netlist = signoff_setting("SIGNOFF_NETLIST")
         temperature = float(signoff_setting("SIGNOFF_TEMP")) + 273.15
-        if arguments[0] == "small_signal":
-            simulate([SMALL_SIGNAL_DECK], folder, header, netlist)
-            _, _, report = small_signal(folder, temperature)
-        else:
-            report = whole(folder, header, netlist, temperature)
+        if arguments[0] == "model":
+            whole(folder, header, netlist, temperature)
+            return 0
+        simulate([SMALL_SIGNAL_DECK], folder, header, netlist)
+        _, _, report = small_signal(folder, temperature)
     except MeasureError as error:
         print(f"moina {arguments[0]}: {error}", file=sys.stderr)
         return 1

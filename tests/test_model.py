@@ -10,6 +10,9 @@ import pytest
 from moina import model, model_bench
 from moina.errors import MeasureError
 from rawwriter import write_raw
+from test_tones import A1 as TWO_TONE_A1
+from test_tones import A3 as TWO_TONE_A3
+from test_tones import intercept_dbm, record
 
 ROOT = Path(__file__).resolve().parent.parent
 NETWORK = Path(__file__).parent / "cases" / "model_network.sp"
@@ -18,7 +21,7 @@ TEMPERATURE = 300.15
 TOLERANCE = 0.01
 
 EXPECTED = {
-    "c_pad_ff": 97, "l_g_nh": 3.7, "r_g_ohm": 6.262, "c_in_pf": 2.06, "c_shunt_ff": 136,
+    "l_g_nh": 3.7, "r_g_ohm": 4.262, "c_pad_ff": 97, "r_feed_ohm": 2, "c_in_pf": 2.06, "c_shunt_ff": 136,
     "r_gate_ohm": 1.5, "c_gs_ff": 225, "f_t_ghz": 27.5e-3 / (2 * np.pi * 225e-15) / 1e9,
     "tau_ps": 11, "l_s_nh": 1.2, "r_s_ohm": 5.04, "f_cascode_ghz": 25e-3 / (2 * np.pi * 227e-15) / 1e9,
     "r_p_ohm": 255, "l_d_nh": 2.6, "c_d_ff": 242, "k_mix": 0.963, "gamma": 0.6, "g_excess_ms": 2,
@@ -69,6 +72,13 @@ def test_fit_catches_tank_resistance_off_by_two(tmp_path):
     fitted = simulate_network(tmp_path, {"r_p": "127.5"})
     assert list(off(fitted)) == ["r_p_ohm"]
     assert off(fitted)["r_p_ohm"] == pytest.approx(0.5, rel=TOLERANCE)
+
+
+def test_fit_catches_pad_capacitance_off_by_two(tmp_path):
+    """The pad and Cin are fitted together, so a pad twice as large must move c_pad alone."""
+    fitted = simulate_network(tmp_path, {"c_pad": "194f"})
+    assert list(off(fitted)) == ["c_pad_ff"]
+    assert off(fitted)["c_pad_ff"] == pytest.approx(2, rel=TOLERANCE)
 
 
 def test_model_figures_follow_the_network(tmp_path):
@@ -198,7 +208,7 @@ def test_garbled_file_fails(tmp_path, reader, name):
 def test_small_signal_without_coil_current_fails(tmp_path):
     frequency = np.linspace(4.5e9, 6.5e9, 81)
     vectors = {"frequency": frequency + 0j}
-    for name in ("v_rf", "v_in", "v_g", "v_s", "v_out", "v_mix", "i_g"):
+    for name in ("v_port", "v_rf", "v_in", "v_g", "v_s", "v_out", "v_mix", "i_g"):
         vectors[f"v({name})"] = np.full(81, 0.1 + 0.1j)
     write_raw(tmp_path / "model_ac.raw", "AC Analysis", vectors, kinds={"frequency": "frequency"})
     with pytest.raises(MeasureError, match="i_s"):
@@ -213,3 +223,67 @@ def test_bench_outside_signoff_fails(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_DIR" in done.stderr
     assert "=" not in done.stdout
+
+
+# The model bench with its simulations already done
+
+GARBLED = b"Title: moina\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 9\n\x00\x13"
+
+
+def bench_folder(folder, garbled):
+    """A run folder as the three decks leave it, with one file garbled."""
+    time, emf, out = record(TWO_TONE_A1, TWO_TONE_A3)
+    write_raw(folder / "iip3.raw", "Transient Analysis",
+              {"time": time, "v(vemf)": emf, "v(vout_d)": out}, kinds={"time": "time"})
+    compression_record(folder / "compression.raw", model.emf_amplitude(np.array(LEVELS_DBM, dtype=float)))
+    simulate_network(folder)
+    (folder / garbled).write_bytes(GARBLED)
+
+
+def run_model_bench(folder, monkeypatch, capsys):
+    for name, value in {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(model_bench, "simulate", lambda *arguments: None)
+    status = model_bench.main(["model"])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return status, figures, output.err
+
+
+def test_failed_small_signal_fit_keeps_the_transistors_iip3(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, "model_ac.raw")
+    status, figures, errors = run_model_bench(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert list(figures)[:2] == ["iip3_transistors_dbm", "im3_transistors_dbc"]
+    assert figures["iip3_transistors_dbm"] == pytest.approx(intercept_dbm(TWO_TONE_A1, TWO_TONE_A3), abs=0.1)
+    assert "iip3_error_db" in figures
+    assert not {"gain_min_db", "s11_max_db", "nf_db", "gain_residual_db", "sfdr_db"} & set(figures)
+    assert "small-signal fit failed" in errors
+
+
+def test_failed_cubic_fit_keeps_the_transistors_iip3(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, "compression.raw")
+    status, figures, errors = run_model_bench(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert list(figures)[:2] == ["iip3_transistors_dbm", "im3_transistors_dbc"]
+    assert "gain_min_db" in figures
+    assert not {"iip3_model_dbm", "iip3_error_db", "sfdr_db"} & set(figures)
+    assert "cubic fit failed" in errors
+
+
+def test_model_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, "unused.raw")
+    status, figures, errors = run_model_bench(tmp_path, monkeypatch, capsys)
+    assert status == 0 and errors == ""
+    assert {"iip3_transistors_dbm", "iip3_error_db", "gain_min_db", "nf_db", "sfdr_db"} <= set(figures)
+
+
+def test_failed_two_tone_fails_the_bench(tmp_path, monkeypatch, capsys):
+    bench_folder(tmp_path, "iip3.raw")
+    status, figures, errors = run_model_bench(tmp_path, monkeypatch, capsys)
+    assert status == 1 and figures == {}
+    assert "iip3.raw" in errors

@@ -28,6 +28,9 @@ from moina.function import rising_crossing  # noqa: E402
 from results import SCHEMATIC  # noqa: E402
 
 CONFIG = "signoff/moina.toml"
+# the two-tone deck as a bench of its own, for the schematic and the tone sweep
+TWO_TONE_CONFIG = "tools/iip3.toml"
+TWO_TONE_DECK = Path("bench/iip3.spice")
 LIMITS = "signoff/moina.limits.toml"
 CROSSINGS = "signoff/moina_crossings.toml"
 RUNS = Path("build/datasheet")
@@ -134,11 +137,11 @@ class Call:
 
 
 CALLS = [
-    Call("corners", CONFIG, ["ac", "noise", "sp", "power", "function", "iip3", "model_small_signal", "model"],
+    Call("corners", CONFIG, ["ac", "noise", "sp", "power", "function", "model_small_signal", "model"],
          list(CORNERS)),
-    Call("schematic", CONFIG, ["iip3"], list(CORNERS), options=SCHEMATIC),
+    Call("schematic", TWO_TONE_CONFIG, ["iip3"], list(CORNERS), options=SCHEMATIC),
     Call("mismatch", CONFIG, ["sp", "ac", "power"], ["tt"], samples=SAMPLES),
-    Call("tones", CONFIG, ["iip3"], ["tt"], tones=TONES, floor_faults=True),
+    Call("tones", TWO_TONE_CONFIG, ["iip3"], ["tt"], tones=TONES, floor_faults=True),
     Call("crossings_schematic", CROSSINGS, ["ac", "noise"], list(CROSSING_CORNERS), options=SCHEMATIC),
     Call("crossings_extracted", CROSSINGS, ["ac", "noise"], list(CROSSING_CORNERS)),
 ]
@@ -342,6 +345,14 @@ def tone_point(run, tone):
     return TonePoint(tone, pin, iip3, im3_dbc, fundamental)
 
 
+def deck_tone_dbm():
+    """Available power of one tone at the two-tone deck's own level."""
+    match = re.search(r"^\.param tone=(\S+)", (ROOT / TWO_TONE_DECK).read_text(), re.MULTILINE)
+    if not match:
+        fail(f"{TWO_TONE_DECK} sets no tone level")
+    return float(model.available_dbm(spice_number(match[1])))
+
+
 def spice_number(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
@@ -451,7 +462,7 @@ def plot_stability(corners):
 
 
 def plot_spectrum(corners):
-    path = corners.folder("iip3", "tt") / "iip3.raw"
+    path = corners.folder("model", "tt") / "iip3.raw"
     frequency, amplitude = output_spectrum(path)
     level = 20 * np.log10(np.maximum(amplitude, 1e-15))
     figure, (whole, near) = plt.subplots(1, 2, figsize=(6, 4))
@@ -468,7 +479,8 @@ def plot_spectrum(corners):
     near.set_xlabel("Frequency, GHz")
     for axes in (whole, near):
         axes.grid(True, color="0.85", linewidth=0.5)
-    return save(figure, "spectrum", "the iip3 bench at tt (extracted), -30 dBm a tone, FFT over the last 50 ns beat")
+    return save(figure, "spectrum", "the model bench's two-tone run at tt (extracted), -30 dBm a tone, FFT over "
+                                    "the last 50 ns beat")
 
 
 def plot_intercept(points, cubic, amplitude, fundamental):
@@ -552,7 +564,7 @@ LINES = {
     ("ac.gain_min_db", False): ("Gain, lowest in the band", ".2f"),
     ("ac.gain_max_db", False): ("Gain, highest in the band", ".2f"),
     ("noise.nf_db", False): ("NF at 5.5 GHz", ".2f"),
-    ("iip3.iip3_dbm", False): ("IIP3, tones at 5.50 and 5.52 GHz", "+.2f"),
+    ("model.iip3_transistors_dbm", False): ("IIP3, tones at 5.50 and 5.52 GHz", "+.2f"),
     ("sp.k_dm_min", False): ("K, differential mode", ".2f"),
     ("sp.delta_dm_max", False): ("abs(delta), differential mode", ".3f"),
     ("sp.k_cm_min", False): ("K, common mode", ".3f"),
@@ -574,9 +586,10 @@ LINES = {
 }
 
 PARAMETERS = {
-    "c_pad_ff": ("fF", "pad, ESD and feed capacitance at the pin"),
-    "l_g_nh": ("nH", "gate coil and its feed"),
-    "r_g_ohm": ("ohm", "gate coil loss and feed wiring"),
+    "l_g_nh": ("nH", "off-chip gate coil with its bond wire"),
+    "r_g_ohm": ("ohm", "gate coil loss"),
+    "c_pad_ff": ("fF", "pad, ESD diodes and input wiring at the pin"),
+    "r_feed_ohm": ("ohm", "pad to Cin wiring"),
     "c_in_pf": ("pF", "input coupling capacitor"),
     "c_shunt_ff": ("fF", "gate to ground (Cgd and Cn in differential mode, wiring)"),
     "r_gate_ohm": ("ohm", "gate resistance in series with Cgs"),
@@ -618,7 +631,7 @@ def characteristics(runs, samples):
         bench, name = figure.split(".")
         limits = "; ".join(limit_text(row) for row in rows)
         unit = rows[0].get("unit", "")
-        netlist = "model" if bench.startswith("model") else "extracted"
+        netlist = "model" if bench.startswith("model") and "transistors" not in name else "extracted"
         if mismatch:
             values = {f"sample {seed}": sample[name] for seed, sample in enumerate(samples[bench], start=1)}
             typical = runs["mismatch"].figure(bench, "tt", name)
@@ -629,7 +642,7 @@ def characteristics(runs, samples):
             source = f"{netlist}, {bench}"
         least, greatest = spread(values, style)
         lines.append([label, limits, least, f"{typical:{style}}", greatest, unit or "-", source])
-        if figure == "iip3.iip3_dbm":
+        if figure == "model.iip3_transistors_dbm":
             values = {corner: schematic.figure("iip3", corner, "iip3_dbm") for corner in CORNERS}
             least, greatest = spread(values, style)
             lines.append(["IIP3, schematic", limits, least, f"{values['tt']:{style}}", greatest, unit,
@@ -691,8 +704,8 @@ def write(runs, samples, points, models, plots):
     worst_disabled = max(disabled, key=disabled.get)
     add("Pins", "----", "")
     add(*table(["Pin", "Direction", "Level", "Notes"], [
-        ["rf_p, rf_n", "in", "100 ohm differential, DC 0",
-         "RF pads with the kit's ESD diodes, Lg between pad and core"],
+        ["rf_p, rf_n", "in", "100 ohm differential through Lg, DC 0",
+         "RF pads with the kit's ESD diodes; the gate coils Lg are off chip, between port and pad"],
         ["out_p, out_n", "out", "DC at vdd through Ld", "to the mixer's coupling capacitors and RF pair"],
         ["iref", "in", f"100 uA sunk, pin at {pin_v[low]:.2f} V ({low}) to {pin_v[high]:.2f} V ({high}), "
                        f"{pin_v['tt']:.2f} V at tt", "opened when EN is low"],
@@ -722,7 +735,8 @@ def write(runs, samples, points, models, plots):
               f"testbenches hold it: a cap_cmim coupling capacitor and an rppd bias resistor on each side into "
               f"an sg13_lv_nmos RF pair of 20 um by 0.13 um at about 0.9 mA a device, whose drains feed a "
               f"statically biased switching quad. Gain is the differential voltage at the RF pair's gates over "
-              f"that at rf_p and rf_n, and NF takes the source at 290 K at every corner. The corners are those "
+              f"that at the 100 ohm port (port_p, port_n), before the off-chip gate coils, and S11 and NF are "
+              f"referred to the same port. NF takes the source at 290 K at every corner. The corners are those "
               f"of the specification's rows:")
     add(*table(["Corner", "Process", "vdd, V", "Temperature, C", "Resistors", "Capacitors", "HBT"], [
         [name, corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", corner.get("res", "typ"),
@@ -809,16 +823,18 @@ def write(runs, samples, points, models, plots):
 
     # Linearity
     add("Linearity", "---------", "")
-    paragraph("The iip3 bench drives two tones at 5.50 and 5.52 GHz of -30 dBm each, available from 100 ohm, and "
-              "takes IIP3 from the fundamental and IM3 tones of the last 50 ns beat period. The specification "
-              "names the schematic for this row, and signoff run judges it on the extracted netlist, so both "
-              "are given.")
+    paragraph("The two-tone deck (bench/iip3.spice) drives two tones at 5.50 and 5.52 GHz of -30 dBm each, "
+              "available from 100 ohm, and takes IIP3 from the fundamental and IM3 tones of the last 50 ns beat "
+              "period. The model bench runs it on the extracted netlist at each corner, and the IIP3 row reads "
+              "that figure. The specification names the schematic for this row, so the schematic figure, from "
+              "the same deck run alone, is given beside it.")
     add(*table(["Corner", "IIP3, schematic, dBm", "IIP3, extracted, dBm", "IM3, extracted, dBc"], [
-        [corner, f"{schematic.figure('iip3', corner, 'iip3_dbm'):+.2f}", f"{figure('iip3', corner, 'iip3_dbm'):+.2f}",
-         f"{figure('iip3', corner, 'im3_dbc'):.1f}"] for corner in CORNERS]))
+        [corner, f"{schematic.figure('iip3', corner, 'iip3_dbm'):+.2f}",
+         f"{figure('model', corner, 'iip3_transistors_dbm'):+.2f}",
+         f"{figure('model', corner, 'im3_transistors_dbc'):.1f}"] for corner in CORNERS]))
     add(f".. image:: {plots['spectrum']}", "")
     kept = [point for point in points if not point.left_out]
-    paragraph("The intercept plot takes the iip3 bench at tt (extracted) at several tone levels, the compression "
+    paragraph("The intercept plot takes the two-tone deck at tt (extracted) at several tone levels, the compression "
               "bench's single-tone fundamentals from the model bench at tt, and the lines of the fitted cubic. "
               "Output is the differential voltage at the mixer gates.")
     add(*table(["Tone EMF, V peak", "Input per tone, dBm", "IIP3, dBm", "IM3, dBc", "Fundamental, dBV"], [
@@ -840,14 +856,14 @@ def write(runs, samples, points, models, plots):
               f"{loudest.pin_dbm:.0f} dBm the transistors give an IIP3 of {loudest.iip3_dbm:+.2f} dBm. The "
               f"fitted cubic has one intercept at every level. A receiver that must handle blockers near "
               f"{loudest.pin_dbm:.0f} dBm should be planned with the measured points rather than the "
-              f"{figure('iip3', 'tt', 'pin_dbm'):.0f} dBm figure.")
+              f"{deck_tone_dbm():.0f} dBm figure.")
     add(f".. image:: {plots['intercept']}", "")
 
     # Behavioural model
     add("Behavioural model", "-----------------", "")
     levels = model.available_dbm(models["tt"][2])
-    paragraph("The model (moina/model.py) is the half circuit of one side: pad, gate coil, coupling capacitor, "
-              "the gate node with Cgs and its shunt, a transconductance with a delay, the degeneration, a "
+    paragraph("The model (moina/model.py) is the half circuit of one side: the off-chip gate coil from the port, "
+              "the pad, its feed, the coupling capacitor, the gate node with Cgs and its shunt, a transconductance with a delay, the degeneration, a "
               "cascode pole, the tank and the coupling into the mixer gates. The model bench fits each block "
               "from node voltages and coil currents of one ac run of the extracted netlist at the same corner, "
               f"then gamma and the excess drain conductance from that run's .noise. A memoryless cubic comes "
@@ -903,8 +919,8 @@ def write(runs, samples, points, models, plots):
            for corner in CORNERS):
         above = (" The model's intercept lies above the transistors' at every corner, so its SFDR is optimistic "
                  "by two thirds of the IIP3 error.")
-    paragraph(f"The transistors' IIP3 here is the iip3 bench's deck run inside the model bench on the extracted "
-              f"netlist. The model's IIP3 must agree with it within {model_limit['max']:g} dB. The largest "
+    paragraph(f"The transistors' IIP3 here is the two-tone deck run inside the model bench on the extracted "
+              f"netlist, the figure of the IIP3 row. The model's IIP3 must agree with it within {model_limit['max']:g} dB. The largest "
               f"difference is {error[worst_error]:.2f} dB at {worst_error}, with {beyond} beyond the limit, and "
               f"signoff sim reports the row {model_limit['name']} as "
               f"{status}{' (it stands in signoff/pending)' if pending else ''}. SFDR in 1 MHz is the model's, "
@@ -915,20 +931,21 @@ def write(runs, samples, points, models, plots):
     budget = {}
     for corner in CORNERS:
         nf, gain, iip3 = (figure("noise", corner, "nf_db"), figure("ac", corner, "gain_5p5_db"),
-                          figure("iip3", corner, "iip3_dbm"))
+                          figure("model", corner, "iip3_transistors_dbm"))
         budget[corner] = (nf, gain, iip3, *receiver(nf, gain, iip3))
     worst_nf = max(budget, key=lambda corner: budget[corner][3])
     worst_iip3 = min(budget, key=lambda corner: budget[corner][4])
     edge_nf = {corner: receiver(figure("noise", corner, "nf_db"), figure("ac", corner, "gain_min_db"), 0)[0]
                for corner in CORNERS}
-    edge_iip3 = {corner: receiver(0, figure("ac", corner, "gain_max_db"), figure("iip3", corner, "iip3_dbm"))[1]
+    edge_iip3 = {corner: receiver(0, figure("ac", corner, "gain_max_db"),
+                                  figure("model", corner, "iip3_transistors_dbm"))[1]
                  for corner in CORNERS}
     edge_nf_corner = max(edge_nf, key=edge_nf.get)
     edge_iip3_corner = min(edge_iip3, key=edge_iip3.get)
     paragraph(f"The specification's budget puts a mixer of {MIXER_NF_DB:g} dB NF and {MIXER_IIP3_DBM:+g} dBm IIP3, "
               f"referred to 100 ohm, behind moina. Here the cascade is redone at each corner with moina's own "
               f"figures on the extracted netlist: NF from the noise bench, gain at 5.5 GHz from the ac bench and "
-              f"IIP3 from the iip3 bench. The cascade takes F = F1 + (F2 - 1) / G and 1 / IIP3 = 1 / IIP3_1 + "
+              f"IIP3 from the model bench's two-tone run. The cascade takes F = F1 + (F2 - 1) / G and 1 / IIP3 = 1 / IIP3_1 + "
               f"G / IIP3_2 in mW, with G = 10^(gain / 10) from moina's voltage gain.")
     add(*table(["Corner", "moina NF, dB", "moina gain, dB", "moina IIP3, dBm", "Receiver NF, dB",
                 "Receiver IIP3, dBm"], [
@@ -945,14 +962,15 @@ def write(runs, samples, points, models, plots):
     add("S-parameter views", "-----------------", "")
     paragraph(f"make touchstone writes build/touchstone/moina_CORNER.s4p for each of the five corners from the sp "
               f"bench on the own extracted netlist (tools/touchstone.py). They are Touchstone 1.0 files with four "
-              f"ports (1 rf_p, 2 rf_n, 3 out_p, 4 out_n) referred to 50 ohm, in real and imaginary parts, at "
+              f"ports (1 port_p, 2 port_n, 3 out_p, 4 out_n) referred to 50 ohm, in real and imaginary parts, at "
               f"{frequency.size} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz. Each port "
-              f"is AC-coupled through 10 nF, and the mixer input stays on out_p and out_n, so the output ports "
+              f"is AC-coupled through 10 nF. The input ports sit before the off-chip gate coils, so the files hold "
+              f"the coils, pads and macro together. The mixer input stays on out_p and out_n, so the output ports "
               f"see the mixer in parallel with their own 50 ohm. S21 into 50 ohm ports is therefore not the "
               f"voltage gain of the tables above, which the mixer input alone loads.")
-    paragraph("In an RF simulator the files load as a 4-port S-parameter block with its ports wired to rf_p, "
-              "rf_n, out_p and out_n. For mixed-mode figures, pair ports 1 and 2 and ports 3 and 4. With "
-              "scikit-rf, for example:")
+    paragraph("In an RF simulator the files load as a 4-port S-parameter block with its ports wired to the "
+              "antenna side of the gate coils and to out_p and out_n. For mixed-mode figures, pair ports 1 and 2 "
+              "and ports 3 and 4. With scikit-rf, for example:")
     add("::", "",
         "   import skrf",
         "   network = skrf.Network(\"build/touchstone/moina_tt.s4p\")",

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from moina.sp import read_four_port  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-PORTS = ["rf_p", "rf_n", "out_p", "out_n"]
+PORTS = ["port_p", "port_n", "out_p", "out_n"]
 
 
 def header(corner, conditions):
@@ -20,6 +20,7 @@ def header(corner, conditions):
         "! on the own extracted netlist of moina_core; do not edit",
         "! ports: " + ", ".join(f"{index} {name}" for index, name in enumerate(PORTS, start=1)),
         "! each port is AC-coupled through 10 nF, and the mixer input stays on out_p and out_n",
+        "! port_p and port_n are the 100 ohm port before the off-chip gate coils, which the data include",
         "# Hz S RI R 50",
     ]
 

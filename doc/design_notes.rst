@@ -358,6 +358,31 @@ device's channel noise factor, because the two terms have almost the same
 shape over 4.8 to 6.2 GHz and the fit shares the noise between them. They
 are fitted numbers, and the model's NF rests on their sum.
 
+With the gate coils off chip, the half circuit runs from the port node
+through Lg and its loss to the pad, then through the 2 ohm feed to Cin. The
+bench saves the port and pad voltages and the current in the bench's own
+llg_p and llg_n, which is also the port's current. We meant to take the pad
+from the difference between the coil current and the feed's, but ngspice
+gives no branch current of a resistor or capacitor in .ac (with
+``.options savecurrents`` the vectors are there and empty), and the
+top-level coil's current is ``i(llg_p)``, not ``i(l.llg_p)``. So the pad
+and Cin are fitted together from the voltage across Cin, whose current is
+the coil current less s c_pad v_rf, and the feed then follows from that
+current. The test network recovers every element within 1%, and a pad
+twice as large moves c_pad alone. On the own extracted netlist
+(``signoff sim signoff/moina.toml model_small_signal``) the fit gives
+c_pad 99.0 fF and r_feed 2.02 ohm at tt, with residuals of 0.09 dB in
+gain, 0.24 dB in S11 and 0.001 dB in NF, and 0.14, 0.20 and 0.009 dB at
+ff_hot.
+
+The model bench measures the transistors' IIP3 from its own two-tone run
+and prints it before any fit, because the IIP3 row reads that figure.
+signoff takes a command's non-zero exit as a failed run, as it does an
+ngspice error in a deck, so a fit that fails is reported on stderr and
+leaves its own figures out, which fails the model's rows, while the bench
+exits 0 as long as every simulation ran. The
+two-tone transient now runs once a corner in CI, as the iip3 bench is gone.
+
 The cubic and the compression sweep
 ------------------------------------
 

@@ -61,6 +61,10 @@ def laplace(frequency):
 
 # Small-signal equations
 
+def gate_coil(net, s):
+    return net.r_g + s * net.l_g
+
+
 def degeneration(net, s):
     return net.r_s + s * net.l_s
 
@@ -81,10 +85,6 @@ def series_path(net, s):
 
 def pad_load(net, s):
     return 1 / (s * net.c_pad + 1 / series_path(net, s))
-
-
-def gate_coil(net, s):
-    return net.r_g + s * net.l_g
 
 
 def input_impedance(net, frequency):
@@ -131,10 +131,10 @@ def mixer_voltage(net, s, v_source=0, e_coil=0, e_feed=0, e_branch=0, i_channel=
     z_upstream = SOURCE_OHMS + gate_coil(net, s)
     divider = 1 / (1 + s * net.c_pad * z_upstream)
     z_feed = z_upstream * divider + net.r_feed + 1 / (s * net.c_in)
-    e_feed = (v_source + e_coil) * divider + e_feed
+    e_drive = (v_source + e_coil) * divider + e_feed
 
     v_branch = e_branch + degeneration(net, s) * i_channel
-    v_gate = (e_feed / z_feed + v_branch / z_branch) / (1 / z_feed + s * net.c_shunt + 1 / z_branch)
+    v_gate = (e_drive / z_feed + v_branch / z_branch) / (1 / z_feed + s * net.c_shunt + 1 / z_branch)
     i_gs = (v_gate - v_branch) / z_branch
     i_out = (net.g_m(s) * i_gs / (s * net.c_gs) + i_channel) * cascode(net, s)
     return -net.k_mix * tank(net, s) * (i_out + i_drain)

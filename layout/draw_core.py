@@ -26,7 +26,7 @@ MIMS = {                            # w, l
 }
 RESISTORS = {                       # kind, w, l
     "rb": ("rppd", 0.5, 40.0),
-    "rl": ("rsil", 1.0, 37.7),
+    "rl": ("rsil", 0.5, 55.0),
     "rlp": ("rppd", 2.0, 1.44),
     "rcas": ("rppd", 1.0, 10.0),
     "rdec": ("rppd", 5.0, 0.5),
@@ -691,7 +691,8 @@ def main():
     cn_rows = 2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW + 2
     y_top = y_cn + (cn_rows - 1) * CN_ROW_PITCH + CN_SIDE + CN_PLATE + 1.0
     y_side = y_m1 + 2.0 + MIMS["cvb"][1] + 3.5 + MIMS["csense"][1] + 3.0
-    height = max(y_top, y_side) + cdec_l + 5.0
+    # the load rsil runs up from y_top to a TopMetal2 drop clear below the vdd rail
+    height = max(max(y_top, y_side) + cdec_l + 5.0, y_top + RESISTORS["rl"][2] + 25.0)
     core = Core(library, half_width, height)
 
     ring(core)

@@ -63,14 +63,15 @@ xm2n_25 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 * end repeat
 
-* load, 490 ohm beside Ld
-* rsil (+3100 ppm/K) and rppd (+170 ppm/K) in series give about +1800 ppm/K,
-* which cancels Ld's loss over temperature, so the tank resistance holds
-* from -40 to 85 C. The tank carries no trim MIM: a low loaded Q (about 2.6)
-* keeps the band flat, and fewer MIM fF keep the centre still over the corner.
-xrl_p vdd rl_p vss rsil w=1u l=37.7u
+* load, 980 ohm beside Ld (758 rsil and 221 rppd at tt)
+* The tank is centred above the band, so that its rise offsets the fall of
+* the board match from 5.15 to 5.85 GHz. Twice the old 490 ohm keeps the gain
+* level with Ld at 2.6 nH. rsil (+3100 ppm/K) and rppd (+170 ppm/K) in series
+* give about +2400 ppm/K against Ld's loss over temperature. No trim MIM, so
+* the centre stays still over the MIM corner.
+xrl_p vdd rl_p vss rsil w=0.5u l=55u
 xrlp_p rl_p out_p vss rppd w=2u l=1.44u
-xrl_n vdd rl_n vss rsil w=1u l=37.7u
+xrl_n vdd rl_n vss rsil w=0.5u l=55u
 xrlp_n rl_n out_n vss rppd w=2u l=1.44u
 
 * vcas decoupling, 2.0 pF

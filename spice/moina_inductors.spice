@@ -46,13 +46,13 @@ cls_p s_p vss 28f
 xls_n feed_s_n tail moina_coil l_series=0.93277n l_shunted=0.3n r_shunt=29.61 r_dc=0.914
 cls_n s_n vss 28f
 
-* Ld, 2.85 nH, Q 10 at 5.5 GHz, 2.2 ohm DC (4.5 turns, 200 squares)
-* A large Ld and no trim MIM keep the loaded Q near 2.6. The trace (about
-* 16000 um2) gives 50 fF an end. It sets the gain level, about 1.2 dB for
-* 0.3 nH, and centres the window over the corners.
-xld_p vdd out_p moina_coil l_series=2.214n l_shunted=0.7125n r_shunt=71.0 r_dc=2.227
+* Ld, 2.6 nH, Q 10 at 5.5 GHz, 2.0 ohm DC (4 turns, 180 squares)
+* It sets the gain level, about 1.2 dB for 0.3 nH, and with the 980 ohm load
+* it puts the tank's peak above the band. The trace (about 15000 um2) gives
+* 50 fF an end.
+xld_p vdd out_p moina_coil l_series=2.0198n l_shunted=0.6500n r_shunt=64.77 r_dc=2.032
 cld_p out_p vss 50f
-xld_n vdd out_n moina_coil l_series=2.214n l_shunted=0.7125n r_shunt=71.0 r_dc=2.227
+xld_n vdd out_n moina_coil l_series=2.0198n l_shunted=0.6500n r_shunt=64.77 r_dc=2.032
 cld_n out_n vss 50f
 cld_vdd vdd vss 60f
 

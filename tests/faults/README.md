@@ -6,7 +6,7 @@ project. Its first lines say so.
 | Patch | Configuration | Slip | Caught by |
 |---|---|---|---|
 | tail_coil_bypassed.patch | signoff/moina.toml | both Ls coils wired to vss past the tail coil | k_cm row |
-| gate_coil_loss_decimal.patch | signoff/moina.toml | each gate coil's loss resistor typed as 42.62 ohm for 4.262 ohm | model_nf row (model_small_signal bench), NF 5.26 dB at tt; the model's lowest gain also falls to 12.0 dB |
+| source_coil_loss_decimal.patch | signoff/moina.toml | each source coil's DC resistance typed as 9.14 ohm for 0.914 ohm | model_nf row (model_small_signal bench, own extracted netlist), NF 4.11 dB at ff_hot and 3.17 dB at tt; the model's lowest gain also falls to 14.35 dB at ff_hot |
 | cn_last_column.patch | signoff/moina_core.toml | off-by-one in the spare test of the neutralization array in draw_core.py, which leaves the last spare of each inner row with a floating plate | LVS |
 | neutral_same_side.patch | signoff/moina_core.toml | neutralization capacitors tied to their own side's drain in the schematic | LVS |
 

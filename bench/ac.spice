@@ -8,7 +8,7 @@ ven en_drive 0 {vdd}
 
 .control
 op
-let isupply_ac_ma = -i(vsup) * 1000
+let isupply_ac_ma = i(vdd_meter) * 1000
 print isupply_ac_ma
 ac lin 141 4.8e9 6.2e9
 let vin_d = v(port_p) - v(port_n)

@@ -13,16 +13,34 @@ rlg_p lg_p rf_p {6.2832*5.5e9*lg/30} tc1=3.9e-3
 llg_n port_n lg_n {lg}
 rlg_n lg_n rf_n {6.2832*5.5e9*lg/30} tc1=3.9e-3
 
-* supply, moina alone on its own bond wires (1 nH, Q 20 at 5.5 GHz)
+* supply, moina alone on its own bond wires, 1 nH each
+* The supply-network benches set wire_vdd and wire_vss again after this file.
+.include bond_wire.spice
+.param wire_vdd=1n wire_vss=1n
 vsup vdd_board 0 {vdd}
-lbw_vdd vdd_board bw_vdd 1n
-rbw_vdd bw_vdd vdd 1.728
-lbw_vss vss bw_vss 1n
-rbw_vss bw_vss 0 1.728
+xbond_vdd vdd_board vdd_die bond_wire l={wire_vdd}
+xbond_vss vss 0 bond_wire l={wire_vss}
+
+* the kit's supply pads, with the RC rail clamp from vdd to iovss
+* They sit on the die side of the wires, so their capacitance is in every
+* bench. vdd_meter carries moina's own current, and vsup's less vdd_meter's
+* is the clamp's leakage.
+xpad_vdd vss vdd_die iovss iovdd supply_pad_vdd
+xpad_vss vss vdd_die iovss iovdd supply_pad_vss
+vdd_meter vdd_die vdd 0
+vsubstrate sub! iovss 0
+
+* the chip's I/O ring, 3.3 V on wires of its own
+* The clamp returns to iovss, and the vss pad's diodes tie vss to iovss and
+* iovdd, which completes the ESD path from the RF pads' diodes. The ring
+* reaches the board apart from moina's wires, as it does on a chip.
+vio iovdd_board 0 3.3
+xbond_iovdd iovdd_board iovdd bond_wire l=1n
+xbond_iovss iovss 0 bond_wire l=1n
 
 * reference generator, a cascoded PMOS mirror from its own supply fed by 100 uA
-* The generator has a supply source of its own, so that vsup carries moina alone
-* and vref_meter the reference branch that moina sinks. Wide devices at low
+* The generator has a supply source of its own, so that vdd_meter carries moina
+* alone and vref_meter the reference branch that moina sinks. Wide devices at low
 * overdrive hold 100 uA within 0.4% up to 0.79 V at the pin at every corner,
 * against a pin range of 0.56 to 0.73 V. xrref_cas sets the mirror's Vds at
 * about 0.22 V under the cascode gates.

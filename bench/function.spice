@@ -21,13 +21,14 @@ vrf emf 0 pwl(
 
 .option method=gear
 .control
-save v(en) i(vsup) i(vref_meter) v(emf) v(port_p) v(port_n) v(mix_g_p) v(mix_g_n)
+save v(en) i(vsup) i(vdd_meter) i(vref_meter) v(emf) v(port_p) v(port_n) v(mix_g_p) v(mix_g_n)
 tran 1n 1.07u
 let en = v(en)
-let isupply = -i(vsup)
+let isupply = i(vdd_meter)
 let iref = i(vref_meter)
+let iclamp = -i(vsup) - i(vdd_meter)
 let vemf = v(emf)
 let vin_d = v(port_p) - v(port_n)
 let vout_d = v(mix_g_p) - v(mix_g_n)
-write function.raw en isupply iref vemf vin_d vout_d
+write function.raw en isupply iref iclamp vemf vin_d vout_d
 .endc

@@ -37,7 +37,7 @@ xm2c_copy sen_d sen_g sen_s vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layo
 
 .option method=gear
 .control
-save i(vsup) i(vref_meter) v(vdd_board) v(iref) v(xdut.xcore.vcas)
+save i(vsup) i(vdd_meter) i(vref_meter) v(vdd_board) v(iref) v(xdut.xcore.vcas)
 save i(l.xdut.xind.xls_p.l_series) i(l.xdut.xind.xls_n.l_series)
 save @n.xm1p_copy.nsg13_lv_nmos[vds] @n.xm1p_copy.nsg13_lv_nmos[vdss]
 save @n.xm1n_copy.nsg13_lv_nmos[vds] @n.xm1n_copy.nsg13_lv_nmos[vdss]
@@ -47,13 +47,19 @@ save @n.xmpsh_copy.nsg13_lv_pmos[vds] @n.xmpsh_copy.nsg13_lv_pmos[vdss] @n.xmpsh
 save @n.xm2c_copy.nsg13_lv_nmos[vds] @n.xm2c_copy.nsg13_lv_nmos[vdss]
 tran 0.1n 200n
 
-* supply power, reference branch included
-let isupply = -i(vsup)
+* supply power, reference branch included, taken at moina's own pin
+let isupply = i(vdd_meter)
 meas tran isupply_a avg isupply from=100n to=200n
 meas tran iref_a avg i(vref_meter) from=100n to=200n
 let vsupply = v(vdd_board)
 let power_mw = (isupply_a + iref_a) * vsupply[0] * 1000
 print power_mw
+
+* rail clamp leakage, the rest of vsup's current
+let iclamp = -i(vsup) - i(vdd_meter)
+meas tran iclamp_a avg iclamp from=100n to=200n
+let clamp_leak_ua = iclamp_a * 1e6
+print clamp_leak_ua
 
 * core current a side and the replica ratio
 * Taken in Ls, which carries exactly the M1 current, where Ld shares its

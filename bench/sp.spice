@@ -20,8 +20,14 @@ cport_4 port_4 out_n 10n
 
 .control
 op
-let isupply_sp_ma = -i(vsup) * 1000
+let isupply_sp_ma = i(vdd_meter) * 1000
 print isupply_sp_ma
+
+* supply wires as simulated, from each wire's loop inductance (0.96 of its l)
+let wire_vdd_nh = @l.xbond_vdd.l_loop[inductance] / 0.96 * 1e9
+let wire_vss_nh = @l.xbond_vss.l_loop[inductance] / 0.96 * 1e9
+print wire_vdd_nh wire_vss_nh
+
 sp lin 200 0.1e9 20e9
 write sp.raw all
 .endc

@@ -72,7 +72,7 @@ def tone_amplitude(time, values, start, stop):
 
 def measure(folder):
     path = os.path.join(folder, "function.raw")
-    names = ["time", "en", "isupply", "iref", "vemf", "vin_d", "vout_d"]
+    names = ["time", "en", "isupply", "iref", "iclamp", "vemf", "vin_d", "vout_d"]
     plot = rawfile.plot_with(path, names)
     vectors = {name: plot.vector(name, real=True) for name in names}
     keep = distinct_times(vectors["time"], path)
@@ -100,6 +100,7 @@ def measure(folder):
         if enable - DISABLED_GUARD_S <= DISABLED_FROM_S:
             raise MeasureError("EN rises before 15 ns, no disabled window")
         disabled = mean_over(time, current, DISABLED_FROM_S, enable - DISABLED_GUARD_S)
+        clamp = mean_over(time, vectors["iclamp"], DISABLED_FROM_S, enable - DISABLED_GUARD_S)
         final = mean_over(time, current, tone - FINAL_WINDOW_S, tone)
         if final <= 0:
             raise MeasureError(f"enabled current {final:g} A is not positive")
@@ -119,6 +120,7 @@ def measure(folder):
 
     report = Report()
     report.figure("disabled_ua", disabled * 1e6)
+    report.figure("clamp_leak_ua", clamp * 1e6)
     report.figure("enabled_ua", final * 1e6)
     report.figure("startup_ns", (settled - enable) * 1e9)
     report.figure("gain_db", 20 * np.log10(vout / vin))

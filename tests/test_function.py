@@ -6,6 +6,7 @@ from moina.errors import MeasureError
 from rawwriter import write_raw
 
 DISABLED_A = 2e-6
+CLAMP_A = 3e-9
 ENABLED_A = 5e-3
 TAU_S = 50e-9
 EDGE_S = 50e-9
@@ -32,14 +33,16 @@ def trace(tau=TAU_S, seed=2):
     vemf = tone * 0.01 * np.sin(phase)
     vin = tone * 0.005 * np.sin(phase + 0.2)
     vout = tone * 0.005 * 10 ** (GAIN_DB / 20) * np.sin(phase + 1.0) + 0.01
-    return {"time": time, "en": en, "i(isupply)": 0.9 * current,
-            "i(iref)": 0.1 * current, "v(vemf)": vemf, "vin_d": vin, "vout_d": vout}
+    clamp = np.full_like(time, CLAMP_A)
+    return {"time": time, "en": en, "i(isupply)": 0.9 * current, "i(iref)": 0.1 * current,
+            "iclamp": clamp, "v(vemf)": vemf, "vin_d": vin, "vout_d": vout}
 
 
 def test_function_figures(tmp_path):
     write_raw(tmp_path / "function.raw", "Transient Analysis", trace(), kinds={"time": "time"})
     figures = function.measure(str(tmp_path)).figures()
     assert figures["disabled_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["clamp_leak_ua"] == pytest.approx(CLAMP_A * 1e6, rel=1e-6)
     assert figures["enabled_ua"] == pytest.approx(5000.0, rel=1e-6)
     expected = TAU_S * np.log((ENABLED_A - DISABLED_A) / (0.01 * ENABLED_A)) * 1e9
     assert figures["startup_ns"] == pytest.approx(expected, abs=0.5)
@@ -58,4 +61,12 @@ def test_missing_vector(tmp_path):
     del vectors["i(iref)"]
     write_raw(tmp_path / "function.raw", "Transient Analysis", vectors, kinds={"time": "time"})
     with pytest.raises(MeasureError, match="iref"):
+        function.measure(str(tmp_path))
+
+
+def test_missing_clamp_vector(tmp_path):
+    vectors = trace()
+    del vectors["iclamp"]
+    write_raw(tmp_path / "function.raw", "Transient Analysis", vectors, kinds={"time": "time"})
+    with pytest.raises(MeasureError, match="iclamp"):
         function.measure(str(tmp_path))

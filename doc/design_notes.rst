@@ -453,3 +453,82 @@ end last. The old order, short benches first and the model bench last, was
 kept. The same benches at the five corners took 15,316 s of CPU in
 ``make datasheet``, more than 30 minutes of the 8 cores, so the aim stays
 missed while the two-tone runs twice at every corner.
+
+Input match with the gate coil off chip
+---------------------------------------
+
+An on-chip coil has Q 10, so a gate coil of Q 30 can only be off chip, and
+the pad and its ESD diodes then sit between Lg and the core. This replaces
+the arrangement of RF pads and the input match above. With the old 42 fF pad
+on the core's side and Lg alone re-tuned, S11 at tt was -3.8 dB at best
+(Lg 3.7 nH, ac bench, own extracted netlist).
+
+To see why, we measured the core's impedance behind Cin at the pad in a
+trial copy of the ac bench: 40.1 - 118.6j ohm at 5.5 GHz at tt. A shunt
+capacitance across a series R - jX branch can only lower its real part, so
+with the pad (73.5 fF with its diodes at tt, ``make pad``) in parallel the
+core looks like less than 40 ohm, and a series coil from a 50 ohm port
+cannot match it. We then tried to raise the core's real part above 50 ohm:
+
+- Ls from 0.6 to 2.4 nH gave 27 to 43 ohm, highest near 1.6 to 2.0 nH, and
+  the branch grew more capacitive with Ls.
+- Cn of one unit a side gave 43.2 ohm, none 46.5 ohm and three 37 ohm.
+- M1 cut to 36 or 28 of its 52 fingers gave 37 to 42 ohm.
+- Only taking the gate wiring's capacitance to vss out of the netlist gave
+  55 ohm, which a drawn core cannot do.
+
+With Lg and Cin alone the best was -10.2 dB at tt, with Cin made very large.
+The step down from 50 ohm is therefore made on the board, where a shunt
+capacitor on the connector's side of Lg turns the port into less than 40
+ohm, and Lg then resonates out the rest. Lg 3.42 nH with Cb 0.46 pF gave
+S11 of -13.1 to -13.9 dB, but the gain tilted across the band (the transfer
+from the port to the pad falls 4.3 dB from 5.15 to 5.85 GHz, while the core
+rises 2 dB), and the lowest gain was 14.77 dB at ff_hot. Lg 3.35 nH with
+Cb 0.34 pF kept the gain inside 15.17 (ff_hot) to 19.83 dB (ss_cold) but gave
+14.99 dB at the ff_hot_low crossing.
+
+The tank then went above the band, so that its rise offsets the match's
+fall: Ld from 2.85 to 2.6 nH and the load from 490 to 980 ohm (a 0.5 by
+55 um rsil and the rppd beside it). Judged at the nine corners and crossings
+together, Lg 3.4 nH with Cb 0.42 pF centred the gain window.
+
+Load resistor and the core's height
+-----------------------------------
+
+The 55 um rsil of the load runs up from the top of the Cn array to a
+TopMetal2 drop below the vdd rail. At the old core height the longer rsil ran
+into the rail at the top of the core and shorted vdd to vss. The core's height is now
+the larger of the old rule and the rsil's top plus 25 um, 185.11 um in all,
+and ``signoff run signoff/moina_core.toml`` passes DRC and LVS.
+
+Common-mode stability on the chip's supply networks
+---------------------------------------------------
+
+With vdd through 0.1 nH, as when the macro shares a decoupled receiver rail,
+and vss through 2 nH, K of the common-mode two-port was 0.40 at 2.9 GHz at
+ss_cold (0.54 at tt) with the 0.4 nH tail coil (trial copies of the
+sp_vdd0p1_vss2 bench, own extracted netlist). The common-mode S12 at 2.8 GHz
+was 0.048, against 0.011 with vss through 0.1 nH, so the vss wire is again
+the feedback path. Taking out the supply pads, the RF pads' diodes or the
+board's Cb moved K_cm by less than 0.04.
+
+Damping at the tail or at a supply tap of Ld did little:
+
+- a resistor in series with the tail coil gave 0.51 with 5 ohm and 0.72
+  with 15 ohm, which already costs 75 mV of headroom;
+- 30 ohm across the 0.4 nH coil left K_cm at 0.39, because the coil's own
+  reactance is 7 ohm;
+- Ld returned to vdd through a 0.3 nH tap with 20 or 50 ohm across it gave
+  0.45 and 0.38;
+- 1.5 nH with 40 ohm across gave 0.66, 3 nH with 100 ohm 1.03 and with
+  300 ohm 1.15.
+
+A larger tail inductance holds down the common-mode gain itself, and the
+higher the tail's impedance the better. A tail coil of Q 10 alone gave
+0.81 at 1.5 nH, 0.96 at 2 nH, 1.22 at 3 nH and 1.44 at 4 nH (ss_cold), and
+it carries no differential current. We took 3 nH.
+
+Its DC resistance costs core current, because the replica's source sits on
+vss while M1's sits above the drop of the feeds and the coils. Drawn like
+Ld, four turns 10 um wide (2.3 ohm), it took the supply current at tt from
+5.23 to 4.79 mA (sp bench). Three turns 20 um wide (1.42 ohm) gave 4.97 mA.

@@ -51,6 +51,9 @@ TONES = ["8.944m", "28.28m", "89.44m"]
 EXTREMES = ["ss_cold", "ff_hot"]
 # figures of each mismatch sample
 SP_NAMES = ["k_dm_min", "delta_dm_max", "k_cm_min", "delta_cm_max"]
+# the sp bench with other bond wires on vdd and vss, in nH
+SUPPLY_NETWORKS = {"sp_vdd0p1_vss0p5": (0.1, 0.5), "sp_vdd0p1_vss2": (0.1, 2), "sp_vdd2_vss0p5": (2, 0.5),
+                   "sp_vdd2_vss2": (2, 2)}
 AC_NAMES = ["gain_min_db", "gain_max_db", "s11_max_db"]
 POWER_NAMES = ["isupply_a", "power_mw"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green",
@@ -142,8 +145,9 @@ CALLS = [
     Call("schematic", TWO_TONE_CONFIG, ["iip3"], list(CORNERS), options=SCHEMATIC),
     Call("mismatch", CONFIG, ["sp", "ac", "power"], ["tt"], samples=SAMPLES),
     Call("tones", TWO_TONE_CONFIG, ["iip3"], ["tt"], tones=TONES, floor_faults=True),
-    Call("crossings_schematic", CROSSINGS, ["ac", "noise"], list(CROSSING_CORNERS), options=SCHEMATIC),
-    Call("crossings_extracted", CROSSINGS, ["ac", "noise"], list(CROSSING_CORNERS)),
+    Call("supply", CONFIG, list(SUPPLY_NETWORKS), list(CORNERS)),
+    Call("crossings_schematic", CROSSINGS, ["ac", "noise", "sp"], list(CROSSING_CORNERS), options=SCHEMATIC),
+    Call("crossings_extracted", CROSSINGS, ["ac", "noise", "sp"], list(CROSSING_CORNERS)),
 ]
 
 
@@ -704,15 +708,19 @@ def write(runs, samples, points, models, plots):
     worst_disabled = max(disabled, key=disabled.get)
     add("Pins", "----", "")
     add(*table(["Pin", "Direction", "Level", "Notes"], [
-        ["rf_p, rf_n", "in", "100 ohm differential through Lg, DC 0",
-         "RF pads with the kit's ESD diodes; the gate coils Lg are off chip, between port and pad"],
+        ["rf_p, rf_n", "in", "100 ohm differential through Lg and Cb, DC 0",
+         "RF pads with the kit's ESD diodes; the gate coils Lg and the shunt capacitors Cb are off chip"],
         ["out_p, out_n", "out", "DC at vdd through Ld", "to the mixer's coupling capacitors and RF pair"],
         ["iref", "in", f"100 uA sunk, pin at {pin_v[low]:.2f} V ({low}) to {pin_v[high]:.2f} V ({high}), "
                        f"{pin_v['tt']:.2f} V at tt", "opened when EN is low"],
         ["en", "in", "CMOS levels of vdd, high enables", "no pull resistor"],
-        ["vdd", "supply", "1.08 to 1.32 V", "one 1 nH bond wire of Q 20 in the testbenches"],
-        ["vss", "ground", "0 V", "one 1 nH bond wire of Q 20 in the testbenches"],
+        ["vdd", "supply", "1.08 to 1.32 V", "a 1 nH bond wire and the kit's sg13g2_IOPadVdd in the testbenches"],
+        ["vss", "ground", "0 V", "a 1 nH bond wire and the kit's sg13g2_IOPadVss in the testbenches"],
     ]))
+    paragraph("The gate coils are off chip, each 3.4 nH with its RF bond wire at Q 30, and a 0.42 pF capacitor "
+              "of Q 50 to ground on the board at each port pin steps the 50 ohm side down to the core. Every "
+              "bond wire in the testbenches is 1 nH with a loss that rises as the square root of frequency, Q 20 "
+              "at 5.5 GHz (bench/bond_wire.spice).")
     paragraph(f"The iref range is the pin voltage that the power bench prints at each corner (extracted), so the "
               f"reference source must stay in saturation up to {pin_v[high]:.2f} V. The testbenches drive EN "
               f"from 0 V to vdd through 1 kohm with a 100 ps edge. With EN low the macro draws "
@@ -770,6 +778,24 @@ def write(runs, samples, points, models, plots):
               f"{figure('sp', worst_cm, 'k_cm_min_freq_ghz'):.1f} GHz, against "
               f"{min(k_dm.values()):.2f} at worst in differential mode.")
     add(f".. image:: {plots['stability']}", "")
+    supply = runs["supply"]
+    paragraph("The same sp bench with other bond wires on vdd and vss stands for the supply networks that a chip "
+              "may give the macro, from a stiff, decoupled receiver rail (0.1 nH) to a wire of its own (2 nH). "
+              "Each is held to K above 1 and abs(delta) below 1 in both modes at every corner, by rows of the "
+              "project's own. The worst over the five corners (extracted):")
+    supply_rows = []
+    for bench, (wire_vdd, wire_vss) in SUPPLY_NETWORKS.items():
+        worst = {}
+        for name, pick in (("k_dm_min", min), ("delta_dm_max", max), ("k_cm_min", min), ("delta_cm_max", max)):
+            values = {corner: supply.figure(bench, corner, name) for corner in CORNERS}
+            corner = pick(values, key=values.get)
+            worst[name] = (values[corner], corner)
+        supply_rows.append([f"{wire_vdd:g}", f"{wire_vss:g}",
+                            f"{worst['k_dm_min'][0]:.2f} ({worst['k_dm_min'][1]})",
+                            f"{worst['delta_dm_max'][0]:.3f} ({worst['delta_dm_max'][1]})",
+                            f"{worst['k_cm_min'][0]:.3f} ({worst['k_cm_min'][1]})",
+                            f"{worst['delta_cm_max'][0]:.3f} ({worst['delta_cm_max'][1]})"])
+    add(*table(["vdd wire, nH", "vss wire, nH", "K dm", "abs(delta) dm", "K cm", "abs(delta) cm"], supply_rows))
 
     # Mismatch
     add("Mismatch at tt", "--------------", "")
@@ -794,9 +820,9 @@ def write(runs, samples, points, models, plots):
     # Crossings
     add("Crossings", "---------", "")
     paragraph("The specification's ranges also allow corners that the five do not combine. The crossings pair a "
-              "process corner with a supply, a temperature and a passive corner, and the ac and noise benches run "
-              "there on both netlists (signoff sim with the crossings configuration, make crossings). They are "
-              "held to the same S11, gain and NF limits.")
+              "process corner with a supply, a temperature and a passive corner, and the ac, noise and sp benches "
+              "run there on both netlists (signoff sim with the crossings configuration). They are held to the "
+              "same S11, gain, NF, K and abs(delta) limits.")
     crossing_rows = []
     for name, corner in CROSSING_CORNERS.items():
         where = f"{corner['process']}, {corner['temp']:g} C, {corner['vdd']:g} V, passives {corner['res']}"
@@ -805,9 +831,12 @@ def write(runs, samples, points, models, plots):
             crossing_rows.append([name, where, netlist, f"{run.figure('ac', name, 's11_max_db'):.2f}",
                                   f"{run.figure('ac', name, 'gain_min_db'):.2f}",
                                   f"{run.figure('ac', name, 'gain_max_db'):.2f}",
-                                  f"{run.figure('noise', name, 'nf_db'):.2f}"])
-    add(*table(["Crossing", "Conditions", "Netlist", "S11, dB", "Gain min, dB", "Gain max, dB", "NF, dB"],
-               crossing_rows))
+                                  f"{run.figure('noise', name, 'nf_db'):.2f}",
+                                  f"{run.figure('sp', name, 'k_dm_min'):.2f}",
+                                  f"{run.figure('sp', name, 'k_cm_min'):.3f}",
+                                  f"{max(run.figure('sp', name, 'delta_dm_max'), run.figure('sp', name, 'delta_cm_max')):.3f}"])
+    add(*table(["Crossing", "Conditions", "Netlist", "S11, dB", "Gain min, dB", "Gain max, dB", "NF, dB", "K dm",
+                "K cm", "abs(delta), worse mode"], crossing_rows))
 
     # Power-down and start-up
     add("Power-down and start-up", "-----------------------", "")
@@ -815,11 +844,25 @@ def write(runs, samples, points, models, plots):
               "signal, and then sends a -40 dBm tone at 5.5 GHz through the whole circuit. Start-up is the time "
               "from EN crossing half of vdd to the current from vdd and iref staying within 1% of its final "
               "value.")
-    add(*table(["Corner", "Current, EN low, nA", "Current, EN high, mA", "Start-up, ns", "Gain, dB"], [
+    paragraph("moina's own current is metered at its vdd pin, apart from the leakage of the rail clamp in the "
+              "supply pad, which the last column gives with EN low.")
+    add(*table(["Corner", "Current, EN low, nA", "Current, EN high, mA", "Start-up, ns", "Gain, dB",
+                "Clamp leakage, nA"], [
         [corner, f"{figure('function', corner, 'disabled_ua') * 1e3:.1f}",
          f"{figure('function', corner, 'enabled_ua') / 1e3:.3f}", f"{figure('function', corner, 'startup_ns'):.0f}",
-         f"{figure('function', corner, 'gain_db'):.2f}"] for corner in CORNERS]))
+         f"{figure('function', corner, 'gain_db'):.2f}",
+         f"{figure('function', corner, 'clamp_leak_ua') * 1e3:.1f}"] for corner in CORNERS]))
     add(f".. image:: {plots['startup']}", "")
+
+    # ESD
+    add("ESD path", "--------", "")
+    paragraph("Each RF pad carries the kit's diodevdd_2kv and diodevss_2kv, which steer a zap on the pin onto vdd "
+              "or vss. moina has no rail clamp of its own, so the chip must place the kit's sg13g2_IOPadVdd on "
+              "moina's vdd, whose RC-triggered clamp takes the zap from vdd to the I/O ring's iovss, and the "
+              "kit's sg13g2_IOPadVss on moina's vss, whose diodes tie vss to iovss and iovdd. The testbenches "
+              "hold both pads, so their capacitance and the clamp's leakage are in every figure here. The pads "
+              "have not been simulated under a zap. The RF pins' diodes are the cells that the kit names for 2 kV, "
+              "and no level is claimed for the path as a whole, which depends on the chip's ring and its clamps.")
 
     # Linearity
     add("Linearity", "---------", "")

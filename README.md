@@ -9,23 +9,25 @@ A mirror replica of the input stack biases it from a 100 uA reference, and an
 enable pin shuts the whole macro down to a few nA.
 
 ```
-                          vdd
-                           |
+                 vdd -- sg13g2_IOPadVdd (RC rail clamp to iovss), on the chip
+                  |
                 Ld_p               Ld_n              lumped, Q 10
                  |                   |
   out_p <--------+   moina_cascode   +--------> out_n    to the mixer RF pair
                  |    M2p     M2n    |  <-- vcas
             d1_p +   moina_neutral   + d1_n          Cn: g_p to d1_n, g_n to d1_p
                  |    M1p     M1n    |
-  rf_p -pad-Lg_p- Cin -g_p  moina_input  g_n- Cin -Lg_n-pad- rf_n   Lg lumped, Q 30;
-                                                                pad 42 fF and ESD diodes
-                 |                   |
+  rf_p pad -- Cin -- g_p  moina_input  g_n -- Cin -- pad rf_n   pads 18.9 fF and
+                 |                   |                          the kit's ESD diodes
                 Ls_p               Ls_n              lumped, Q 10
                  +---------+---------+
                            |
-                          Lt                 tail coil, 0.4 nH, common mode only
+                          Lt                 tail coil, 3.0 nH, common mode only
                            |
-                          vss
+                          vss -- sg13g2_IOPadVss, on the chip
+
+  off chip, at each RF pin:  port --+-- Lg 3.4 nH, Q 30 --> rf pad
+                                    Cb 0.42 pF, Q 50, to ground
 
   iref, en --> moina_bias --Rb--> g_p, g_n   and   vcas --> M2 gates
 ```
@@ -34,12 +36,39 @@ enable pin shuts the whole macro down to a few nA.
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
-| rf_p, rf_n | in | 100 ohm differential, DC 0 | RF pads with the kit's 2 kV ESD diodes; Lg between pad and core |
+| rf_p, rf_n | in | 100 ohm differential through the off-chip match, DC 0 | the RF pads themselves, each a 60 um TopMetal2 octagon (18.9 fF with its feed) with the kit's diodevdd_2kv and diodevss_2kv to vdd and vss |
 | out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
 | iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
 | en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
-| vdd | supply | 1.08 to 1.32 V | one 1 nH bond wire of Q 20 in the benches |
-| vss | ground | 0 V | one 1 nH bond wire of Q 20 in the benches |
+| vdd | supply | 1.08 to 1.32 V | the chip puts the kit's sg13g2_IOPadVdd here; one 1 nH bond wire in the benches |
+| vss | ground | 0 V | the chip puts the kit's sg13g2_IOPadVss here; one 1 nH bond wire in the benches |
+
+The integrator places the input match on the board, at each RF pin: a gate
+coil of 3.4 nH at Q 30 (5.5 GHz) with the RF bond wire counted in it, from
+the connector to the pad, and a 0.42 pF capacitor of Q 50 from the connector
+side to ground. The core's real part behind Cin is about 40 ohm, and the
+pad's shunt capacitance can only lower it, so the step down from 50 ohm is
+made on the board (Design notes, Input match with the gate coil off chip).
+Gain, S11 and NF are referred to the 100 ohm port before the gate coils.
+
+Every bond wire in the benches (vdd, vss, and the I/O ring's iovdd and iovss)
+is 1 nH with a loss that rises as the square root of frequency, Q 20 at
+5.5 GHz (bench/bond_wire.spice). Stability holds on other supply networks
+too: the sp bench again with vdd through 0.1 or 2 nH and vss through 0.5 or
+2 nH, at every corner, by four rows of our own for each (signoff/moina.toml).
+
+### ESD path
+
+The RF pads' diodes steer a zap on rf_p or rf_n onto vdd or vss. moina has
+no rail clamp of its own. The chip must place the kit's sg13g2_IOPadVdd on
+moina's vdd, whose RC-triggered clamp carries the zap from vdd to the I/O
+ring's iovss, and the kit's sg13g2_IOPadVss on moina's vss, whose diodes tie
+vss to iovss and iovdd. The benches hold both pads behind the bond wires, so
+their capacitance and the clamp's leakage are in every figure, and moina's
+own current is metered at its vdd pin apart from the clamp's. The path has
+not been simulated under a zap. The RF pins' diodes are the cells that the
+kit names for 2 kV, and no level is claimed for the path as a whole, which
+depends on the chip's ring and clamps.
 
 The iref range is the pin voltage that the power bench prints at each corner
 (`signoff sim signoff/moina.toml power --corner CORNER`, own extracted

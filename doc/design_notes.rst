@@ -453,3 +453,87 @@ end last. The old order, short benches first and the model bench last, was
 kept. The same benches at the five corners took 15,316 s of CPU in
 ``make datasheet``, more than 30 minutes of the 8 cores, so the aim stays
 missed while the two-tone runs twice at every corner.
+
+Source drop under the replica
+-----------------------------
+
+The sources of M1 reach vss through the 1 ohm feed, Ls (0.914 ohm) and the
+tail coil (1.42 ohm), which carries both sides' current, so each source sees
+4.75 ohm at DC. With the 3 nH tail coil that lifts each source about 12 mV
+above vss at tt, while the replica devices xm1r and xmns had their sources
+on vss. The core ran at 2.36 mA a side at tt and 2.31 to 2.41 mA over the
+corners (core_op bench, own extracted netlist), a replica ratio of 0.906
+(power bench, tt, own extracted netlist).
+
+Each replica now has an rppd in its source, xrrep in rep_s and xrns in
+nsrc_s, both w=4u l=0.69u and 62.2 ohm at tt with their contacts (an
+operating point at 100 uA). A full copy of the drop needs 26 times 4.75 ohm.
+That is 124 ohm (w=2u l=0.69u), which put the core at 2.65 mA a side at tt
+and 2.73 mA at ss_cold, over the 2.7 mA limit of the core_current row
+(core_op bench, own extracted netlist). The ratio exceeds one with matched
+sources because M2's drain sits near vdd and the replica cascode's at the
+iref pin (0.65 V). DIBL at 0.13 um then leaves d1 about 26 mV above rep
+(core_op bench, tt, schematic), and M1 runs at the higher Vds. We took half the value, so the replica copies
+half the drop and the core sits at its 2.5 mA centre.
+
+All figures below are from the own extracted netlist.
+
+.. list-table:: Replica sources on vss and through 62 ohm
+   :header-rows: 1
+
+   * - Figure
+     - Bench, corner
+     - On vss
+     - 62 ohm
+   * - core current a side
+     - core_op, tt
+     - 2.36 mA
+     - 2.50 mA
+   * - core current a side
+     - core_op, all five
+     - 2.31 to 2.41 mA
+     - 2.45 to 2.57 mA
+   * - replica ratio
+     - power, tt
+     - 0.906
+     - 0.962
+   * - M1 Vds - Vdsat
+     - power, tt
+     - 109 mV
+     - 100 mV
+   * - supply power
+     - power, tt
+     - 6.08 mW
+     - 6.43 mW
+   * - supply current
+     - ac, tt
+     - 4.97 mA
+     - 5.26 mA
+   * - gain, lowest and highest in the band
+     - ac, tt
+     - 16.85 and 18.07 dB
+     - 17.05 and 18.30 dB
+   * - S11, highest in the band
+     - ac, tt
+     - -13.18 dB
+     - -13.27 dB
+   * - NF at 5.5 GHz
+     - noise, tt
+     - 2.77 dB
+     - 2.71 dB
+   * - gain, lowest and highest in the band
+     - ac, ff_hot
+     - 15.46 and 16.90 dB
+     - 15.63 and 17.08 dB
+   * - S11, highest in the band
+     - ac, ff_hot
+     - -12.86 dB
+     - -12.92 dB
+   * - NF at 5.5 GHz
+     - noise, ff_hot
+     - 3.56 dB
+     - 3.51 dB
+
+With the resistors the function bench gives 17.53 dB at tt and settles
+238 ns after EN rises. M1's margin is lowest at ff_hot, 84 mV (power bench,
+own extracted netlist).

@@ -22,6 +22,9 @@ image carrying the n net. From the bottom edge up:
   with its Metal3 channel below it and the iref and en pins at the bottom
   edge. Its first devices are the replica stack (xm1r, xm2r, xmns, xm2c),
   drawn with the same unit and orientation as M1 and M2, between dummies.
+  xrcas and the replica source resistors (xrns, xrrep) lie along the row to
+  their left. A replica's source shares the channel track of its drain, on
+  a span of its own left of the drain's.
 - Two cascode stacks hold the input and cascode pairs. Each stack is a row of
   M1 units with the row of their M2 units right above it.
 - The neutralization array sits above the upper stack, on the centre line.
@@ -135,7 +138,8 @@ CN_SIDE         w and l of xcn_* (units, spares and dummies)
 CN_COUNT        units a side, xcn_p1..2 and xcn_n1..2
 CN_SPARES       spares a side, xcn_p_spare1..4 and xcn_n_spare1..4
 MIMS            w and l of xcin, xcvcas, xcvb, xcsense and xcdec
-RESISTORS       kind (rppd or rsil), w and l of xrb, xrl, xrlp, xrcas, xrdec
+RESISTORS       kind (rppd or rsil), w and l of xrb, xrl, xrlp, xrcas,
+                xrdec, and of xrrep and xrns (rsrc)
 BIAS_MOS        kind, w, l and ng of the other bias devices
 ==============  ==================================================
 

@@ -29,6 +29,7 @@ RESISTORS = {                       # kind, w, l
     "rl": ("rsil", 0.5, 55.0),
     "rlp": ("rppd", 2.0, 1.44),
     "rcas": ("rppd", 1.0, 10.0),
+    "rsrc": ("rppd", 4.0, 0.69),
     "rdec": ("rppd", 5.0, 0.5),
 }
 BIAS_MOS = {                        # kind, w, l, ng
@@ -551,7 +552,9 @@ def terminals(d, device, x, y, rotation=0):
 # The NMOS row drops onto the upper half of the channel and the PMOS row rises to
 # the lower half, so stubs of the two rows never meet. Nets of both halves are
 # joined by M4 jumpers right of the rows, or run out to the ring and the straps.
+# A replica's source takes the track of its drain, left of the drain's span.
 NMOS_TRACKS = ["rep", "nsrc", "ncas", "vb", "vcas", "sense", "iref", "en", "enb", "pg", "vss"]
+SHARED_TRACKS = {"rep_s": "rep", "nsrc_s": "nsrc"}
 PMOS_TRACKS = ["vss", "vcas", "sense", "vb", "iref", "en", "enb", "pg", "vdd"]
 JUMPERS = ["vb", "sense", "iref", "en", "enb", "pg"]
 SENSE_RISER = 55.0
@@ -565,6 +568,8 @@ def bias_block(core, y_row):
         for net in names:
             tracks[half][net] = y
             y -= 0.8
+    for net, host in SHARED_TRACKS.items():
+        tracks["n"][net] = tracks["n"][host]
     y_pmos = y + 0.8 - 2.0
     pins = {half: {net: [] for net in tracks[half]} for half in tracks}
 
@@ -574,20 +579,22 @@ def bias_block(core, y_row):
                 stub(core, x_stub, y_stub, tracks[half][net])
                 pins[half][net].append(x_stub)
 
+    # rcas and the replica source resistors, turned to lie along the row
     x = -27.5
-    # rcas, turned to lie along the row
-    length = RESISTORS["rcas"][2]
-    core.place("rcas", x + length + 0.45, y_row, rotation=1.5707963267948966)
-    for (x0, y0, x1, y1), net in zip(terminals(core, "rcas", x + length + 0.45, y_row, 1), ("ncas", "vss")):
-        xc = (x0 + x1) / 2
-        core.rect("m1", x0, y_row - 1.45, x1, y1)
-        core.rect("v1", xc - 0.095, y_row - 1.3, xc + 0.095, y_row - 1.11)
-        stub(core, xc, y_row - 1.06, tracks["n"][net])
-        pins["n"][net].append(xc)
-    x += length + 1.9
+    for name, nets in (("rcas", ("ncas", "vss")), ("rsrc", ("vss", "nsrc_s")), ("rsrc", ("vss", "rep_s"))):
+        (_, bottom), (_, top) = core.library[name].bounding_box()
+        x_place = x + top - 0.16
+        core.place(name, x_place, y_row, rotation=1.5707963267948966)
+        for (x0, y0, x1, y1), net in zip(terminals(core, name, x_place, y_row, 1), nets):
+            xc = (x0 + x1) / 2
+            core.rect("m1", x0, y_row - 1.45, x1, y1)
+            core.rect("v1", xc - 0.095, y_row - 1.3, xc + 0.095, y_row - 1.11)
+            stub(core, xc, y_row - 1.06, tracks["n"][net])
+            pins["n"][net].append(xc)
+        x = x_place - bottom + 0.84
 
     # replica stacks between dummies, the same unit and orientation as M1 and M2
-    replica = [None, ("rep", "vb", "vss"), ("iref", "vcas", "rep"), ("nsrc", "vb", "vss"),
+    replica = [None, ("rep", "vb", "rep_s"), ("iref", "vcas", "rep"), ("nsrc", "vb", "nsrc_s"),
                ("pg", "vcas", "nsrc"), ("sense", "vcas", "ncas"), None]
     nmos_start = x
     for nets in replica:
@@ -603,7 +610,8 @@ def bias_block(core, y_row):
                        ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss"))):
         wire("n", mos(core, name, x, y_row), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.0
-    ptap(core, nmos_start - 0.5, y_row + 3.0, x - 0.5, y_row + 3.78)
+    # the tie starts 0.2 um inside the row, so its pSD clears rsrc's by the 0.31 um rule
+    ptap(core, nmos_start - 0.2, y_row + 3.0, x - 0.5, y_row + 3.78)
 
     # PMOS in one well under the channel, tied at the bottom
     x = -25.0

@@ -16,12 +16,20 @@ xmpsw iref enb vb vdd sg13_lv_pmos w=10u l=0.13u ng=5
 * The same instance as the core devices, so the ratio holds with the finger
 * and rfmode effects. iref sets 100 uA, 25 uA/um (vgs 0.63 V in the table).
 * xm2r also switches the reference off, since vcas falls to vss with EN low.
-xm1r rep vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm1r rep vb rep_s vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2r iref vcas rep vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 
 * second replica stack, a copy of iref for the PMOS mirror
 xmnc pg vcas nsrc vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xmns nsrc vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xmns nsrc vb nsrc_s vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+
+* replica source resistors, 62 ohm at tt with their contacts
+* They copy half of the 12 mV by which the coils' DC resistance (4.75 ohm a
+* side) lifts M1's sources. A full copy (124 ohm) ran the core at 2.73 mA a
+* side at ss_cold, because M2's drain near vdd leaves M1 about 26 mV more Vds
+* than xm1r.
+xrrep rep_s vss vss rppd w=4u l=0.69u
+xrns nsrc_s vss vss rppd w=4u l=0.69u
 
 * PMOS mirror, 1 um long, so that its 100 uA moves by 3% from 1.08 to 1.32 V
 xmpd pg pg vdd vdd sg13_lv_pmos w=40u l=1u ng=8

@@ -65,9 +65,10 @@ cld_vdd vdd vss 60f
 * 2.9 GHz at ss_cold with vdd through 0.1 nH and vss through 2 nH; a series
 * resistor or a damped tap of Ld did less for the same cost (design notes,
 * common-mode stability on the chip's supply networks). The wide trace keeps
-* its DC drop at 7 mV, which the replica does not copy: 4 turns 10 um wide
-* (2.3 ohm) cost 8% of the core current. The trace (about 52000 um2) gives
-* 160 fF at the tail end.
+* its DC drop at 7 mV. The replica copies only half of the lift of M1's
+* sources (moina_bias), and 4 turns 10 um wide (2.3 ohm) cost 8% of the core
+* current before it copied any. The trace (about 52000 um2) gives 160 fF at
+* the tail end.
 xlt tail vss moina_coil l_series=2.3314n l_shunted=0.75n r_shunt=74.03 r_dc=1.42
 clt tail vss 160f
 

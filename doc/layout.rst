@@ -13,7 +13,7 @@ and then writes build/gds/moina_core.gds. ``make gds`` runs it, and
 Floorplan
 ---------
 
-The core is 200 by 167.8 um (33,562 um2). The p side lies left of the centre
+The core is 200 by 185.1 um (37,022 um2). The p side lies left of the centre
 line and the n side right of it, and every strap of a p net has its mirror
 image carrying the n net. From the bottom edge up:
 

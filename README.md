@@ -294,11 +294,12 @@ nothing else running:
 |---|---|---|
 | ac | 19 s | 5 corners (moina), 4 crossings (moina_crossings) |
 | noise | 24 s | 5 corners, 4 crossings |
-| sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault |
+| sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault; 4 crossings (moina_crossings) |
+| sp_vdd0p1_vss0p5, sp_vdd0p1_vss2, sp_vdd2_vss0p5, sp_vdd2_vss2 | 13 s each (`time signoff sim signoff/moina.toml sp_vdd0p1_vss0p5 --corner tt`, nothing else running) | 5 corners each, and sp_vdd0p1_vss2 5 corners again under the planted tail coil decimal fault |
 | power | 47 s | tt |
 | function | 292 s | 5 corners |
-| iip3 | 619 s (`/usr/bin/time ngspice -b` of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | 5 corners |
-| model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted gate coil fault |
+| iip3 | 619 s (`/usr/bin/time ngspice -b` of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | none; the model bench runs its deck, and tools/iip3.toml runs it alone for the datasheet |
+| model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted source coil fault |
 | model | 1306 s of CPU in 1279 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with up to fifteen other runs on the machine) | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 

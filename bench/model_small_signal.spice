@@ -7,8 +7,8 @@ vrf emf 0 dc 0 ac 1
 ven en_drive 0 {vdd}
 
 * Half-circuit phasors, (p - n) / 2, for 0.5 V of EMF a side. The coil
-* currents are the branch currents of the off-chip Lg, which is also the
-* port's, and of Ls's series part.
+* currents are the branch currents of the off-chip Lg and of Ls's series
+* part. The port's current is Lg's plus that of the board's Cb.
 .control
 op
 ac lin 81 4.5e9 6.5e9

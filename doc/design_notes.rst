@@ -492,6 +492,50 @@ fall: Ld from 2.85 to 2.6 nH and the load from 490 to 980 ohm (a 0.5 by
 55 um rsil and the rppd beside it). Judged at the nine corners and crossings
 together, Lg 3.4 nH with Cb 0.42 pF centred the gain window.
 
+The board capacitor in the model
+--------------------------------
+
+When the step down from 50 ohm moved to the board, the model kept its half
+circuit from the port node straight into Lg and had no Cb. Every block still
+fitted, since each comes from node voltages and the coil current, but the
+model's S11 looked into Lg alone and its source drove Lg through the bare
+50 ohm. In the model_small_signal bench on the own extracted netlist the
+model gave S11 of -5.6 to -6.0 dB against -12.6 to -13.3 dB from the circuit,
+so model_s11 failed at all five corners, and the NF residual rose from under
+0.01 dB to 0.13 to 0.25 dB.
+
+The model now has Cb with its series loss from the port node to ground. The
+port's current follows from the EMF and the port voltage, (0.5 V - v_port) /
+50 ohm, and what it carries beyond the coil current flows in Cb. That makes
+v_port = (i_port - i_g)(r_b + 1/(s c_b)) a linear fit like the gate coil's.
+The input impedance is the Cb branch in parallel with the coil and what
+follows it. The gain stays referred to the port node, as in the ac bench, so
+Cb does not enter it. For noise, the port node sees the source and the Cb
+branch as one source of 50 ohm in parallel with the branch, and r_b adds its
+own thermal noise at the corner's temperature. The test network carries the
+bench's 0.42 pF and 1.38 ohm, and a Cb twice as large moves c_b alone.
+
+The fit gives c_b 0.420 pF and r_b 1.378 ohm at every corner, the bench's
+values. The figures after the change, from the model_small_signal and ac
+benches on the own extracted netlist:
+
+=======  ==========  =======  ============  =============  ===========  =========
+Corner   S11, model  S11, ac  S11 residual  Gain residual  NF residual  NF, model
+=======  ==========  =======  ============  =============  ===========  =========
+tt       -13.42      -13.27   0.96          0.141          0.007        2.72
+ss_cold  -13.01      -12.67   1.01          0.170          0.005        1.91
+ss_hot   -12.74      -12.64   0.92          0.115          0.009        3.41
+ff_cold  -13.42      -13.14   0.93          0.133          0.005        2.01
+ff_hot   -12.95      -12.92   0.88          0.091          0.008        3.51
+=======  ==========  =======  ============  =============  ===========  =========
+
+All figures are in dB, S11 is the worst over 5.15 to 5.85 GHz and NF is at
+5.5 GHz. The S11 residual comes at the notch of the match (5.45 to 5.53 GHz,
+near -20 dB), where the model is about 1 dB deeper. At the circuit's worst
+in-band point the model is 0.04 to 0.34 dB optimistic. Near the notch a
+small error in the input impedance moves S11 by decibels, and at 5.5 GHz at
+tt the model gives 46.95 + 8.52j ohm against the circuit's 46.58 + 9.46j ohm.
+
 Load resistor and the core's height
 -----------------------------------
 

@@ -13,8 +13,8 @@ T0 = 290.0
 KT0_DBM_HZ = 10 * np.log10(BOLTZMANN * T0 / 1e-3)
 
 # The model is the half circuit of one side, from the port node through the
-# off-chip gate coil to the pad. The benches' 1 V differential EMF puts 0.5 V
-# behind 50 ohm on each side.
+# off-chip gate coil to the pad, with the board's shunt capacitor at the port
+# node. The benches' 1 V differential EMF puts 0.5 V behind 50 ohm on each side.
 SOURCE_OHMS = 50.0
 EMF = 0.5
 PORT_OHMS = 2 * SOURCE_OHMS
@@ -31,6 +31,8 @@ LEAST_COMPRESSION_DB = 0.5
 class Network:
     """Element values of the half circuit, in SI units."""
 
+    c_b: float        # board shunt capacitor at the connector
+    r_b: float        # its loss, in series
     l_g: float        # off-chip gate coil with its bond wire
     r_g: float        # its loss
     c_pad: float      # pad, ESD diodes and input wiring at the pin
@@ -61,6 +63,10 @@ def laplace(frequency):
 
 # Small-signal equations
 
+def board_branch(net, s):
+    return net.r_b + 1 / (s * net.c_b)
+
+
 def gate_coil(net, s):
     return net.r_g + s * net.l_g
 
@@ -88,9 +94,9 @@ def pad_load(net, s):
 
 
 def input_impedance(net, frequency):
-    """Impedance at the port, before the gate coil."""
+    """Impedance at the port node: the board capacitor beside the gate coil and what follows it."""
     s = laplace(frequency)
-    return gate_coil(net, s) + pad_load(net, s)
+    return 1 / (1 / board_branch(net, s) + 1 / (gate_coil(net, s) + pad_load(net, s)))
 
 
 def s11(net, frequency):
@@ -107,7 +113,8 @@ def cascode(net, s):
 
 
 def gain(net, frequency):
-    """Voltage at the mixer gates over that at the port."""
+    """Voltage at the mixer gates over that at the port node, as the ac bench measures it.
+    The board capacitor sits across the port node and does not enter it."""
     s = laplace(frequency)
     v_pad = pad_load(net, s) / (gate_coil(net, s) + pad_load(net, s))
     v_gate = v_pad / series_path(net, s) / gate_admittance(net, s)
@@ -117,21 +124,27 @@ def gain(net, frequency):
 
 # Noise
 
-def mixer_voltage(net, s, v_source=0, e_coil=0, e_feed=0, e_branch=0, i_channel=0, i_drain=0):
+def mixer_voltage(net, s, v_source=0, e_board=0, e_coil=0, e_feed=0, e_branch=0, i_channel=0, i_drain=0):
     """Voltage at the mixer gate for sources at each place in the half circuit.
 
-    v_source is the source's EMF, e_coil a voltage in series with the gate
-    coil, e_feed one in the pad to Cin wiring, e_branch one in the device
-    branch (gate or degeneration loss), i_channel M1's drain to source noise
-    and i_drain a current into the drain node.
+    v_source is the source's EMF, e_board a voltage in series with the board
+    capacitor, e_coil one in series with the gate coil, e_feed one in the pad
+    to Cin wiring, e_branch one in the device branch (gate or degeneration
+    loss), i_channel M1's drain to source noise and i_drain a current into
+    the drain node.
     """
     z_branch = device_branch(net, s)
 
-    # source and gate coil as seen from the pad
-    z_upstream = SOURCE_OHMS + gate_coil(net, s)
+    # source and board capacitor as seen from the port node
+    z_board = board_branch(net, s)
+    z_port = SOURCE_OHMS * z_board / (SOURCE_OHMS + z_board)
+    e_port = (v_source * z_board + e_board * SOURCE_OHMS) / (SOURCE_OHMS + z_board)
+
+    # then the gate coil, as seen from the pad
+    z_upstream = z_port + gate_coil(net, s)
     divider = 1 / (1 + s * net.c_pad * z_upstream)
     z_feed = z_upstream * divider + net.r_feed + 1 / (s * net.c_in)
-    e_drive = (v_source + e_coil) * divider + e_feed
+    e_drive = (e_port + e_coil) * divider + e_feed
 
     v_branch = e_branch + degeneration(net, s) * i_channel
     v_gate = (e_drive / z_feed + v_branch / z_branch) / (1 / z_feed + s * net.c_shunt + 1 / z_branch)
@@ -146,7 +159,8 @@ def noise_parts(net, frequency, temperature):
     s = laplace(frequency)
     thermal = 4 * BOLTZMANN * temperature
     source = 4 * BOLTZMANN * T0 * SOURCE_OHMS * abs(mixer_voltage(net, s, v_source=1)) ** 2
-    fixed = thermal * (net.r_g * abs(mixer_voltage(net, s, e_coil=1)) ** 2
+    fixed = thermal * (net.r_b * abs(mixer_voltage(net, s, e_board=1)) ** 2
+                       + net.r_g * abs(mixer_voltage(net, s, e_coil=1)) ** 2
                        + net.r_feed * abs(mixer_voltage(net, s, e_feed=1)) ** 2
                        + (net.r_gate + net.r_s) * abs(mixer_voltage(net, s, e_branch=1)) ** 2
                        + abs(mixer_voltage(net, s, i_drain=1)) ** 2 / net.r_p)
@@ -167,8 +181,9 @@ class SmallSignalData:
     """Half-circuit phasors of the whole circuit for a 0.5 V EMF behind 50 ohm.
 
     v_port is the port node before the gate coil and v_rf the pad. i_g is the
-    current in the gate coil, which is also the port's, and i_s that in the
-    degeneration coil.
+    current in the gate coil and i_s that in the degeneration coil. The port's
+    own current follows from the EMF and the port voltage, and what it carries
+    beyond i_g flows in the board capacitor.
     """
 
     frequency: np.ndarray
@@ -228,6 +243,11 @@ def fit_network(data):
     f, s = data.frequency, laplace(data.frequency)
     residuals = {}
 
+    # board capacitor: v_port = (i_port - i_g)(r_b + 1 / (s c_b))
+    i_board = data.i_port - data.i_g
+    (r_b, elastance), _, residuals["board"] = linear_fit([i_board, i_board / s], data.v_port)
+    c_b = 1 / positive("1/c_b", elastance)
+
     # gate coil: v_port - v_rf = (r_g + s l_g) i_g
     (r_g, l_g), _, residuals["gate_coil"] = linear_fit([data.i_g, s * data.i_g], data.v_port - data.v_rf)
 
@@ -279,6 +299,7 @@ def fit_network(data):
     (k_mix,), _, residuals["mixer"] = linear_fit([data.v_out], data.v_mix)
 
     net = Network(
+        c_b=c_b, r_b=positive("r_b", r_b),
         l_g=positive("l_g", l_g), r_g=positive("r_g", r_g), c_pad=c_pad,
         r_feed=positive("r_feed", r_feed), c_in=c_in, c_shunt=c_shunt, r_gate=r_gate, c_gs=c_gs,
         f_t=positive("g_m", g_m) / (2 * np.pi * c_gs), tau=tau,
@@ -298,7 +319,8 @@ def fit_noise(net, frequency, nf_db, temperature):
 
 def parameters(net):
     """The fitted values in the units the figures use."""
-    units = {"l_g": ("l_g_nh", 1e9), "r_g": ("r_g_ohm", 1), "c_pad": ("c_pad_ff", 1e15),
+    units = {"c_b": ("c_b_pf", 1e12), "r_b": ("r_b_ohm", 1),
+             "l_g": ("l_g_nh", 1e9), "r_g": ("r_g_ohm", 1), "c_pad": ("c_pad_ff", 1e15),
              "r_feed": ("r_feed_ohm", 1), "c_in": ("c_in_pf", 1e12), "c_shunt": ("c_shunt_ff", 1e15), "r_gate": ("r_gate_ohm", 1),
              "c_gs": ("c_gs_ff", 1e15), "f_t": ("f_t_ghz", 1e-9), "tau": ("tau_ps", 1e12),
              "l_s": ("l_s_nh", 1e9), "r_s": ("r_s_ohm", 1), "f_cascode": ("f_cascode_ghz", 1e-9),

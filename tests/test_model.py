@@ -21,6 +21,7 @@ TEMPERATURE = 300.15
 TOLERANCE = 0.01
 
 EXPECTED = {
+    "c_b_pf": 0.42, "r_b_ohm": 1.378,
     "l_g_nh": 3.7, "r_g_ohm": 4.262, "c_pad_ff": 97, "r_feed_ohm": 2, "c_in_pf": 2.06, "c_shunt_ff": 136,
     "r_gate_ohm": 1.5, "c_gs_ff": 225, "f_t_ghz": 27.5e-3 / (2 * np.pi * 225e-15) / 1e9,
     "tau_ps": 11, "l_s_nh": 1.2, "r_s_ohm": 5.04, "f_cascode_ghz": 25e-3 / (2 * np.pi * 227e-15) / 1e9,
@@ -79,6 +80,13 @@ def test_fit_catches_pad_capacitance_off_by_two(tmp_path):
     fitted = simulate_network(tmp_path, {"c_pad": "194f"})
     assert list(off(fitted)) == ["c_pad_ff"]
     assert off(fitted)["c_pad_ff"] == pytest.approx(2, rel=TOLERANCE)
+
+
+def test_fit_catches_board_capacitor_off_by_two(tmp_path):
+    """The board capacitor comes from the port current less the coil's, so it must move alone."""
+    fitted = simulate_network(tmp_path, {"c_b": "0.84p"})
+    assert list(off(fitted)) == ["c_b_pf"]
+    assert off(fitted)["c_b_pf"] == pytest.approx(2, rel=TOLERANCE)
 
 
 def test_model_figures_follow_the_network(tmp_path):

@@ -590,6 +590,8 @@ LINES = {
 }
 
 PARAMETERS = {
+    "c_b_pf": ("pF", "board shunt capacitor at the connector"),
+    "r_b_ohm": ("ohm", "board capacitor loss"),
     "l_g_nh": ("nH", "off-chip gate coil with its bond wire"),
     "r_g_ohm": ("ohm", "gate coil loss"),
     "c_pad_ff": ("fF", "pad, ESD diodes and input wiring at the pin"),
@@ -905,7 +907,8 @@ def write(runs, samples, points, models, plots):
     # Behavioural model
     add("Behavioural model", "-----------------", "")
     levels = model.available_dbm(models["tt"][2])
-    paragraph("The model (moina/model.py) is the half circuit of one side: the off-chip gate coil from the port, "
+    paragraph("The model (moina/model.py) is the half circuit of one side: the board's shunt capacitor at the "
+              "port, the off-chip gate coil, "
               "the pad, its feed, the coupling capacitor, the gate node with Cgs and its shunt, a transconductance with a delay, the degeneration, a "
               "cascode pole, the tank and the coupling into the mixer gates. The model bench fits each block "
               "from node voltages and coil currents of one ac run of the extracted netlist at the same corner, "

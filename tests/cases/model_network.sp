@@ -1,14 +1,18 @@
 * model case: the model's half circuit in R, L, C and controlled sources, both sides
 
 * Element values of one side; tests/test_model.py edits these lines.
+.param c_b=0.42p r_b=1.378
 .param l_g=3.7n r_g=4.262 c_pad=97f r_feed=2 c_in=2.06p c_shunt=136f r_gate=1.5 c_gs=225f
 .param g_m=27.5m tau=11p l_s=1.2n r_s=5.04 g_m2=25m c_x=227f r_p=255 l_d=2.6n c_d=242f
 .param k_mix=0.963 gamma=0.6 g_excess=2m
 .temp 27
 
 .subckt side emf port mix
-* source, 50 ohm and noiseless, as in the benches, then the gate coil to the pad
+* source, 50 ohm and noiseless, as in the benches, the board capacitor with
+* its loss at the port, then the gate coil to the pad
 rsource emf port 50 noisy=0
+cb port b_loss {c_b}
+rb b_loss 0 {r_b}
 lg port a {l_g}
 rg a rf {r_g}
 cpad rf 0 {c_pad}

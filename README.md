@@ -172,17 +172,18 @@ doc/layout.rst describes the floorplan and the wiring.
 ### Behavioural model
 
 moina/model.py is the behavioural model: the half circuit's input network
-(pad, Lg, Cin, the gate shunt, Cgs, the gate resistance, Ls and a
-transconductance with fT and a delay), the cascode pole, the tank and the
-mixer's divider give gain and S11 against frequency, and the thermal noise of
-the losses, M1's channel and a white drain-node term give NF. Each block is
-fitted at the corner being judged from one ac and one .noise run of the whole
-circuit that the bench makes itself (node voltages and coil currents), and a
-memoryless cubic y = a1 x + a3 x^3 is fitted from a single-tone compression
-sweep at 5.5 GHz (-20 to -5 dBm in six 2 ns steps). The cubic's two-tone
-IIP3 is measured through the same FFT as the transistors'. Design notes
-(Fitting the small-signal model, The cubic and the compression sweep) give
-the reasons for each choice.
+(the board's shunt capacitor Cb at the port with its loss, Lg, the pad, Cin,
+the gate shunt, Cgs, the gate resistance, Ls and a transconductance with fT
+and a delay), the cascode pole, the tank and the mixer's divider give gain
+and S11 against frequency, and the thermal noise of the losses, M1's channel
+and a white drain-node term give NF. Each block is fitted at the corner being
+judged from one ac and one .noise run of the whole circuit that the bench
+makes itself (node voltages and coil currents), and a memoryless cubic
+y = a1 x + a3 x^3 is fitted from a single-tone compression sweep at 5.5 GHz
+(-20 to -5 dBm in six 2 ns steps). The cubic's two-tone IIP3 is measured
+through the same FFT as the transistors'. Design notes (Fitting the
+small-signal model, The board capacitor in the model, The cubic and the
+compression sweep) give the reasons for each choice.
 
 Two command benches run it (moina/model_bench.py). `model_small_signal`
 runs the fit alone and prints the fitted values, the worst residual over

@@ -361,7 +361,8 @@ are fitted numbers, and the model's NF rests on their sum.
 With the gate coils off chip, the half circuit runs from the port node
 through Lg and its loss to the pad, then through the 2 ohm feed to Cin. The
 bench saves the port and pad voltages and the current in the bench's own
-llg_p and llg_n, which is also the port's current. We meant to take the pad
+llg_p and llg_n (the port's current until the board capacitor came in, see
+The board capacitor in the model). We meant to take the pad
 from the difference between the coil current and the feed's, but ngspice
 gives no branch current of a resistor or capacitor in .ac (with
 ``.options savecurrents`` the vectors are there and empty), and the

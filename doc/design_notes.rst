@@ -662,3 +662,39 @@ All figures below are from the own extracted netlist.
 With the resistors the function bench gives 17.53 dB at tt and settles
 238 ns after EN rises. M1's margin is lowest at ff_hot, 84 mV (power bench,
 own extracted netlist).
+
+IIP3 of the model with the large tail coil
+------------------------------------------
+
+With the 3 nH tail coil and the board match, the transistors' two-tone IIP3
+fell to -1.13 dBm at ss_cold and -0.07 dBm at ff_cold (model bench, own
+extracted netlist), while the cubic from the single-tone compression sweep
+gives +2.06 and +2.42 dBm. The model_iip3 row (1.5 dB) misses there by 3.18
+and 2.49 dB. The IIP3 row itself holds with 11 dB to spare, and the hot
+corners agree within 0.1 dB.
+
+Trial copies of the two-tone deck at ss_cold point at the common mode at
+twice the tone frequency. With the 0.4 nH tail coil the transistors give
++0.27 dBm. Taking out the RF pads' ESD diodes changes nothing (-1.24 dBm),
+but either bench wire made stiff (0.01 nH on vss or on vdd) gives +1.89 or
++1.78 dBm, within 0.3 dB of the cubic. So the pair's second-harmonic current
+in the tail coil and in the die's bond wires moves the sources against the
+board that holds the gates, and that voltage mixes with the tones into IM3
+in a way that a memoryless cubic fitted from one tone does not follow.
+
+Three ways of lowering the tail's impedance near 11 GHz each broke the
+common-mode stability that the coil is there for (sp benches over the supply
+networks, own extracted netlist, ss_cold):
+
+- a series trap at 11 GHz from the tail to vss (1 pF and 0.21 nH) gave
+  +0.70 dBm, but K_cm -0.76 at 3.1 GHz, and the same trap damped by 15 ohm
+  (0.5 pF) K_cm 0.30;
+- a capacitor at the tail gave +0.70 dBm at 0.5 pF and +1.24 dBm at 1 pF,
+  with K_cm 0.30 and -0.09, because above the tail's resonance the
+  degeneration turns capacitive;
+- 1 pF from vdd to vss on the die left the IIP3 at -1.49 dBm.
+
+150 fF from each gate feed to the tail gave +5.17 dBm and K_cm 1.62, but as a
+shunt at the gate it took S11 to -3.1 dB and the gain to 11.6 dB, so it would
+need the match searched again. The model_iip3 row stays on the pending list
+with these figures.

@@ -23,7 +23,7 @@ schematic unless a row says otherwise.
        formula gives 67.5 ohm an instance, 2.60 ohm a side, written beside M1
        in moina_input. The device tables use the same instance.
      - ac and noise benches at tt on the own extracted netlist: S11
-       -16.30 dB, NF 2.65 dB. The README sets the schematic, Magic's netlist
+       -13.27 dB, NF 2.71 dB. The README sets the schematic, Magic's netlist
        and the own netlist side by side (tools/compare.py, ac, noise and sp
        at the five corners).
    * - 2
@@ -33,10 +33,11 @@ schematic unless a row says otherwise.
      - Kept, since the extracted netlist is the stricter case at the worst
        corner. The README and the datasheet give the schematic figure beside
        it.
-     - iip3 row at the five corners on the own extracted netlist (+1.38 dBm
-       at worst, ss_cold); iip3 bench on the schematic at the five corners
-       (+1.50 dBm at worst, ss_cold), both from ``make datasheet`` and set
-       side by side in the datasheet (Linearity) and the README (Results).
+     - iip3 row at the five corners on the own extracted netlist, from the
+       model bench's two-tone run (-1.13 dBm at worst, ss_cold); the same
+       deck on the schematic at the five corners (-0.70 dBm at worst,
+       ss_cold), both from ``make datasheet`` and set side by side in the
+       datasheet (Linearity) and the README (Results).
    * - 3
      - With iref shunted to vss when EN is low, the disabled draw is the
        whole 100 uA reference.
@@ -101,7 +102,9 @@ schematic unless a row says otherwise.
        bench steps at 4 ps on the extracted core (Design notes, Two-tone
        IIP3 and the time step). The small-signal model runs as a bench of
        its own, model_small_signal, and the planted fault
-       gate_coil_loss_decimal reruns only that bench.
+       source_coil_loss_decimal reruns only that bench. The iip3 bench left
+       signoff/moina.toml once the model bench's own two-tone run gave the
+       IIP3 row its figure.
    * - 10
      - One 10 pF decoupling MIM breaks MIM.g (5625 um2 at most).
      - low
@@ -154,8 +157,8 @@ of the drawn core unless a row says otherwise.
        ``pre_layout=1`` on every MOS device, and both configurations name it
        in their ``extracted`` key. Cn, Lg, Ls and Ld were centred again on it.
      - README, the main rows on the schematic, on Magic's netlist as it
-       comes and on the own netlist side by side (tools/compare.py). At tt, S11 is -14.09,
-       -7.19 and -16.30 dB on the three.
+       comes and on the own netlist side by side (tools/compare.py). At tt, S11 is -11.7,
+       -6.59 and -13.3 dB on the three.
    * - 14
      - The match was sensitive to Cn and to gate-drain wiring, which the
        wire estimates did not carry.
@@ -164,8 +167,8 @@ of the drawn core unless a row says otherwise.
        gate, so a trim moves one unit. The estimates carry gate-drain
        coupling on both paths and the feed resistances.
      - ``make cn_sensitivity`` (doc/cn_sensitivity.rst, ac bench at ss_hot
-       with Cn at -20% and +20%, schematic). S11 -13.94, -13.87 and
-       -13.78 dB at -20%, 0 and +20%.
+       with Cn at -20% and +20%, schematic). S11 -12.19, -12.08 and
+       -11.96 dB at -20%, 0 and +20%.
    * - 15
      - The vcas generator's output device ran in triode, so vcas followed
        vdd and M1 kept 53 mV above Vdsat at ss_cold.
@@ -174,8 +177,8 @@ of the drawn core unless a row says otherwise.
        follower, which needs no headroom to vdd.
      - power bench at each corner, saturation margins of M1, M2 and the
        follower. On the own
-       extracted netlist, M1 88 mV (ff_hot) to 118 mV (ss_cold), M2 0.54 to
-       0.83 V, the follower 0.67 to 0.93 V.
+       extracted netlist, M1 84 mV (ff_hot) to 113 mV (ss_cold), M2 0.55 to
+       0.84 V, the follower 0.67 to 0.93 V.
    * - 16
      - The iref pin sat at 0.80 V at ss_cold, and the bench's reference
        left saturation and gave 89.8 uA.
@@ -194,13 +197,74 @@ of the drawn core unless a row says otherwise.
        replica instance is kept, and its spread is recorded.
      - power bench, replica_ratio at each corner; ac bench with ten
        mismatch samples at tt. Ratio
-       0.943 (ss_hot) to 0.969 (ff_cold); supply current 4.79 to 5.46 mA and
-       lowest gain 17.13 to 17.55 dB over the samples (own extracted
-       netlist).
+       0.943 (ss_hot) to 0.987 (ff_cold); supply current 4.84 to 5.78 mA and lowest gain
+       16.60 to 17.50 dB over the samples
+       (own extracted netlist).
    * - 18
      - The RF inputs carried no pad capacitance.
      - medium
-     - Fixed. Each RF pad has 42 fF of plate and feed and the kit's 2 kV ESD
-       diodes at rf_p and rf_n, in moina_inductors.
-     - s11 row at every corner. -16.12 dB at its worst
-       (ss_hot, own extracted netlist), -13.87 dB on the schematic.
+     - Fixed. Each RF pad has its plate and feed (18.85 fF since the pad was
+       drawn, ``make pad``) and the kit's diodevdd_2kv and diodevss_2kv at
+       rf_p and rf_n, in moina_inductors. Finding 19 moved them to the
+       core's side of the off-chip gate coil.
+     - s11 row at every corner. -12.64 dB at its worst
+       (ss_hot, own extracted netlist), -11.18 dB (ss_cold) on the schematic.
+   * - 19
+     - The gate coil of Q 30 sat on the die between pad and core, where the
+       specification's on-chip coils have Q 10.
+     - high
+     - Fixed. Lg (3.4 nH, Q 30, its bond wire included) is off chip in the
+       bench environment, with a 0.42 pF board capacitor of Q 50 at the
+       connector's side. The RF pins are the pads, a drawn 60 um TopMetal2
+       octagon (18.85 fF with its feed, ``make pad``) with the kit's ESD
+       diodes, on the core's side of Lg. The core's real part behind Cin is
+       about 40 ohm and a shunt C only lowers it, so no series-L, shunt-C
+       match exists at the pad, and the step down is made on the board
+       (Design notes, Input match with the gate coil off chip). Ld went to
+       2.6 nH with a 980 ohm load, and the core was redrawn (185.1 um high).
+     - s11, gain_min, gain_max and nf rows at the five corners and the four
+       crossings, own extracted netlist (``make datasheet``). S11 -12.64 dB
+       at worst (ss_hot), -12.31 dB at the crossings; gain 15.63 dB (ff_hot)
+       to 19.45 dB (ss_cold), 15.55 dB at ff_hot_low; NF 3.51 dB (ff_hot),
+       3.52 dB at ss_hot_bcs. The aims of -14 dB, 16 to 19.3 dB and 3.5 dB
+       are missed narrowly and recorded in the README.
+   * - 20
+     - Common-mode stability rested on the bench's 1 nH vdd wire. With vdd
+       through 0.1 nH, K_cm fell below 1.
+     - high
+     - Fixed. The tail coil is 3.0 nH (Q 10, 1.42 ohm), which holds the
+       common-mode gain down, and the replica copies half of the DC lift it
+       adds under M1 (Design notes, Common-mode stability on the chip's
+       supply networks, Source drop under the replica). Every bond wire has
+       a skin-effect loss, Q 20 at 5.5 GHz (bench/bond_wire.spice). Four
+       decks re-run the sp bench with vdd through 0.1 or 2 nH and vss
+       through 0.5 or 2 nH, under rows of our own at every corner, and a
+       planted fault (tail_coil_decimal) must fail one of them. The large
+       tail coil costs the model's IIP3 agreement at the cold corners,
+       which stands on signoff/pending.
+     - k_dm, delta_dm, k_cm and delta_cm rows of the four supply decks at
+       the five corners, own extracted netlist (``make datasheet``): K_cm 1.222 at its lowest (vdd 0.1 nH, vss 2 nH,
+       ss_cold), 1.482 with 2 nH on both, K_dm 9.18 and abs(delta) 0.938 at
+       worst on every deck. The planted fault tail_coil_decimal fails the
+       k_cm_vdd0p1_vss2 row.
+   * - 21
+     - Nothing clamped vdd to vss for the zap that the RF pads' diodes steer
+       onto vdd.
+     - medium
+     - Fixed in the benches, stated for the chip. The kit's sg13g2_IOPadVdd
+       (with its RC clamp to iovss) and sg13g2_IOPadVss sit on vdd and vss
+       behind the bond wires, with an I/O ring of their own at 3.3 V. moina's
+       current is metered at its vdd pin, and the clamp's leakage apart. The
+       README and the datasheet (ESD path) say what the chip must place and
+       claim no level for the path. No zap was simulated.
+     - every row, with the pads' capacitance in; disabled_current row at
+       the five corners, 3.9 nA at tt and 0.17 uA at ff_hot, and the clamp's
+       leakage beside it, 18 pA at tt and 3.9 nA at ff_hot (function bench,
+       own extracted netlist).
+   * - 23
+     - The crossings ran only ac and noise, so K was never judged there.
+     - low
+     - Fixed. The sp bench runs at the four crossings under K and
+       abs(delta) rows in signoff/moina_crossings.toml.
+     - sp bench at the four crossings, own extracted netlist (``make datasheet``): K_dm 9.41 and
+       K_cm 1.832 at their lowest (ff_cold_wcs), abs(delta) 0.938 at most.

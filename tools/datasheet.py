@@ -626,6 +626,9 @@ def characteristics(runs, samples):
     corners, schematic = runs["corners"], runs["schematic"]
     groups = {}
     for row in ROWS:
+        # the supply networks have a table of their own under Stability
+        if row["figure"].split(".")[0] in SUPPLY_NETWORKS:
+            continue
         key = (row["figure"], bool(row.get("samples")))
         if key not in LINES:
             fail(f"the datasheet has no line for row {row['name']} ({row['figure']})")

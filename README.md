@@ -84,57 +84,110 @@ the own extracted netlist of the drawn core (`make extracted`: Magic's netlist
 with the kit's `pre_layout=1` on every MOS device), which `signoff run` judges.
 "Schematic" is `--schematic -D schematics=build/estimated`, the schematic with
 its wire load estimates (`make estimated`). The tt corner is 1.2 V and 27 C;
-the worst corner is the worst of the five and is named. Only `signoff run`
-judges the rows, and its last line is the verdict.
+the worst corner is the worst of the five and is named. The extracted columns
+are the runs of `make datasheet`; the schematic columns of ac, noise and sp
+are those of `python3 tools/compare.py`, of power and function one
+`signoff sim` of both benches at the five corners, and of IIP3 the two-tone
+deck alone (tools/iip3.toml, in `make datasheet`). Only `signoff run` judges
+the rows, and its last line is the verdict.
 
 | Row | Limit | tt, schematic | tt, extracted | worst corner, schematic | worst corner, extracted | Bench |
 |---|---|---|---|---|---|---|
-| S11 over the band | -10 dB at most | -14.09 dB | -16.30 dB | -13.87 dB (ss_hot) | -16.12 dB (ss_hot) | ac |
-| Gain, lowest in the band | 15 dB at least | 16.90 dB | 17.42 dB | 15.90 dB (ff_hot) | 16.36 dB (ff_hot) | ac |
-| Gain, highest in the band | 20 dB at most | 18.20 dB | 18.11 dB | 19.35 dB (ss_cold) | 19.21 dB (ss_cold) | ac |
-| NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.65 dB | 2.65 dB | 3.39 dB (ff_hot) | 3.39 dB (ff_hot) | noise |
-| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +2.22 dBm | +2.38 dBm | +1.50 dBm (ss_cold) | +1.38 dBm (ss_cold) | iip3 |
-| K, differential mode | above 1 | 17.28 | 11.38 | 16.89 (ss_hot) | 10.46 (ss_cold) | sp |
-| abs(delta), differential mode | below 1 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | sp |
-| K, common mode | above 1 | 1.110 | 1.091 | 1.100 (ss_hot) | 1.081 (ss_hot) | sp |
-| abs(delta), common mode | below 1 | 0.793 | 0.793 | 0.812 (ss_cold) | 0.812 (ss_cold) | sp |
-| K and abs(delta), ten mismatch samples at tt | as above | | K_dm 11.22, K_cm 1.090, delta_dm 0.911, delta_cm 0.793 (worst samples) | | | sp |
-| Supply power, reference branch included | 8 mW at most, tt | 6.39 mW | 6.39 mW | | 5.64 (ss_hot) to 7.16 mW (ff_cold), not a row | power |
-| Gain through the whole circuit after EN rises | 15 to 20 dB | 17.84 dB | 17.90 dB | 16.69 dB (ff_hot) to 18.88 dB (ss_cold) | 16.73 dB (ff_hot) to 18.98 dB (ss_cold) | function |
-| Start-up, EN to supply current within 1% | 1000 ns at most | 213 ns | 246 ns | 377 ns (ss_hot) | 390 ns (ss_hot) | function |
+| S11 over the band | -10 dB at most | -11.73 dB | -13.27 dB | -11.18 dB (ss_cold) | -12.64 dB (ss_hot) | ac |
+| Gain, lowest in the band | 15 dB at least | 17.38 dB | 17.05 dB | 15.93 dB (ff_hot) | 15.63 dB (ff_hot) | ac |
+| Gain, highest in the band | 20 dB at most | 18.34 dB | 18.29 dB | 19.50 dB (ss_cold) | 19.45 dB (ss_cold) | ac |
+| NF at 5.5 GHz | 4 dB at most, stretch 3 dB at tt | 2.72 dB | 2.71 dB | 3.51 dB (ff_hot) | 3.51 dB (ff_hot) | noise |
+| IIP3, tones at 5.50 and 5.52 GHz | -12 dBm at least | +1.83 dBm | +1.41 dBm | -0.70 dBm (ss_cold) | -1.13 dBm (ss_cold) | model (extracted), iip3 deck alone (schematic) |
+| K, differential mode | above 1 | 15.32 | 10.27 | 14.73 (ss_cold) | 9.18 (ss_cold) | sp |
+| abs(delta), differential mode | below 1 | 0.918 | 0.918 | 0.938 (ss_cold) | 0.938 (ss_cold) | sp |
+| K, common mode | above 1 | 1.984 | 1.928 | 1.891 (ff_cold) | 1.839 (ff_cold) | sp |
+| abs(delta), common mode | below 1 | 0.910 | 0.910 | 0.928 (ss_cold) | 0.928 (ss_cold) | sp |
+| K and abs(delta), ten mismatch samples at tt | as above | | K_dm 9.90, K_cm 1.888, delta_dm 0.918, delta_cm 0.910 (worst samples) | | | sp |
+| Model IIP3 against the transistors' | 1.5 dB at most | | 1.22 dB | | 3.18 dB (ss_cold), not met, on signoff/pending | model |
+| Supply power, reference branch included | 8 mW at most, tt | 6.43 mW | 6.43 mW | | 5.64 (ss_hot) to 7.28 mW (ff_cold), not a row | power |
+| Gain through the whole circuit after EN rises | 15 to 20 dB | 17.83 dB | 17.53 dB | 16.49 dB (ff_hot) to 19.16 dB (ss_cold) | 16.19 dB (ff_hot) to 18.89 dB (ss_cold) | function |
+| Start-up, EN to supply current within 1% | 1000 ns at most | 209 ns | 238 ns | 361 ns (ss_hot) | 374 ns (ss_hot) | function |
 | Current with EN low, vdd and reference | 10 uA at most | 0.0039 uA | 0.0039 uA | 0.17 uA (ff_hot) | 0.17 uA (ff_hot) | function |
 
-Both IIP3 columns are from the iip3 bench as it is now (3 ns of settling
-before the 50 ns beat), run at the five corners by `make datasheet`; the
-datasheet (doc/datasheet.rst, Linearity) gives every corner on both netlists.
+The supply power and the current with EN low are moina's own, metered at its
+vdd pin. The rail clamp in the bench's supply pad leaks 18 pA at tt and
+3.9 nA at ff_hot with EN low (function bench, extracted), apart from those.
 
-With the specification's mixer behind it (12 dB NF, +10 dBm IIP3, referred to
-100 ohm), moina's NF, gain at 5.5 GHz and IIP3 on the extracted netlist (noise,
-ac and iip3 benches at the five corners, `make datasheet`) give a receiver NF
-of 3.95 dB at worst (ff_hot) against the 5 dB target and a receiver IIP3 of
--9.54 dBm at worst (ss_cold) against -15 dBm (datasheet, Receiver budget).
+The IIP3 row reads the transistors' two-tone run inside the model bench, on
+the extracted netlist, and the schematic column is the same deck run alone.
+The model_iip3 row, which holds the model's cubic to the transistors' IIP3
+within 1.5 dB, misses at ss_cold (3.18 dB) and ff_cold (2.49 dB) and stands
+on signoff/pending (Design notes, IIP3 of the model with the large tail
+coil). The other model rows are met at every corner (Behavioural model).
+
+### Stability on other supply networks
+
+The sp bench again with other bond wires on vdd and vss, each wire with the
+environment's skin-effect loss, judged by rows of our own at every corner
+(K above 1 and abs(delta) below 1 in both modes). Worst over the five
+corners, extracted (`make datasheet`):
+
+| vdd wire | vss wire | K, differential mode | abs(delta), differential mode | K, common mode | abs(delta), common mode | Bench |
+|---|---|---|---|---|---|---|
+| 0.1 nH | 0.5 nH | 9.18 (ss_cold) | 0.938 (ss_cold) | 2.108 (ss_cold) | 0.936 (ss_cold) | sp_vdd0p1_vss0p5 |
+| 0.1 nH | 2 nH | 9.18 (ss_cold) | 0.938 (ss_cold) | 1.222 (ss_cold) | 0.935 (ss_cold) | sp_vdd0p1_vss2 |
+| 2 nH | 0.5 nH | 9.18 (ss_cold) | 0.938 (ss_cold) | 2.279 (ss_cold) | 0.920 (ss_cold) | sp_vdd2_vss0p5 |
+| 2 nH | 2 nH | 9.18 (ss_cold) | 0.938 (ss_cold) | 1.482 (ff_cold) | 0.919 (ss_cold) | sp_vdd2_vss2 |
+
+The schematic was not run on these decks. A stiff vdd with a long vss wire
+leaves the least margin, and the planted fault tail_coil_decimal takes K_cm
+there below 1 (tests/faults/README.md).
+
+### Crossings
 
 The crossings (`signoff/moina_crossings.toml`: ss hot and ss cold at 1.08 V
 with best-case passives, ff cold at 1.32 V with worst-case passives, ff hot at
-1.08 V) hold S11, the gain window and NF to the same limits. Over the four, the
-extracted core gives S11 -14.69 dB at worst (ff_cold_wcs), a gain of 16.33 dB
-(ss_hot_bcs) to 18.97 dB (ff_cold_wcs) and NF 3.40 dB at worst (ss_hot_bcs);
-the schematic gives -13.21 dB, 15.80 to 19.11 dB and 3.41 dB. doc/crossings.rst
-has each crossing (`make crossings`).
+1.08 V) hold S11, the gain window, NF, K and abs(delta) to the same limits.
+Over the four, the extracted core gives S11 -12.31 dB at worst (ss_cold_bcs
+and ff_hot_low), a gain of 15.54 dB (ff_hot_low) to 19.10 dB (ff_cold_wcs),
+NF 3.52 dB at worst (ss_hot_bcs), K_dm 9.41 and K_cm 1.832 at their lowest
+(ff_cold_wcs) and abs(delta) 0.938 at most; the schematic gives -10.86 dB,
+15.85 to 19.14 dB, 3.53 dB, 14.95 and 1.882 (`make datasheet`).
+doc/datasheet.rst (Crossings) has each crossing on both
+netlists.
 
-Over the ten fixed-seed mismatch samples at tt (ac and power benches,
-`--samples 10`, extracted) the supply current spreads from 4.79 to 5.46 mA,
-the gain from 17.13 to 17.55 dB at its lowest and 17.72 to 18.29 dB at its
-highest, S11 from -16.63 to -15.54 dB, and the power from 5.87 to 6.67 mW.
-One replica instance sets the whole core current (Design notes, Core current
-under the replica ratio).
+### Mismatch
 
-The power bench (extracted) gives 2.48 mA a side at tt and 2.45 to 2.52 mA
-over the other corners, a replica ratio of 0.943 (ss_hot) to 0.969
-(ff_cold), and these saturation margins (Vds - Vdsat): M1 88 mV (ff_hot) to
-118 mV (ss_cold), M2 0.54 to 0.83 V, the vcas follower 0.67 to 0.93 V. The
-vcas loop's sensing device xm2c sits at the edge of saturation (-55 to
-+57 mV), where it still compares currents.
+Over the ten fixed-seed mismatch samples at tt (sp, ac and power benches,
+`--samples 10`, extracted, in `make datasheet`) the supply current spreads
+from 4.84 to 5.78 mA, the gain from 16.60 to 17.50 dB at its lowest and
+17.84 to 18.75 dB at its highest, S11 from -13.26 to -12.80 dB, and the
+power from 5.92 to 7.05 mW. One replica instance sets the whole core current (Design
+notes, Core current under the replica ratio).
+
+### Operating point
+
+The power bench (extracted, the schematic gives the same operating point)
+gives 2.50 mA a side at tt and 2.45 to 2.57 mA over the other corners, a
+replica ratio of 0.943 (ss_hot) to 0.987 (ff_cold), and these saturation
+margins (Vds - Vdsat): M1 84 mV (ff_hot) to 113 mV (ss_cold), M2 0.55 to
+0.84 V, the vcas follower 0.67 to 0.93 V. The vcas loop's sensing device
+xm2c sits at the edge of saturation (-58 to +44 mV), where it still compares
+currents. The replica copies half of the DC lift of M1's sources through the
+feeds and coils (Design notes, Source drop under the replica).
+
+### Receiver budget
+
+With the specification's mixer behind it (12 dB NF, +10 dBm IIP3, referred to
+100 ohm), moina's NF, gain at 5.5 GHz and IIP3 on the extracted netlist (noise,
+ac and model benches at the five corners, `make datasheet`) give a receiver NF
+of 4.12 dB at worst (ff_hot) against the 5 dB target and a receiver IIP3 of
+-9.74 dBm at worst (ss_cold) against -15 dBm (datasheet, Receiver budget).
+
+### Input network against its aims
+
+The input network was centred to keep S11 at -14 dB or better, the gain
+inside 16 to 19.3 dB and NF at 3.5 dB or less at the worst corner. With the
+gate coil off chip it misses each aim narrowly while meeting every limit: S11
+-12.64 dB (ss_hot) and -12.31 dB at the crossings, the lowest gain 15.63 dB
+(ff_hot) and 15.55 dB (ff_hot_low), the highest 19.45 dB (ss_cold), and NF
+3.51 dB (ff_hot) and 3.52 dB (ss_hot_bcs), extracted. Design notes, Input
+match with the gate coil off chip, records the search.
 
 ### Three netlists
 
@@ -145,24 +198,26 @@ tools/compare.py` (ac, noise and sp benches at the five corners on each):
 
 | Row | tt, schematic | tt, Magic's netlist | tt, own extracted | worst corner, schematic | worst corner, Magic's netlist | worst corner, own extracted |
 |---|---|---|---|---|---|---|
-| S11 over the band, dB | -14.1 | -7.18 | -16.3 | -13.9 (ss_hot) | -7.04 (ss_hot) | -16.1 (ss_hot) |
-| Gain, lowest in the band, dB | 16.9 | 16 | 17.4 | 15.9 (ff_hot) | 15.1 (ff_hot) | 16.4 (ff_hot) |
-| Gain, highest in the band, dB | 18.2 | 19.8 | 18.1 | 19.3 (ss_cold) | 20.8 (ss_cold) | 19.2 (ss_cold) |
-| NF at 5.5 GHz, dB | 2.65 | 2.16 | 2.65 | 3.39 (ff_hot) | 2.81 (ff_hot) | 3.39 (ff_hot) |
-| K, differential mode | 17.3 | 10.7 | 11.4 | 16.9 (ss_hot) | 9.79 (ss_cold) | 10.5 (ss_cold) |
-| abs(delta), differential mode | 0.911 | 0.911 | 0.911 | 0.932 (ss_cold) | 0.932 (ss_cold) | 0.932 (ss_cold) |
-| K, common mode | 1.11 | 1.08 | 1.09 | 1.1 (ss_hot) | 1.04 (ff_cold) | 1.08 (ss_hot) |
-| abs(delta), common mode | 0.793 | 0.793 | 0.793 | 0.812 (ss_cold) | 0.812 (ss_cold) | 0.812 (ss_cold) |
+| S11 over the band, dB | -11.7 | -6.59 | -13.3 | -11.2 (ss_cold) | -6.29 (ss_cold) | -12.6 (ss_hot) |
+| Gain, lowest in the band, dB | 17.4 | 19.8 | 17.1 | 15.9 (ff_hot) | 18.4 (ff_hot) | 15.6 (ff_hot) |
+| Gain, highest in the band, dB | 18.3 | 20.8 | 18.3 | 19.5 (ss_cold) | 22 (ss_cold) | 19.5 (ss_cold) |
+| NF at 5.5 GHz, dB | 2.72 | 2.25 | 2.71 | 3.51 (ff_hot) | 2.95 (ff_hot) | 3.51 (ff_hot) |
+| K, differential mode | 15.3 | 9.79 | 10.3 | 14.7 (ss_cold) | 8.7 (ss_cold) | 9.18 (ss_cold) |
+| abs(delta), differential mode | 0.918 | 0.918 | 0.918 | 0.938 (ss_cold) | 0.938 (ss_cold) | 0.938 (ss_cold) |
+| K, common mode | 1.98 | 1.84 | 1.93 | 1.89 (ff_cold) | 1.7 (ss_cold) | 1.84 (ff_cold) |
+| abs(delta), common mode | 0.91 | 0.91 | 0.91 | 0.928 (ss_cold) | 0.928 (ss_cold) | 0.928 (ss_cold) |
 
 Magic's netlist leaves out the in-device gate capacitance that `pre_layout=0`
-expects an extractor to add, and its S11 of -7.2 dB shows how much the match
-rests on it (Design notes, Own extracted netlist).
+expects an extractor to add, and its S11 of -6.6 dB shows how much the match
+rests on it (Design notes, Own extracted netlist). The match was centred on
+the own extracted netlist, and the schematic with its estimates sits 1.5 dB
+higher in S11.
 
 ### Layout
 
 ![moina_core as drawn](doc/moina_core_layout.png)
 
-The drawn core, 200 by 167.8 um (33,562 um2), from `make layout_png`
+The drawn core, 200 by 185.1 um (37,022 um2), from `make layout_png`
 (layout/plot_core.py on build/gds/moina_core.gds). `signoff run
 signoff/moina_core.toml` gives DRC 0 errors, LVS matched and the core current
 row (core_op bench) met, and catches both of its planted faults;
@@ -198,18 +253,19 @@ extracted netlist (the model's gain, S11 and NF are those of
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model gain over the band, dB | 17.21 to 18.05 | 18.13 to 19.18 | 17.07 to 17.96 | 17.13 to 17.81 | 16.20 to 16.84 |
-| Model S11, worst in the band, dB | -16.05 | -16.24 | -15.90 | -15.82 | -15.82 |
-| Model NF at 5.5 GHz, dB | 2.65 | 1.90 | 3.25 | 2.04 | 3.39 |
-| Worst residual in the band: gain, S11, NF (dB) | 0.21, 2.25, 0.004 | 0.23, 2.39, 0.003 | 0.21, 2.17, 0.006 | 0.18, 2.33, 0.003 | 0.16, 2.13, 0.005 |
-| IIP3 of the cubic, dBm | +2.96 | +2.16 | +2.85 | +2.73 | +3.56 |
-| IIP3 of the transistors (same bench), dBm | +2.38 | +1.38 | +2.36 | +2.28 | +3.23 |
-| iip3_error_db (model_iip3 row, 1.5 dB at most) | 0.58 | 0.78 | 0.49 | 0.45 | 0.33 |
-| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 76.19 | 76.15 | 75.71 | 76.45 | 76.10 |
+| Model gain over the band, dB | 17.05 to 18.15 | 18.57 to 19.28 | 16.33 to 17.58 | 17.50 to 18.52 | 15.58 to 16.99 |
+| Model S11, worst in the band, dB | -13.42 | -13.01 | -12.74 | -13.42 | -12.95 |
+| Model NF at 5.5 GHz, dB | 2.72 | 1.91 | 3.41 | 2.01 | 3.51 |
+| Worst residual in the band: gain, S11, NF (dB) | 0.14, 0.96, 0.007 | 0.17, 1.00, 0.005 | 0.12, 0.92, 0.009 | 0.13, 0.93, 0.005 | 0.09, 0.88, 0.008 |
+| IIP3 of the cubic, dBm | +2.63 | +2.06 | +2.69 | +2.42 | +3.47 |
+| IIP3 of the transistors (same bench), dBm | +1.41 | -1.13 | +2.76 | -0.07 | +3.46 |
+| iip3_error_db (model_iip3 row, 1.5 dB at most) | 1.22 | 3.18 | 0.07 | 2.49 | 0.01 |
+| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 75.92 | 76.08 | 75.50 | 76.25 | 75.95 |
 
-The S11 residual is largest at the deep null of S11 (near -28 dB), where a
-small error in impedance is a large one in dB. At tt the worst S11 of model
-and circuit, at the band edges, agree within 0.25 dB.
+The S11 residual is largest at the notch of the match (near -20 dB), where a
+small error in impedance is a large one in dB. At the band edges, where S11
+is worst, model and circuit agree within 0.35 dB at every corner. The
+model_iip3 row misses at ss_cold and ff_cold (Results).
 
 ## Tools
 
@@ -246,7 +302,7 @@ take with `--schematic -D schematics=build/estimated`.
 
 Other targets, outside CI: `make tables` (the gm/ID and fT tables of
 sg13_lv_nmos in tables/), `make netlists` (types out the repeated device
-instances with spice/repeat.py), `make crossings` (the ac and noise benches
+instances with spice/repeat.py), `make crossings` (the ac, noise and sp benches
 at the four crossings on both netlists, written to doc/crossings.rst) and
 `make cn_sensitivity` (the ac bench at ss_hot with Cn 20% small and large,
 written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
@@ -261,15 +317,19 @@ view (in scikit-rf, `Network("moina_tt.s4p").se2gmm(p=2)`).
 
 `make datasheet` regenerates doc/datasheet.rst and its plots
 (doc/datasheet_*.png) from fresh `signoff sim` runs of every bench on the
-extracted netlist at the five corners, the iip3 bench on the schematic, the
-ten mismatch samples, a tone sweep of the iip3 bench at tt and the crossings
-on both netlists (tools/datasheet.py), after drawing and extracting the core
-and redrawing the layout plot. Its last run took 3645 s of wall time and 20146 s of
-CPU time with eight signoff jobs, with up to five other simulations on the
-machine for most of it. The datasheet is the document for an integrator: pins,
-operating conditions, min, typ and max over the corners with each figure's
-source, mismatch, crossings, start-up, IIP3 on both netlists, the model's
-fit, the receiver budget and how to load the Touchstone files.
+extracted netlist at the five corners, the two-tone deck on the schematic,
+the ten mismatch samples, a tone sweep of the two-tone deck at tt, the four
+supply-network decks at the five corners and the crossings on both netlists
+(tools/datasheet.py), after drawing and extracting the core and redrawing
+the layout plot. Its last run took 3276 s of wall time and 14384 s of CPU
+time for its simulations with eight signoff jobs, with up to four other
+simulations on the machine for part of it (`python3 tools/datasheet.py
+--reuse` then wrote the document from those runs after a fix to the
+generator). The datasheet is the document for an integrator: pins, the
+off-chip match, operating conditions, min, typ and max over the corners with
+each figure's source, stability over supply networks, mismatch, crossings,
+start-up, the ESD path, IIP3 on both netlists, the model's fit, the receiver
+budget and how to load the Touchstone files.
 
 ## Layout of the repository
 

@@ -365,15 +365,14 @@ nothing else running:
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 
 A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
-nothing else of ours on the machine) took 2239 s of wall time for
-`make check`, 439 s over the 30 minutes that CI aims at, with signoff
-spreading the runs over the 8 cores (2113 s for the run before it, with the
-same benches). `signoff run signoff/moina.toml` took most of it (2077 s for
-its spec check and 54 s for the planted faults). The
-two 4 ps two-tone runs at each corner (iip3 and model) are most of that; the
-two-tone settings tried either saved 3 to 7% of a run or moved IIP3 by
-0.06 dB or more (Design notes, CI time with the model bench). The CI script
-prints this time as its last line. In that run moina, moina_core and
-moina_crossings each ended SIGNOFF PASS, with all 23 rows met, model_iip3
-and the SFDR stretch row included, and both planted faults of moina caught.
-signoff/pending is empty.
+nothing else of ours on the machine) took 1395 s of wall time for
+`make check`, inside the 30 minutes that CI aims at, with signoff spreading
+the runs over the 8 cores (2239 s for the run before the iip3 bench left
+signoff/moina.toml). `signoff run signoff/moina.toml` took most of it (1234 s
+for its spec check and 70 s for the three planted faults). The two-tone run
+inside the model bench at each corner is still the longest (Design notes, CI
+time with the model bench). The CI script prints this time as its last line.
+In that run moina_core and moina_crossings ended SIGNOFF PASS, and moina
+SIGNOFF OPEN: 38 of its 39 rows met, the SFDR stretch row included, all three
+planted faults caught, and model_iip3 missed at ss_cold and ff_cold, which
+stands on signoff/pending.

@@ -58,17 +58,12 @@ cld_vdd vdd vss 60f
 
 * tail coil, 3.0 nH, Q 10 at 5.5 GHz, 1.42 ohm DC (3 turns 20 um wide, about
 * 280 um across, 129 squares), where both Ls meet
-* It carries no differential current, so it leaves gain, S11 and NF alone.
-* In common mode it adds 6 nH to each side's degeneration, which holds the
-* common-mode gain down where the vss bond wire would turn it into feedback
-* from the output to the input. With 0.4 nH here, K_cm fell to 0.40 at
-* 2.9 GHz at ss_cold with vdd through 0.1 nH and vss through 2 nH; a series
-* resistor or a damped tap of Ld did less for the same cost (design notes,
-* common-mode stability on the chip's supply networks). The wide trace keeps
-* its DC drop at 7 mV. The replica copies only half of the lift of M1's
-* sources (moina_bias), and 4 turns 10 um wide (2.3 ohm) cost 8% of the core
-* current before it copied any. The trace (about 52000 um2) gives 160 fF at
-* the tail end.
+* It carries no differential current. In common mode it adds 6 nH to each
+* side's degeneration, which holds K_cm above 1 with vdd through 0.1 nH and
+* vss through 2 nH, where 0.4 nH gave 0.40 (Design notes, Common-mode
+* stability on the chip's supply networks). The wide trace keeps its DC drop
+* to 7 mV, half of which the replica copies (moina_bias). The trace (about
+* 52000 um2) gives 160 fF at the tail end.
 xlt tail vss moina_coil l_series=2.3314n l_shunted=0.75n r_shunt=74.03 r_dc=1.42
 clt tail vss 160f
 

@@ -63,30 +63,19 @@ def test_fit_recovers_network(nominal):
     assert off(nominal) == {}
 
 
-def test_fit_catches_degeneration_off_by_two(tmp_path):
-    fitted = simulate_network(tmp_path, {"l_s": "2.4n"})
-    assert list(off(fitted)) == ["l_s_nh"]
-    assert off(fitted)["l_s_nh"] == pytest.approx(2, rel=TOLERANCE)
-
-
-def test_fit_catches_tank_resistance_off_by_two(tmp_path):
-    fitted = simulate_network(tmp_path, {"r_p": "127.5"})
-    assert list(off(fitted)) == ["r_p_ohm"]
-    assert off(fitted)["r_p_ohm"] == pytest.approx(0.5, rel=TOLERANCE)
-
-
-def test_fit_catches_pad_capacitance_off_by_two(tmp_path):
-    """The pad and Cin are fitted together, so a pad twice as large must move c_pad alone."""
-    fitted = simulate_network(tmp_path, {"c_pad": "194f"})
-    assert list(off(fitted)) == ["c_pad_ff"]
-    assert off(fitted)["c_pad_ff"] == pytest.approx(2, rel=TOLERANCE)
-
-
-def test_fit_catches_board_capacitor_off_by_two(tmp_path):
-    """The board capacitor comes from the port current less the coil's, so it must move alone."""
-    fitted = simulate_network(tmp_path, {"c_b": "0.84p"})
-    assert list(off(fitted)) == ["c_b_pf"]
-    assert off(fitted)["c_b_pf"] == pytest.approx(2, rel=TOLERANCE)
+# One element off by a factor must move its own fitted value alone. The pad and
+# Cin are fitted together, and the board capacitor comes from the port current
+# less the coil's, so those two are the cases most at risk of leaking.
+@pytest.mark.parametrize("edit, name, ratio", [
+    ({"l_s": "2.4n"}, "l_s_nh", 2),
+    ({"r_p": "127.5"}, "r_p_ohm", 0.5),
+    ({"c_pad": "194f"}, "c_pad_ff", 2),
+    ({"c_b": "0.84p"}, "c_b_pf", 2),
+], ids=["degeneration", "tank_resistance", "pad_capacitance", "board_capacitor"])
+def test_fit_catches_one_element_off(tmp_path, edit, name, ratio):
+    fitted = off(simulate_network(tmp_path, edit))
+    assert list(fitted) == [name]
+    assert fitted[name] == pytest.approx(ratio, rel=TOLERANCE)
 
 
 def test_model_figures_follow_the_network(tmp_path):

@@ -51,9 +51,9 @@ TONES = ["8.944m", "28.28m", "89.44m"]
 EXTREMES = ["ss_cold", "ff_hot"]
 # figures of each mismatch sample
 SP_NAMES = ["k_dm_min", "delta_dm_max", "k_cm_min", "delta_cm_max"]
-# the sp bench with other bond wires on vdd and vss, in nH
-SUPPLY_NETWORKS = {"sp_vdd0p1_vss0p5": (0.1, 0.5), "sp_vdd0p1_vss2": (0.1, 2), "sp_vdd2_vss0p5": (2, 0.5),
-                   "sp_vdd2_vss2": (2, 2)}
+# the sp bench with other bond wires on vdd and vss; each prints the wires it simulated
+SUPPLY_NETWORKS = ["sp_vdd0p1_vss0p5", "sp_vdd0p1_vss2", "sp_vdd2_vss0p5", "sp_vdd2_vss2"]
+ENVIRONMENT = Path("bench/environment.spice")
 AC_NAMES = ["gain_min_db", "gain_max_db", "s11_max_db"]
 POWER_NAMES = ["isupply_a", "power_mw"]
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple", "ff_cold": "tab:green",
@@ -355,6 +355,14 @@ def deck_tone_dbm():
     if not match:
         fail(f"{TWO_TONE_DECK} sets no tone level")
     return float(model.available_dbm(spice_number(match[1])))
+
+
+def board_match():
+    """The environment's gate coil and board capacitor, in nH and pF."""
+    match = re.search(r"^\.param lg=(\S+) cb=(\S+)", (ROOT / ENVIRONMENT).read_text(), re.MULTILINE)
+    if not match:
+        fail(f"{ENVIRONMENT} sets no lg and cb")
+    return spice_number(match[1]) * 1e9, spice_number(match[2]) * 1e12
 
 
 def spice_number(text):
@@ -722,8 +730,9 @@ def write(runs, samples, points, models, plots):
         ["vdd", "supply", "1.08 to 1.32 V", "a 1 nH bond wire and the kit's sg13g2_IOPadVdd in the testbenches"],
         ["vss", "ground", "0 V", "a 1 nH bond wire and the kit's sg13g2_IOPadVss in the testbenches"],
     ]))
-    paragraph("The gate coils are off chip, each 3.4 nH with its RF bond wire at Q 30, and a 0.42 pF capacitor "
-              "of Q 50 to ground on the board at each port pin steps the 50 ohm side down to the core. Every "
+    l_g, c_b = board_match()
+    paragraph(f"The gate coils are off chip, each {l_g:g} nH with its RF bond wire at Q 30, and a {c_b:g} pF "
+              "capacitor of Q 50 to ground on the board at each port pin steps the 50 ohm side down to the core. Every "
               "bond wire in the testbenches is 1 nH with a loss that rises as the square root of frequency, Q 20 "
               "at 5.5 GHz (bench/bond_wire.spice).")
     paragraph(f"The iref range is the pin voltage that the power bench prints at each corner (extracted), so the "
@@ -789,7 +798,8 @@ def write(runs, samples, points, models, plots):
               "Each is held to K above 1 and abs(delta) below 1 in both modes at every corner, by rows of the "
               "project's own. The worst over the five corners (extracted):")
     supply_rows = []
-    for bench, (wire_vdd, wire_vss) in SUPPLY_NETWORKS.items():
+    for bench in SUPPLY_NETWORKS:
+        wire_vdd, wire_vss = (supply.figure(bench, "tt", name) for name in ("wire_vdd_nh", "wire_vss_nh"))
         worst = {}
         for name, pick in (("k_dm_min", min), ("delta_dm_max", max), ("k_cm_min", min), ("delta_cm_max", max)):
             values = {corner: supply.figure(bench, corner, name) for corner in CORNERS}

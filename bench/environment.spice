@@ -3,7 +3,7 @@
 .include ../spice/moina.spice
 .param vdd=1.2
 
-xdut rf_p rf_n out_p out_n iref en vdd vss moina
+xdut rf_p rf_n out_p out_n iref en step byp vdd vss moina
 
 * board match: a shunt capacitor at the connector side and the gate coil,
 * each coil with its RF bond wire, from the 100 ohm port (port_p, port_n) to
@@ -78,6 +78,17 @@ xmp_ref_cas_out iref ref_cas ref_mid vdd_ref sg13_lv_pmos w=160u l=0.5u ng=32
 
 * enable, driven through 1 kohm; each bench sets ven
 ren en_drive en 1k
+
+* mode pins, each driven through 1 kohm, low (high gain) unless a bench sets
+* step or byp to 1 after this file; a bench that sets mode_pwl to 1 drives
+* step_drive and byp_drive with sources of its own
+.param step=0 byp=0 mode_pwl=0
+rstep step_drive step 1k
+rbyp byp_drive byp 1k
+.if (mode_pwl == 0)
+vstep step_drive 0 {step*vdd}
+vbyp byp_drive 0 {byp*vdd}
+.endif
 
 * mixer input on its own supply: coupling, bias and the RF pair into a static quad
 * The bias diode sets 0.9 mA in each RF device, and the quad's gates sit at

@@ -1,6 +1,6 @@
-* moina_cascode: cascode pair, tank trim and load
+* moina_cascode: cascode pair, dump pair of the gain step, and load
 
-.subckt moina_cascode d1_p d1_n out_p out_n vcas vdd vss
+.subckt moina_cascode d1_p d1_n out_p out_n vcas dump_b vdd vss
 
 * M2p, M2n: 26 instances of 2 x 2 um fingers, 104 um a side, the density of M1
 * 22 uA/um: vgs 0.60 V, gm/ID 10.1 /V, gm2 about 22 mS, fT 19.2 GHz
@@ -62,6 +62,84 @@ xm2n_24 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2n_25 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 * end repeat
+
+* M3p, M3n: dump pair of the gain step, 28 instances of M2's unit a side
+* With their gates on vcas, as M2's are, they take the share of M1's signal
+* current that their size gives them, at the same Vgs, and return it to vdd:
+* about 6 dB less in the tank, with M1, its match and the tank's shape
+* unchanged. 28 instances to M2's 26 give 5.8 dB at tt, since M2's gm at half
+* its current falls less than its current (ac_step bench trials on the
+* extracted core). Off, with their gates at vss, they add their source
+* junctions to d1 and cost about 0.1 dB of high gain.
+* repeat 28: xm3p_{i} vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_1 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_2 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_3 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_4 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_5 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_6 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_7 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_8 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_9 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_10 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_11 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_12 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_13 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_14 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_15 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_16 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_17 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_18 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_19 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_20 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_21 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_22 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_23 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_24 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_25 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_26 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_27 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3p_28 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* end repeat
+* repeat 28: xm3n_{i} vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_1 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_2 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_3 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_4 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_5 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_6 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_7 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_8 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_9 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_10 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_11 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_12 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_13 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_14 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_15 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_16 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_17 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_18 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_19 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_20 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_21 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_22 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_23 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_24 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_25 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_26 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_27 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+xm3n_28 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* end repeat
+
+* dump gate switch: vdump follows vcas while dump_b is low (the step), and
+* sits at vss otherwise. Both switches carry no DC current, so they stay
+* small; vdump's own decoupling holds M3's gates quiet at RF.
+xmpdump vdump dump_b vcas vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmndump vdump dump_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* vdump decoupling, 1.0 pF; the two sides' signal currents into it cancel,
+* and it shares its charge with vcas's 2.0 pF when the step turns on
+xcdump vdump vss cap_cmim w=25.8u l=25.8u
 
 * load, 980 ohm beside Ld (758 rsil and 221 rppd at tt)
 * The tank is centred above the band, so that its rise offsets the fall of

@@ -5,11 +5,11 @@
 .include moina_cascode.spice
 .include moina_bias.spice
 
-.subckt moina_core in_p in_n s_p s_n out_p out_n iref en vdd vss
+.subckt moina_core in_p in_n s_p s_n out_p out_n iref en dump_b vdd vss
 
 xinput in_p in_n g_p g_n s_p s_n d1_p d1_n vb vss moina_input
 xneutral g_p g_n d1_p d1_n moina_neutral
-xcascode d1_p d1_n out_p out_n vcas vdd vss moina_cascode
+xcascode d1_p d1_n out_p out_n vcas dump_b vdd vss moina_cascode
 * the bias nets are core nets, so that the power bench finds them by the same
 * names on the schematic and on the extracted core
 xbias iref en vb vcas sense ncas pg rep rep_s nsrc_s vdd vss moina_bias

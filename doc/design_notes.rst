@@ -1078,3 +1078,47 @@ tolerances. The ramp bench alone sets that 0.3 um2 diode's area factor to 0
 a 1 ohm switch, and at the fast corners the follower, now 80 um wide, pulled
 16 mA through it, so vcas sat 16 mV under the hold and the bench's check
 refused the run. The switch is now 1 mohm.
+
+Gain step as a tank shunt
+-------------------------
+
+The plan's step was a switched resistor across the tank. A PMOS of 14 um at
+each output with a resistor behind it to vdd gives about 6 dB at 5.5 GHz, but
+the step's gain then falls by 3.5 to 4 dB over the band (ac_step bench, tt,
+own extracted core of the last landing with moina_step's first cut). The tank
+sits above the band so that its rise offsets the fall of the board match, and
+a shunt that halves its impedance takes most of that rise away. A capacitor
+beside the resistor, or in series with it, made the tilt worse. At the five
+corners the step spread from 8.1 to 15.8 dB against its 9 to 14 dB window.
+The step is now a dump pair in the core: 28 instances of M2's unit a side,
+drain on vdd, source on d1, with their gates switched from vss to vcas. They
+take a share of M1's signal current at the same Vgs as M2, so the tank keeps
+its shape and the step's tilt is that of high gain (1.4 to 1.7 dB at tt).
+With 26 instances the step was 5.4 dB and with 30 it was 6.2 dB at tt, on a
+trial copy of the extracted core with the dump devices added by hand.
+
+Bypass linearity and the off input pair
+---------------------------------------
+
+With the core off, M1's gates sit at 0 V behind Cin, and their C-V near 0 V
+sets the bypass IIP3: +2.2 dBm with -20 dBm tones and +8.6 dBm with -10 dBm
+tones on the first bypass network (iip3_bypass bench, tt, schematic with
+wire estimates), so the intercept is not yet on a 3:1 slope at those levels.
+Holding the gates at vdd through their bias resistors in the bypass took
+the intercept to +18.9 dBm (-20 dBm tones, schematic without estimates), but
+the inverted pair then loads each pin with 19.5 mS through its channel and
+the source coils, four times the conductance that the match needs, so no
+network in parallel can restore S11 (-3.9 dB). Gates at 0.45 V gave +6.8 dBm
+with S11 at -6.4 dB. The gates stay at 0 V with the core plainly off.
+
+Bypass match and the pin switch
+-------------------------------
+
+The first bypass path had a 20 um NMOS at each pin (33 ohm on). Its channel
+capacitance when on moved the bypass match down to 5.3 GHz, and S11 was -8.4
+dB at 5.85 GHz whatever the series capacitor and resistor were. Centring Lg
+on both modes at once left both at about -11 dB at tt. A 6 um switch (110 ohm
+on) with 800 ohm behind the output switch, which also flattens the load that
+the path sees, gave S11 of -13.1 to -14.1 dB in the bypass at the five
+corners with the gate coil unchanged (ac_bypass bench, schematic with wire
+estimates).

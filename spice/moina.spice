@@ -8,8 +8,8 @@
 
 .subckt moina rf_p rf_n out_p out_n iref en step byp vdd vss
 * the mode decoder drives the core's EN, low in the bypass and with EN low,
-* its dump_b, low in the step alone, and its bypass_b, low in the bypass
-xstep rf_p rf_n out_p out_n en step byp en_core dump_b bypass_b vdd vss moina_step
-xcore in_p in_n s_p s_n out_p out_n iref en_core dump_b bypass_b vdd vss moina_core
+* and its dump_b, low in the step alone
+xstep rf_p rf_n out_p out_n en step byp en_core dump_b vdd vss moina_step
+xcore in_p in_n s_p s_n out_p out_n iref en_core dump_b vdd vss moina_core
 xind rf_p rf_n in_p in_n s_p s_n out_p out_n vdd vss moina_inductors
 .ends moina

@@ -5,9 +5,9 @@
 .include moina_cascode.spice
 .include moina_bias.spice
 
-.subckt moina_core in_p in_n s_p s_n out_p out_n iref en dump_b bypass_b vdd vss
+.subckt moina_core in_p in_n s_p s_n out_p out_n iref en dump_b vdd vss
 
-xinput in_p in_n g_p g_n s_p s_n d1_p d1_n vb bypass_b vdd vss moina_input
+xinput in_p in_n g_p g_n s_p s_n d1_p d1_n vb vss moina_input
 xneutral g_p g_n d1_p d1_n moina_neutral
 xcascode d1_p d1_n out_p out_n vcas dump_b vdd vss moina_cascode
 * the bias nets are core nets, so that the power bench finds them by the same

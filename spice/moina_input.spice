@@ -1,6 +1,6 @@
 * moina_input: input pair with DC blocks and gate bias resistors
 
-.subckt moina_input in_p in_n g_p g_n s_p s_n d1_p d1_n vb bypass_b vdd vss
+.subckt moina_input in_p in_n g_p g_n s_p s_n d1_p d1_n vb vss
 
 * DC blocks
 * 2.0 pF, 15 times Cgs, so the match hardly moves with the MIM corner
@@ -9,16 +9,8 @@ xcin_n in_n g_n cap_cmim w=36.5u l=36.5u
 
 * gate bias, 20.8 kohm each
 * large against 1/(w Cgs) and quiet enough to keep Rb noise near the budget
-xrb_p gb g_p vss rppd w=0.5u l=40u
-xrb_n gb g_n vss rppd w=0.5u l=40u
-
-* gate bias switch: gb follows vb, except in the bypass, where it holds M1's
-* gates at vdd with the core off. Strongly inverted, M1's gate capacitance is
-* flat, where at 0 V its C-V set the bypass IIP3 at +3.8 dBm (iip3_bypass
-* trial, schematic, tt; +18.9 dBm with the gates at vdd). Both carry no DC
-* current and sit behind the 20.8 kohm resistors.
-xmgb_n gb bypass_b vb vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmgb_p gb bypass_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xrb_p vb g_p vss rppd w=0.5u l=40u
+xrb_n vb g_n vss rppd w=0.5u l=40u
 
 * M1p, M1n: 26 instances of 2 x 2 um fingers, 104 um a side
 * 22 uA/um (2.3 mA a side): vgs 0.62 V, gm/ID 9.97 /V, fT 19.2 GHz, Cgd 2.22 fF an instance

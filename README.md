@@ -30,6 +30,13 @@ enable pin shuts the whole macro down to a few nA.
                                     Cb 0.42 pF, Q 50, to ground
 
   iref, en --> moina_bias --Rb--> g_p, g_n   and   vcas --> M2 gates
+
+  en, step, byp --> moina_step: decoder --> core EN (low in the bypass)
+                                        --> dump_b: M3p, M3n gates to vcas in the step
+                    bypass path, each side: rf pad -- NMOS -- 1 pF -- PMOS -- out
+                                                              |
+                                                            800 ohm to vdd
+  M3p, M3n (moina_cascode): dump pair, drain vdd, source d1, 28 units a side
 ```
 
 ## Ports
@@ -40,6 +47,8 @@ enable pin shuts the whole macro down to a few nA.
 | out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
 | iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
 | en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
+| step | in | CMOS levels of vdd, high selects the gain step | weak pull-down (an NMOS 0.15 by 20 um), so that a floating pin means high gain |
+| byp | in | CMOS levels of vdd, high selects the RF bypass | weak pull-down as on step; byp wins over step |
 | vdd | supply | 1.08 to 1.32 V | the chip puts the kit's sg13g2_IOPadVdd here; one 1 nH bond wire in the benches |
 | vss | ground | 0 V | the chip puts the kit's sg13g2_IOPadVss here; one 1 nH bond wire in the benches |
 
@@ -56,6 +65,28 @@ is 1 nH with a loss that rises as the square root of frequency, Q 20 at
 5.5 GHz (bench/bond_wire.spice). Stability holds on other supply networks
 too: the sp bench again with vdd through 0.1 or 2 nH and vss through 0.5 or
 2 nH, at every corner, by four rows of our own for each (signoff/moina.toml).
+
+### Modes
+
+Two mode pins select a 6 dB gain step and an RF bypass for the receiver's
+gain control. The decoder in moina_step is static CMOS with no clock.
+
+| en | step | byp | Mode | Gain at 5.5 GHz |
+|---|---|---|---|---|
+| 0 | x | x | off | everything off, a few nA |
+| 1 | 0 | 0 | high gain | about 18 dB, the circuit that the specification's rows judge |
+| 1 | 1 | 0 | step | about 6 dB below high gain |
+| 1 | x | 1 | bypass | about 1 dB, input still matched |
+
+In the step the dump pair M3 (28 units of M2's device a side, drain on vdd,
+source on d1) takes its gates from vss to vcas and shares M1's signal
+current with M2 at the same Vgs. The tank keeps its shape, so the step has
+the flatness of high gain, and M1 with its match is untouched. In the bypass
+the core is off and a switched path runs from each RF pad to its output: a
+6 um NMOS at the pad, 1 pF, and a 14 um PMOS at the output with 800 ohm to
+vdd behind it. With the core off the pad keeps the susceptance it has in high
+gain but loses its conductance, and the path brings back about 4.3 mS, so
+the same gate coil matches both modes.
 
 ### ESD path
 

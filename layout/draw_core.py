@@ -9,7 +9,7 @@ import sys
 import gdstk
 
 # Device sizes of the moina_core schematic (um)
-RF_UNITS = {"m1": 26, "m2": 26}     # w=4u ng=2 instances a side, xm1p_* and xm2p_*
+RF_UNITS = {"m1": 26, "m2": 26, "m3": 28}  # w=4u ng=2 instances a side, xm1p_*, xm2p_* and xm3p_*
 FINGER_W = 2.0
 FINGERS = 2
 GATE_L = 0.13
@@ -23,6 +23,7 @@ MIMS = {                            # w, l
     "cvb": (25.8, 25.8),
     "csense": (25.8, 25.8),
     "cdec": (57.7, 57.7),
+    "cdump": (25.8, 25.8),
 }
 RESISTORS = {                       # kind, w, l
     "rb": ("rppd", 0.5, 40.0),
@@ -38,10 +39,12 @@ BIAS_MOS = {                        # kind, w, l, ng
     "mnsw": ("nmos", 10.0, 0.13, 5),
     "mnoffb": ("nmos", 2.0, 0.13, 1),
     "mnoffc": ("nmos", 2.0, 0.13, 1),
+    "mndump": ("nmos", 1.0, 0.13, 1),
     "mpinv": ("pmos", 2.0, 0.13, 1),
     "mpsw": ("pmos", 10.0, 0.13, 5),
     "mpoff": ("pmos", 2.0, 0.13, 1),
     "mpen": ("pmos", 2.0, 0.13, 1),
+    "mpdump": ("pmos", 2.0, 0.13, 1),
     "mpd": ("pmos", 40.0, 1.0, 8),
     "mpm": ("pmos", 40.0, 1.0, 8),
     "mpsh": ("pmos", 80.0, 0.13, 16),
@@ -226,6 +229,31 @@ def mos(d, device, x, y, drain="side", dummy=False, flip=False, link=None):
     return stubs
 
 
+def unit_strips(cell):
+    """Source and drain strip centres of a MOS PCell, and the height of its fingers."""
+    height = max(b[1][1] for b in shapes(cell, "activ"))
+    strips = sorted(set(round((b[0][0] + b[1][0]) / 2, 3) for b in shapes(cell, "m1")
+                        if abs(b[1][1] - height) < 1e-6 and abs(b[0][1]) < 1e-6))
+    return strips[0::2], strips[1::2], height
+
+
+def upper_gate(d, device, x, y, via=True):
+    """Places a unit with its gate strap above the fingers, a contact and pad on each drain strip."""
+    cell = d.library[device]
+    sources, drains, height = unit_strips(cell)
+    gates = shapes(cell, "poly")
+    d.place(device, x, y)
+    top = y + height + 0.18
+    d.rect("poly", x + min(gates[0][0][0], drains[0] - 0.15), top,
+           x + max(gates[-1][1][0], drains[-1] + 0.15), top + 0.34)
+    for c in drains:
+        d.rect("cont", x + c - 0.08, top + 0.11, x + c + 0.08, top + 0.27)
+        d.rect("m1", x + c - 0.13, top + 0.015, x + c + 0.13, top + 0.365)
+        if via:
+            d.rect("v1", x + c - 0.095, top + 0.095, x + c + 0.095, top + 0.285)
+    return sources, drains, height
+
+
 def cascode_mos(d, device, x, y):
     """An M2 unit: its sources join in a bar under the fingers, its gate strap lies above them.
 
@@ -233,24 +261,10 @@ def cascode_mos(d, device, x, y):
     strip by a via stack to Metal4, under the d1 track that crosses the unit.
     Returns the Metal4 drain stubs.
     """
-    cell = d.library[device]
-    height = max(b[1][1] for b in shapes(cell, "activ"))
-    strips = sorted(set(round((b[0][0] + b[1][0]) / 2, 3) for b in shapes(cell, "m1")
-                        if abs(b[1][1] - height) < 1e-6 and abs(b[0][1]) < 1e-6))
-    gates = shapes(cell, "poly")
-    sources, drains = strips[0::2], strips[1::2]
-    d.place(device, x, y)
+    sources, drains, _ = upper_gate(d, device, x, y)
 
     def r(layer, x0, y0, x1, y1):
         d.rect(layer, x + x0, y + y0, x + x1, y + y1)
-
-    # gate strap and contacts above the fingers
-    top = height + 0.18
-    r("poly", min(gates[0][0][0], drains[0] - 0.15), top, max(gates[-1][1][0], drains[-1] + 0.15), top + 0.34)
-    for c in drains:
-        r("cont", c - 0.08, top + 0.11, c + 0.08, top + 0.27)
-        r("m1", c - 0.13, top + 0.015, c + 0.13, top + 0.365)
-        r("v1", c - 0.095, top + 0.095, c + 0.095, top + 0.285)
 
     # sources down to the bar
     for c in sources:
@@ -265,6 +279,35 @@ def cascode_mos(d, device, x, y):
         r("m3", c - 0.145, 0.25, c + 0.145, 0.75)
         stubs.append((x + c, y + 0.35))
     return stubs
+
+
+def dump_mos(d, device, x, y):
+    """An M3 unit, turned round: d1 on its middle strip and vdd on its outer strips.
+
+    The middle strip drops to a Metal1 bar under the fingers, which the caller
+    joins to d1. Each outer strip is tapped low by a via stack to the Metal3
+    vdd track. Returns the x of every vdd tap.
+    """
+    outer, inner, _ = upper_gate(d, device, x, y)
+    for c in inner:
+        d.rect("m1", x + c - 0.08, y - 0.18, x + c + 0.08, y)
+    taps = []
+    for c in outer:
+        d.via(x + c - 0.145, y + 0.35, x + c + 0.145, y + 0.64, "m1", "m3")
+        d.rect("m2", x + c - 0.145, y + 0.25, x + c + 0.145, y + 0.75)
+        d.rect("m3", x + c - 0.145, y + 0.25, x + c + 0.145, y + 0.75)
+        taps.append(x + c)
+    return taps
+
+
+def cascode_dummy(d, device, x, y):
+    """A dummy of the M2 and M3 rows, every terminal on a Metal1 bar 0.3 um under the fingers."""
+    sources, drains, height = upper_gate(d, device, x, y, via=False)
+    for c in drains:
+        d.rect("m1", x + c - 0.08, y + height, x + c + 0.08, y + height + 0.195)
+    for c in sources + drains:
+        d.rect("m1", x + c - 0.08, y - 0.6, x + c + 0.08, y)
+    d.rect("m1", x + sources[0] - 0.08, y - 0.6, x + sources[-1] + 0.08, y - 0.3)
 
 
 def stub(d, x, y_top, y_bus, width=0.26):
@@ -296,16 +339,20 @@ def ntap(d, x0, y0, x1, y1):
 
 UNIT_PITCH = 2.0
 LINK = 2.66                         # M2 unit above its M1 unit
-STACK_PITCH = 21.2
+DUMP_ROW = 3.065                    # M3 unit above its M2 unit, end bar 0.18 clear of the M2 gate pads
+STACK_PITCH = 24.265
 CN_PITCH = 3.65
 CN_ROW_PITCH = 5.0
 CN_PLATE = 0.6                      # Metal5 of the cmim PCell beyond its MIM
 CN_BAR = 6.0                       # the TopMetal1 bars stay 1.64 clear of the other side's rows
-CN_TIE = 28.2                       # ring rows tie down just outside the pair rows
-STRAPS = [("d1", 0.5, 1.0), ("out", 2.6, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0)]
+CN_TIE = 29.9                       # ring rows tie down just outside the dump rows
+# width and gap inside; vdump keeps 3 um off g, which picked up 3.3 fF from it at 1 um
+STRAPS = [("d1", 0.5, 1.0), ("out", 2.6, 1.5), ("s", 2.6, 1.0), ("vcas", 1.0, 1.0), ("g", 1.5, 1.0),
+          ("vdump", 1.0, 3.0)]
+BOTH_SIDES = ("vcas", "vdump")      # one net on the straps of both sides
 GATE_TRACKS = (-1.2, -2.7)          # below the M1 row
 SOURCE_TRACKS = (-4.6, -7.9)
-DRAIN_TRACKS = (3.4, 6.0)           # above the M2 row
+DRAIN_TRACKS = (3.4, 6.0)           # above the M3 row
 D1_TRACKS = (-1.26, 1.25)           # from the M2 row: over the M1 units, over the M2 units
 D1_DROP = 12.0                      # d1 of the Cn array drops here, clear of every tap and stub
 RING = 1.6
@@ -316,7 +363,7 @@ class Core(Drawing):
         super().__init__("moina_core", library)
         self.half_width = half_width
         self.height = height
-        row_half = (max(RF_UNITS.values()) + 2) * UNIT_PITCH / 2
+        row_half = (RF_UNITS["m1"] + 2) * UNIT_PITCH / 2
         self.straps = {}
         x = row_half
         for name, width, gap in STRAPS:
@@ -327,7 +374,7 @@ class Core(Drawing):
 
     def strap(self, net, side, y0, y1, bottom="m3", top="m4"):
         """Joins a horizontal wire at y0..y1 to a strap; top is the strap's layer (M4)."""
-        if net == "vcas" and side is None:
+        if net in BOTH_SIDES and side is None:
             for s in ("p", "n"):
                 self.strap(net, s, y0, y1, bottom, top)
             return
@@ -338,15 +385,15 @@ class Core(Drawing):
 
     def track(self, net, side, x0, x1, y, width):
         """An M3 track from x0 to x1 that runs on to its strap."""
-        if net == "vcas":
-            x0 = self.straps["vcas", "p"][1]
-            x1 = self.straps["vcas", "n"][1]
+        if net in BOTH_SIDES:
+            x0 = self.straps[net, "p"][1]
+            x1 = self.straps[net, "n"][1]
         elif side == "p":
             x0 = self.straps[net, side][1]
         else:
             x1 = self.straps[net, side][1]
         self.rect("m3", x0, y - width / 2, x1, y + width / 2)
-        self.strap(net, None if net == "vcas" else side, y - width / 2, y + width / 2)
+        self.strap(net, None if net in BOTH_SIDES else side, y - width / 2, y + width / 2)
 
     def draw_straps(self):
         """Draws every strap over the span of both sides, so the halves stay mirror images."""
@@ -370,31 +417,60 @@ def row_sides(first, count):
 
 
 def cascode_stack(core, y, count, first):
-    """A row of M1 units at y with the row of their M2 units right above, dummies at the ends.
+    """A row of M1 units at y with the rows of their M2 and M3 units above, dummies at the ends.
 
     Every M1 drain rises on Metal1 into the source bar of the M2 unit above it,
-    so d1 never leaves the unit. Neighbours of one side share a source tap below
-    the M1 row and a d1 tap between the rows. The first side takes the nearer g,
-    s and out tracks and the d1 track over the M1 units, the other side the rest.
-    Returns the y of each side's d1 track.
+    and the source strips of the M2 unit rise on to a Metal1 bar under the M3
+    unit above that, so d1 never leaves the column. The M3 units have d1 on
+    their middle strip, which halves the junction that they add to d1. The M3
+    row holds one more unit at each end, over the M2 dummy, whose bar runs on
+    to the next column's.
+
+    Neighbours of one side share a source tap below the M1 row and a d1 tap
+    between the rows. The first side takes the nearer g, s and out tracks and
+    the d1 track over the M1 units, the other side the rest. Returns the y of
+    each side's d1 track.
     """
     if count % 4 != 2:
         sys.exit(f"draw_core.py: {count} units a row cannot mirror, give 2 mod 4")
     y2 = y + LINK
+    y3 = y2 + DUMP_ROW
     sides = row_sides(first, count)
     slots = count + 2
     left = -((slots - 1) * UNIT_PITCH + 1.32) / 2
     xs = [left + (j + 1) * UNIT_PITCH for j in range(count)]
     stubs = {terminal: {"p": [], "n": []} for terminal in ("g", "s", "out", "d1")}
+    outer, inner, _ = unit_strips(core.library["rf"])
 
+    dump_taps = []
     for x in xs:
         mos(core, "rf", x, y, drain="link", link=LINK - 0.18)
         cascode_mos(core, "rf", x, y2)
-    # the M2 dummies are flipped, so their gate straps lie above the fingers as well
-    for x in (left, left + (slots - 1) * UNIT_PITCH):
+        dump_taps += dump_mos(core, "rf", x, y3)
+        for c in outer:
+            core.rect("m1", x + c - 0.08, y2 + FINGER_W, x + c + 0.08, y3 - 0.18)
+        core.rect("m1", x + outer[0] - 0.08, y3 - 0.34, x + outer[-1] + 0.08, y3 - 0.18)
+
+    # row ends
+    for x, inward in ((left, 1), (left + (slots - 1) * UNIT_PITCH, -1)):
         tie = mos(core, "rf", x, y, dummy=True)["t"][0]
         core.rect("m1", tie[0] - 0.08, y - 1.71, tie[0] + 0.22, tie[1])
-        mos(core, "rf", x, y2 + FINGER_W, dummy=True, flip=True)
+        cascode_dummy(core, "rf", x, y2)
+
+        # the end M3 unit, on the d1 of the column beside it
+        dump_taps += dump_mos(core, "rf", x, y3)
+        near = x + inward * UNIT_PITCH + (outer[0] if inward > 0 else outer[-1])
+        middle = x + inner[0]
+        core.rect("m1", min(middle, near) - 0.08, y3 - 0.34, max(middle, near) + 0.08, y3 - 0.18)
+
+        # M3 dummy beyond it, tied to the M2 dummy under the bar
+        x_dummy = x - inward * UNIT_PITCH
+        cascode_dummy(core, "rf", x_dummy, y3)
+        below = x + (outer[0] if inward > 0 else outer[-1])
+        beyond = x_dummy + (outer[-1] if inward > 0 else outer[0])
+        core.rect("m1", below - 0.08, y2 + FINGER_W, below + 0.08, y2 + 2.36)
+        core.rect("m1", min(below, beyond) - 0.08, y2 + 2.2, max(below, beyond) + 0.08, y2 + 2.36)
+        core.rect("m1", beyond - 0.08, y2 + 2.2, beyond + 0.08, y3 - 0.3)
     ptap(core, left - 1.0, y - 2.4, -left + 1.0, y - 1.62)
     core.rect("m1", -core.half_width, y - 2.3, core.half_width, y - 1.72)
 
@@ -431,7 +507,7 @@ def cascode_stack(core, y, count, first):
 
     tracks = {}
     for terminal, offsets, width, base in (("g", GATE_TRACKS, 0.5, y), ("s", SOURCE_TRACKS, 1.3, y),
-                                           ("out", DRAIN_TRACKS, 1.3, y2), ("d1", D1_TRACKS, 0.3, y2)):
+                                           ("out", DRAIN_TRACKS, 1.3, y3), ("d1", D1_TRACKS, 0.3, y2)):
         for side in ("p", "n"):
             y_track = base + offsets[0 if side == first else 1]
             taps = [x for x, _ in stubs[terminal][side]]
@@ -452,6 +528,16 @@ def cascode_stack(core, y, count, first):
     y_vcas = y2 + FINGER_W + 0.37
     core.rect("m2", x0, y_vcas - 0.145, x1, y_vcas + 0.145)
     core.strap("vcas", None, y_vcas - 0.145, y_vcas + 0.145, "m2", "m4")
+
+    # M3 drains on a Metal3 vdd track, up to the TopMetal2 drop on the centre line
+    core.rect("m3", min(dump_taps) - 0.145, y3 + 0.25, max(dump_taps) + 0.145, y3 + 1.25)
+    core.via(-1.0, y3 + 0.25, 1.0, y3 + 2.15, "m3", "tm2")
+
+    # vdump on the M3 gates, as vcas on the M2 gates
+    x0, x1 = core.straps["vdump", "p"][1], core.straps["vdump", "n"][1]
+    y_vdump = y3 + FINGER_W + 0.37
+    core.rect("m2", x0, y_vdump - 0.145, x1, y_vdump + 0.145)
+    core.strap("vdump", None, y_vdump - 0.145, y_vdump + 0.145, "m2", "m4")
     return tracks
 
 
@@ -553,10 +639,11 @@ def terminals(d, device, x, y, rotation=0):
 # the lower half, so stubs of the two rows never meet. Nets of both halves are
 # joined by M4 jumpers right of the rows, or run out to the ring and the straps.
 # A replica's source takes the track of its drain, left of the drain's span.
-NMOS_TRACKS = ["rep", "nsrc_s", "ncas", "vb", "vcas", "sense", "iref", "en", "enb", "pg", "vss"]
+NMOS_TRACKS = ["rep", "nsrc_s", "ncas", "vb", "vcas", "sense", "iref", "en", "dump_b", "enb", "pg", "vdump",
+               "vss"]
 SHARED_TRACKS = {"rep_s": "rep"}
-PMOS_TRACKS = ["vss", "vcas", "pu", "sense", "vb", "iref", "en", "enb", "pg", "vdd"]
-JUMPERS = ["vb", "sense", "iref", "en", "enb", "pg"]
+PMOS_TRACKS = ["vss", "vcas", "vdump", "pu", "sense", "vb", "iref", "en", "dump_b", "enb", "pg", "vdd"]
+JUMPERS = ["vb", "sense", "iref", "en", "dump_b", "enb", "pg"]
 SENSE_RISER = 55.0
 
 
@@ -607,7 +694,8 @@ def bias_block(core, y_row):
         x += 2.2
     x += 0.4
     for name, nets in (("mninv", ("enb", "en", "vss")), ("mnsw", ("iref", "en", "vb")),
-                       ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss"))):
+                       ("mnoffb", ("vb", "enb", "vss")), ("mnoffc", ("vcas", "enb", "vss")),
+                       ("mndump", ("vdump", "dump_b", "vss"))):
         wire("n", mos(core, name, x, y_row), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.0
     # the tie starts 0.2 um inside the row, so its pSD clears rsrc's by the 0.31 um rule
@@ -628,7 +716,8 @@ def bias_block(core, y_row):
     pmos_start = x
     for name, nets in (("mpinv", ("enb", "en", "vdd")), ("mpsw", ("iref", "enb", "vb")),
                        ("mpen", ("pu", "enb", "vdd")), ("mpoff", ("pg", "en", "vdd")),
-                       ("mpd", ("pg", "pg", "vdd")), ("mpm", ("sense", "pg", "vdd"))):
+                       ("mpd", ("pg", "pg", "vdd")), ("mpm", ("sense", "pg", "vdd")),
+                       ("mpdump", ("vdump", "dump_b", "vcas"))):
         wire("p", mos(core, name, x, y_pmos, flip=True), dict(zip("dgs", nets)))
         x += device_width(core, name) + 1.2
     tied_well(pmos_start, x, "vdd")
@@ -657,7 +746,7 @@ def bias_block(core, y_row):
     # channel, and the nets that leave it
     jumper_x = {net: x + 0.9 + 0.8 * i for i, net in enumerate(JUMPERS)}
     exports = {"n": {"vb": (-50.3, 58.8), "sense": (SENSE_RISER, SENSE_RISER + 1.64)},
-               "p": {"iref": (-24.3, -24.3), "en": (-22.3, -22.3)}}
+               "p": {"iref": (-24.3, -24.3), "en": (-22.3, -22.3), "dump_b": (-20.3, -20.3)}}
     for half in tracks:
         exports[half]["vss"] = (-core.half_width, core.half_width)
         for net in JUMPERS:
@@ -668,8 +757,8 @@ def bias_block(core, y_row):
             x0, x1 = min(pins[half][net]) - 0.3, max(pins[half][net]) + 0.3
             if net in exports[half]:
                 x0, x1 = min(x0, exports[half][net][0]), max(x1, exports[half][net][1])
-            if net == "vcas":
-                core.track("vcas", None, x0, x1, y, 0.4)
+            if net in BOTH_SIDES:
+                core.track(net, None, x0, x1, y, 0.4)
             else:
                 core.rect("m3", x0, y - 0.2, x1, y + 0.2)
     for net, xj in jumper_x.items():
@@ -677,7 +766,7 @@ def bias_block(core, y_row):
         core.via(xj, y0 - 0.2, xj + 0.4, y0 + 0.2, "m3", "m4")
         core.via(xj, y1 - 0.2, xj + 0.4, y1 + 0.2, "m3", "m4")
         core.rect("m4", xj, y0 - 0.2, xj + 0.4, y1 + 0.2)
-    for net in ("iref", "en"):
+    for net in ("iref", "en", "dump_b"):
         x0 = exports["p"][net][0]
         y = tracks["p"][net]
         core.via(x0, y - 0.2, x0 + 0.8, y + 0.2, "m3", "m4")
@@ -719,7 +808,7 @@ def main():
     y_bias = 34.0
     y_m1 = 44.0
     y_stack = y_m1 + STACK_PITCH
-    y_cn = y_stack + LINK + DRAIN_TRACKS[1] + 2.5
+    y_cn = y_stack + LINK + DUMP_ROW + DRAIN_TRACKS[1] + 2.5
     cn_rows = 2 * (CN_COUNT + CN_SPARES) // CN_PER_ROW + 2
     y_top = y_cn + (cn_rows - 1) * CN_ROW_PITCH + CN_SIDE + CN_PLATE + 1.0
     y_side = y_m1 + 2.0 + MIMS["cvb"][1] + 3.5 + MIMS["csense"][1] + 3.0
@@ -731,6 +820,8 @@ def main():
     track_y, y_vdd = bias_block(core, y_bias)
     if RF_UNITS["m1"] != RF_UNITS["m2"]:
         sys.exit("draw_core.py: every M1 unit needs its M2 unit above it")
+    if RF_UNITS["m3"] != RF_UNITS["m2"] + 2:
+        sys.exit("draw_core.py: the M3 rows hold one unit over each M2 unit and one at each end")
     cascode_stack(core, y_m1, RF_UNITS["m1"], "p")
     d1_tracks = cascode_stack(core, y_stack, RF_UNITS["m1"], "n")
     cn_array(core, y_cn, y_stack - 2.0, d1_tracks)
@@ -831,6 +922,17 @@ def main():
             core.rect("tm1", riser[0], sy + 14.0, cx + 2.0, sy + 15.64)
             core.via(riser[0], sy + 14.0, riser[1], sy + 15.64, "m4", "tm1")
             core.rect("m4", riser[0], track_y["sense"] - 0.2, riser[1], sy + 15.64)
+
+    # vdump decoupling above cvcas, its top plate on a TopMetal1 tab to the vdump strap
+    cw = MIMS["cdump"][0]
+    cx, cy = -half_width + 2.5, y_m1 + 2.0 + MIMS["cvcas"][1] + 3.5
+    core.place("cdump", cx, cy)
+    core.via(cx - 0.6, cy + 1.0, cx - 0.1, cy + 1.5, "m3", "m5")
+    to_ring(core, cx - 0.6, cy + 1.0, cy + 1.5, -1)
+    inner, outer = core.straps["vdump", "p"][:2]
+    core.rect("tm1", cx + cw - 2.0, cy + 0.6, inner, cy + 2.24)
+    core.via(outer - 0.64, cy + 0.6, inner, cy + 2.24, "m4", "tm1")
+    core.strap("vdump", "p", cy + 0.6, cy + 2.24, "m4", "m4")
 
     # vdd: TopMetal2 rail over the decoupling capacitors, down the centre to the bias
     rail = (height - 8.0, height - 3.5)

@@ -305,3 +305,60 @@ of the drawn core unless a row says otherwise.
      - noise bench at tt and ff_hot on a copy of the own extracted netlist
        with the drawn gate resistance, on the core before the bias change:
        2.75 and 3.55 dB (2.71 and 3.51 dB without).
+   * - 25
+     - A bypass NF of 15 dB cannot be met at -6 dB, because a passive path's
+       noise factor is its available loss into the tank.
+     - high
+     - Fixed in the plan before design. The bypass gain window is -3 to
+       +3 dB and its NF row 18 dB. The path ends in 800 ohm to vdd behind
+       the output switch, which lowers the output's source resistance and so
+       the available loss.
+     - ac_bypass and noise_bypass benches at the five corners, own
+       extracted netlist: gain -1.42 dB (ss_hot) to +2.57 dB (ff_cold), NF
+       9.95 dB at tt and 12.28 dB at worst (ss_hot).
+   * - 26
+     - The off switches load high gain with loss, not only capacitance.
+     - high
+     - Fixed. Each node that moina_step touches is budgeted as a
+       capacitance and a parallel resistance, and each switch sits at the
+       signal node with its resistor behind it. The step is a dump pair in
+       the core (Design notes, Gain step as a tank shunt), so the tank
+       carries only the bypass's 14 um output switch. The dump pair's
+       junctions and wiring add 26 fF to d1 and cost 0.3 dB of NF at tt,
+       which takes the stretch NF at tt to 3.07 dB against 3 dB.
+     - step_load bench at the five corners (moina_step alone): 4.5 fF and
+       250 kohm or more at each pin, 8.2 fF and 68 kohm or more at each
+       output, 0.02 fF from output to pin. ac, noise and sp at the five
+       corners with moina_step present and off, own extracted netlist:
+       every high-gain row met, lowest gain 16.04 dB (ff_hot), NF 3.93 dB
+       (ff_hot), K_cm 1.797 (ff_cold).
+   * - 27
+     - The bypass match and linearity rest on the off input pair.
+     - high
+     - Partly fixed. The match is budgeted with the off core included: with
+       the core off the pad keeps its high-gain susceptance and loses its
+       conductance, and the path brings back 4.3 mS, so Lg stays at 3.4 nH
+       for both modes (a search of Lg and Cb over both modes is in the
+       design notes). The IIP3 is set by M1's off-state C-V with the gates at
+       0 V. Holding the gates in inversion linearizes it but loads the pads
+       with the channel, and the row stands on signoff/pending.
+     - ac_bypass at the five corners, own extracted netlist: S11 -11.32 dB
+       at tt, -10.60 dB at worst (ss_cold). iip3_bypass, tools/bypass_im3.py
+       and make bypass_slope for the intercept.
+   * - 28
+     - Settling read from the supply current cannot show a mode change.
+     - medium
+     - Fixed. The modes bench times every bias and switch-gate node to
+       within 5 mV of its final value and the supply current to within 1% of
+       the high-gain current, for each of the six changes, and its tone
+       bursts give each mode's gain at the end of its dwell. A continuous
+       tone through the sequence is a make target.
+     - modes bench at the five corners and modes_window at tt (rows
+       settle_* and mode gains), make modes_tone.
+   * - 29
+     - The modes deck would overrun CI.
+     - medium
+     - Fixed. The modes deck runs without tone at every corner, its tone
+       bursts at tt only, and the continuous tone and the slope checks are
+       make targets outside CI. Every new bench is timed in the README.
+     - The README's CPU table and the CI time of the run on a fresh clone.

@@ -7,7 +7,7 @@ BENCHES := ac noise sp sp_vdd0p1_vss0p5 sp_vdd0p1_vss2 sp_vdd2_vss0p5 sp_vdd2_vs
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad
+.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes_tone
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -90,6 +90,16 @@ crossings: install
 # four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
+
+# the modes sequence with the tone on throughout, outside CI: the envelope at
+# the mixer gates after each change settled within 0.5 dB. MODES_TONE_NETLIST
+# picks the netlist, by default the schematic with its wire estimates.
+MODES_TONE_CORNER ?= tt
+MODES_TONE_NETLIST ?= --schematic -D schematics=$(ESTIMATED)
+MODES_TONE_OUT ?= build/modes_tone
+modes_tone: install estimated
+	$(SIGNOFF) sim tools/modes_tone.toml modes_tone --corner $(MODES_TONE_CORNER) -j 1 \
+		$(MODES_TONE_NETLIST) --out $(MODES_TONE_OUT)
 
 # doc/datasheet.rst and its plots from fresh runs of every bench, outside CI,
 # on the core drawn and extracted afresh, with the layout plot redrawn

@@ -1,6 +1,6 @@
 import sys
 
-from . import ac, function, noise, sp, startup, tones
+from . import ac, function, modes, noise, sp, startup, tones
 from .errors import MeasureError
 
 COMMANDS = {
@@ -12,6 +12,10 @@ COMMANDS = {
     "supply_ramp": startup.supply_ramp,
     "enable_toggle": startup.enable_toggle,
     "startup_held": startup.startup_held,
+    "modes": modes.measure,
+    "modes_window": modes.measure_window,
+    "modes_tone": modes.measure_continuous,
+    "modes_disabled": modes.measure_disabled,
 }
 
 

@@ -58,13 +58,13 @@ vrf emf 0 dc 0
 
 .option method=gear
 .control
+* vdump sits inside xcascode, which the extracted core flattens to
+* xdut.xcore.xcascode_vdump
+set vdump_net = xdut.xcore.xcascode.vdump
 save v(en) v(step) v(byp) i(vdd_meter) i(vref_meter) v(emf) v(port_p) v(port_n) v(mix_g_p) v(mix_g_n)
 save v(xdut.xcore.vb) v(xdut.xcore.vcas) v(xdut.xcore.sense) v(xdut.xcore.ncas) v(xdut.xcore.pg)
 save v(xdut.xcore.rep) v(xdut.xcore.rep_s) v(xdut.xcore.nsrc_s) v(xdut.xcore.g_p) v(xdut.xcore.g_n)
-save v(xdut.en_core) v(xdut.dump_b) v(xdut.bypass_b) v(xdut.xstep.bypass)
-* vdump sits inside xcascode, which the extracted core flattens to
-* xdut.xcore.xcascode_vdump
-save v(xdut.xcore.xcascode.vdump)
+save v(xdut.en_core) v(xdut.dump_b) v(xdut.bypass_b) v(xdut.xstep.bypass) v($vdump_net)
 tran 1n $&stop 0 $&step_max
 
 let en = v(en)
@@ -86,7 +86,7 @@ let en_core = v(xdut.en_core)
 let dump_b = v(xdut.dump_b)
 let bypass_b = v(xdut.bypass_b)
 let bypass = v(xdut.xstep.bypass)
-let vdump = v(xdut.xcore.xcascode.vdump)
+let vdump = v($vdump_net)
 let vemf = v(emf)
 let vin_d = v(port_p) - v(port_n)
 let vout_d = v(mix_g_p) - v(mix_g_n)

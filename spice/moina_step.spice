@@ -7,9 +7,10 @@
 .subckt moina_step rf_p rf_n out_p out_n en step byp en_core dump_b vdd vss
 
 * weak pull-downs, so that a floating mode pin means high gain
-* 0.15 um wide and 20 um long: 1 uA or less with the pin driven high
-xmpd_step step vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
-xmpd_byp byp vdd vss vss sg13_lv_nmos w=0.15u l=20u ng=1
+* 0.15 um wide and 25 um long: 1.7 uA or less with the pin driven high (20 um
+* drew 2.06 uA at ff_cold)
+xmpd_step step vdd vss vss sg13_lv_nmos w=0.15u l=25u ng=1
+xmpd_byp byp vdd vss vss sg13_lv_nmos w=0.15u l=25u ng=1
 
 * decoder, static CMOS, minimum length, PMOS twice the NMOS width
 * bypb = not byp

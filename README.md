@@ -47,7 +47,7 @@ enable pin shuts the whole macro down to a few nA.
 | out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
 | iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
 | en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
-| step | in | CMOS levels of vdd, high selects the gain step | weak pull-down (an NMOS 0.15 by 20 um), so that a floating pin means high gain |
+| step | in | CMOS levels of vdd, high selects the gain step | weak pull-down (an NMOS 0.15 by 25 um), so that a floating pin means high gain |
 | byp | in | CMOS levels of vdd, high selects the RF bypass | weak pull-down as on step; byp wins over step |
 | vdd | supply | 1.08 to 1.32 V | the chip puts the kit's sg13g2_IOPadVdd here; one 1 nH bond wire in the benches |
 | vss | ground | 0 V | the chip puts the kit's sg13g2_IOPadVss here; one 1 nH bond wire in the benches |

@@ -16,6 +16,11 @@ CHANGES = [(old, new) for old in ("high", "step", "bypass")
 NODES = ["vb", "vcas", "sense", "ncas", "pg", "rep", "rep_s", "nsrc_s", "g_p", "g_n", "vdump",
          "en_core", "dump_b", "bypass_b", "bypass"]
 PINS = ["en", "mode_step", "mode_byp"]
+# With the core off in the bypass these sit between off devices and drift
+# with leakage (rep moved 0.9 mV over a final window at ff_hot). They are
+# judged again on the way back, since every change out of the bypass must
+# settle them.
+FLOATING_IN_BYPASS = ("rep", "sense")
 NODE_BAND_V = 5e-3
 CURRENT_BAND = 0.01
 FINAL_WINDOW_S = 20e-9
@@ -125,6 +130,13 @@ def find_tones(time, vemf, dwells, tone):
         dwell.final_stop = min(start, dwell.stop - FINAL_GUARD_S)
 
 
+def judged(traces, dwell):
+    """The traces that a dwell's settling is judged on."""
+    if dwell.mode != "bypass":
+        return traces
+    return {name: values for name, values in traces.items() if name not in FLOATING_IN_BYPASS}
+
+
 def final_values(time, traces, dwell, bands):
     """Mean of each trace over the dwell's final window, which must be still."""
     start = dwell.final_stop - FINAL_WINDOW_S
@@ -205,7 +217,7 @@ def measure(folder, tone=False):
         problems = []
         for dwell in dwells:
             try:
-                finals.append(final_values(time, traces, dwell, bands))
+                finals.append(final_values(time, judged(traces, dwell), dwell, bands))
             except MeasureError as error:
                 problems.append(str(error))
         if problems:
@@ -214,7 +226,7 @@ def measure(folder, tone=False):
         # Settling from each edge, EN's first
         settles = []
         for dwell, final in zip(dwells, finals):
-            settles.append(settled_after(time, traces, dwell.start, dwell, final, bands))
+            settles.append(settled_after(time, judged(traces, dwell), dwell.start, dwell, final, bands))
 
         gains = [tone_gain(time, vectors, dwell) for dwell in dwells] if tone else []
     except MeasureError as error:

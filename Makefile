@@ -7,7 +7,7 @@ BENCHES := ac noise sp sp_vdd0p1_vss0p5 sp_vdd0p1_vss2 sp_vdd2_vss0p5 sp_vdd2_vs
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad
+.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad bypass_slope bypass_im3
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -95,6 +95,17 @@ touchstone: install extracted
 # on the core drawn and extracted afresh, with the layout plot redrawn
 datasheet: install estimated extracted layout_png
 	$(PYTHON) tools/datasheet.py
+
+# the bypass two-tone bench at tt at four tone levels (-25 to -10 dBm a tone, EMF
+# peak) on the own extracted core (make extracted), for the IM3 slope, outside CI
+BYPASS_TONES ?= 50.3m,89.44m,159.0m,282.8m
+bypass_slope: install
+	$(SIGNOFF) sim $(CONFIG) iip3_bypass --corner tt -j 2 --at tone=$(BYPASS_TONES) --out build/bypass_slope
+
+# the bypass IM3 estimate from the C-V tables and the bypass node voltages, outside CI
+bypass_im3: install tables
+	$(SIGNOFF) sim $(CONFIG) ac_bypass_nodes --corner tt -j 1 --out build/bypass_nodes
+	$(PYTHON) tools/bypass_im3.py build/bypass_nodes
 
 clean:
 	rm -rf build

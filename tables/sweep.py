@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias tables of sg13_lv_nmos for sizing the moina LNA."""
+"""Bias and C-V tables of sg13_lv_nmos and the RF pins' devices for the moina LNA."""
 
 import argparse
 import math
@@ -25,6 +25,14 @@ COLUMNS = (
 )
 PRINTED = ("ids", "gm", "gds", "rg", "cgg", "cgd")
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+# C-V tables of the bypass
+VDD = 1.2
+OFF_GATE_V = [f"{-0.50 + 0.01 * step:.2f}" for step in range(151)]
+SWING_V = [f"{-0.50 + 0.01 * step:.2f}" for step in range(101)]
+OFF_INSTANCE = INSTANCE.format(length="0.13")
+SWITCH_INSTANCE = "sg13_lv_nmos w=6u l=0.13u ng=3"
+CASCODE_DRAIN_V = [f"{0.70 + 0.01 * step:.2f}" for step in range(101)]
+ESD_LIB = "libs.tech/ngspice/models/sg13g2_esd.lib"
 TROUBLE = re.compile(r"error|fatal|abort|singular|no convergence|timestep too small", re.I)
 
 
@@ -82,6 +90,133 @@ end
 """
 
 
+def off_deck(pdk):
+    # Each terminal's AC current for a gate drive of 1 V gives the gate's
+    # share toward it. The three add up to Cgg.
+    return f"""* sg13_lv_nmos off-state gate C-V, source, drain and bulk at 0 V
+.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+
+vgate g 0 dc 0 ac 1
+vdrain d 0 dc 0 ac 0
+vsource s 0 dc 0 ac 0
+vbulk b 0 dc 0 ac 0
+x1 d g s b {OFF_INSTANCE}
+
+.control
+set numdgt=12
+foreach vgs {' '.join(OFF_GATE_V)}
+  alter vgate dc = $vgs
+  echo point $vgs
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let cgg = imag(-i(vgate)) / (2 * pi * frequency)
+  let cgs = imag(i(vsource)) / (2 * pi * frequency)
+  let cgd = imag(i(vdrain)) / (2 * pi * frequency)
+  let cgb = imag(i(vbulk)) / (2 * pi * frequency)
+  print cgg cgs cgd cgb
+end
+.endc
+
+.end
+"""
+
+
+def switch_deck(pdk):
+    # With the gate at vdd the channel ties drain to source, and both ends move
+    # together. con is then their capacitance to gate and bulk, and gon the
+    # channel conductance at zero Vds. With the gate at 0 the drain moves alone.
+    return f"""* bypass pin switch C-V, {SWITCH_INSTANCE}, bulk at 0 V
+.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+
+vgate g 0 dc {VDD}
+vdrain d 0 dc 0 ac 1
+vsource s 0 dc 0 ac 1
+x1 d g s 0 {SWITCH_INSTANCE}
+
+.control
+set numdgt=12
+foreach vd {' '.join(SWING_V)}
+  echo point $vd
+  alter vgate dc = {VDD}
+  alter vdrain dc = $vd
+  alter vsource dc = $vd
+  alter vsource acmag = 1
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let con = imag(-i(vdrain) - i(vsource)) / (2 * pi * frequency)
+  print con
+
+  alter vsource acmag = 0
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let gon = real(-i(vdrain))
+  print gon
+
+  alter vgate dc = 0
+  alter vsource dc = 0
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let coff = imag(-i(vdrain)) / (2 * pi * frequency)
+  print coff
+end
+.endc
+
+.end
+"""
+
+
+def cascode_deck(pdk):
+    return f"""* cascode drain C-V with the core off, {OFF_INSTANCE}, gate, source and bulk at 0 V
+.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 27
+
+vdrain d 0 dc {VDD} ac 1
+x1 d 0 0 0 {OFF_INSTANCE}
+
+.control
+set numdgt=12
+foreach vd {' '.join(CASCODE_DRAIN_V)}
+  echo point $vd
+  alter vdrain dc = $vd
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let cdd = imag(-i(vdrain)) / (2 * pi * frequency)
+  print cdd
+end
+.endc
+
+.end
+"""
+
+
+def esd_deck(pdk):
+    return f"""* RF pad ESD diodes C-V, vdd at {VDD} V
+.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include {pdk}/{ESD_LIB}
+.temp 27
+
+vdd vdd 0 dc {VDD}
+vpad_vdd pad_vdd 0 dc 0 ac 1
+vpad_vss pad_vss 0 dc 0 ac 1
+x1 vdd pad_vdd 0 diodevdd_2kv
+x2 vdd pad_vss 0 diodevss_2kv
+
+.control
+set numdgt=12
+foreach vpad {' '.join(SWING_V)}
+  echo point $vpad
+  alter vpad_vdd dc = $vpad
+  alter vpad_vss dc = $vpad
+  ac lin 1 {AC_HZ:g} {AC_HZ:g}
+  let cvdd = imag(-i(vpad_vdd)) / (2 * pi * frequency)
+  let gvdd = real(-i(vpad_vdd))
+  let cvss = imag(-i(vpad_vss)) / (2 * pi * frequency)
+  let gvss = real(-i(vpad_vss))
+  print cvdd gvdd cvss gvss
+end
+.endc
+
+.end
+"""
+
+
 def simulate(run_dir, name, text):
     (run_dir / f"{name}.sp").write_text(text)
     result = subprocess.run(
@@ -118,6 +253,35 @@ def parse(log, name):
             if not math.isfinite(point.get(key, math.nan)) or point[key] <= 0:
                 fail(f"{name}: {key} missing or not positive at vds={point['vds']} vgs={point['vgs']}")
     return points
+
+
+def parse_swing(log, name, keys, labels):
+    """Values after each 'point V' line, for the C-V decks."""
+    points = []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["point"] and len(words) == 2:
+            points.append({"v": words[1]})
+            continue
+        match = re.fullmatch(r"(\w+) = (\S+?)(,\S+)?", line.strip())
+        if match and match.group(1) in keys:
+            if not points:
+                fail(f"{name}: value before the first point")
+            points[-1][match.group(1)] = float(match.group(2))
+
+    if [point["v"] for point in points] != labels:
+        fail(f"{name}: got {len(points)} points, expected {len(labels)}")
+    for point in points:
+        for key in keys:
+            if not math.isfinite(point.get(key, math.nan)):
+                fail(f"{name}: {key} missing at {point['v']} V")
+    return points
+
+
+def swing_rows(points, columns):
+    """CSV rows, each column a (key, scale) pair after the voltage."""
+    return [",".join([point["v"]] + [f"{point[key] * scale:.7g}" for key, scale in columns])
+            for point in points]
 
 
 def row(point):
@@ -159,6 +323,46 @@ def main():
         title = (f"# generated by tables/sweep.py (make tables): "
                  f"{INSTANCE.format(length=f'{length:g}')}, mos_tt, 27 C")
         tables[name] = [title, ",".join(COLUMNS)] + [row(point) for point in points]
+
+    # C-V of the devices on the RF pins in the bypass
+    name = "sg13_lv_nmos_off_cv"
+    keys = ("cgg", "cgs", "cgd", "cgb")
+    points = parse_swing(simulate(run_dir, name, off_deck(pdk)), name, keys, OFF_GATE_V)
+    for point in points:
+        if point["cgg"] <= 0:
+            fail(f"{name}: cgg not positive at vgs={point['v']}")
+    tables[name] = [
+        f"# generated by tables/sweep.py (make tables): {OFF_INSTANCE}, "
+        "source, drain and bulk at 0 V, mos_tt, 27 C",
+        "vgs_v,cgg_ff,cgs_ff,cgd_ff,cgb_ff",
+    ] + swing_rows(points, [(key, 1e15) for key in keys])
+
+    name = "bypass_switch_cv"
+    keys = ("con", "gon", "coff")
+    points = parse_swing(simulate(run_dir, name, switch_deck(pdk)), name, keys, SWING_V)
+    tables[name] = [
+        f"# generated by tables/sweep.py (make tables): {SWITCH_INSTANCE}, bulk at 0 V, "
+        f"gate at {VDD} V with drain and source at v (on), gate and source at 0 V "
+        "with the drain at v (off), mos_tt, 27 C",
+        "v_v,c_on_ff,g_on_ms,c_off_ff",
+    ] + swing_rows(points, [("con", 1e15), ("gon", 1e3), ("coff", 1e15)])
+
+    name = "sg13_lv_nmos_off_drain_cv"
+    points = parse_swing(simulate(run_dir, name, cascode_deck(pdk)), name, ("cdd",), CASCODE_DRAIN_V)
+    tables[name] = [
+        f"# generated by tables/sweep.py (make tables): {OFF_INSTANCE}, "
+        "gate, source and bulk at 0 V, mos_tt, 27 C",
+        "vds_v,cdd_ff",
+    ] + swing_rows(points, [("cdd", 1e15)])
+
+    name = "esd_diode_cv"
+    keys = ("cvdd", "gvdd", "cvss", "gvss")
+    points = parse_swing(simulate(run_dir, name, esd_deck(pdk)), name, keys, SWING_V)
+    tables[name] = [
+        f"# generated by tables/sweep.py (make tables): diodevdd_2kv and diodevss_2kv "
+        f"from the pad at v, vdd at {VDD} V, vss at 0 V, 27 C",
+        "vpad_v,c_vdd_ff,g_vdd_us,c_vss_ff,g_vss_us",
+    ] + swing_rows(points, [("cvdd", 1e15), ("gvdd", 1e6), ("cvss", 1e15), ("gvss", 1e6)])
 
     for name, lines in tables.items():
         (TABLES / f"{name}.csv").write_text("\n".join(lines) + "\n")

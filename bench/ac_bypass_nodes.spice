@@ -12,6 +12,8 @@ ven en_drive 0 {vdd}
 * voltage for 1 A injected at that node, which saves a source at every
 * hierarchical node.
 iout mix_g_n mix_g_p dc 0 ac 0
+* 1 A into rf_p for the third run, which checks the reciprocity at the pin
+irf 0 rf_p dc 0 ac 0
 
 .control
 set numdgt=12
@@ -93,4 +95,11 @@ print zout_re zout_im
 print z_rf_p_re z_rf_p_im z_rf_n_re z_rf_n_im z_g_p_re z_g_p_im z_g_n_re z_g_n_im
 print z_ba_p_re z_ba_p_im z_ba_n_re z_ba_n_im z_bb_p_re z_bb_p_im z_bb_n_re z_bb_n_im
 print z_out_p_re z_out_p_im z_out_n_re z_out_n_im
+
+alter iout acmag = 0
+alter irf acmag = 1
+ac lin 1 5.5e9 5.5e9
+let forward_rf_p_re = real(v(mix_g_p) - v(mix_g_n))
+let forward_rf_p_im = imag(v(mix_g_p) - v(mix_g_n))
+print forward_rf_p_re forward_rf_p_im
 .endc

@@ -25,6 +25,7 @@ FIT_DEGREE = 5
 TONE_BINS = (275, 276)
 IM3_BIN = 2 * TONE_BINS[0] - TONE_BINS[1]
 SAMPLES = 1 << 14
+RECIPROCITY_TOLERANCE = 0.05
 M1_UNITS = 26
 M2_UNITS = 26
 SIDES = ("p", "n")
@@ -69,7 +70,7 @@ def read_nodes(folder):
             if stem + "_im" not in values:
                 fail(f"{log}: {stem}_re without {stem}_im")
             phasors[stem] = complex(values[key], values[stem + "_im"])
-    needed = ["port", "out"] + [f"{prefix}{node}_{side}" for prefix in ("", "z_")
+    needed = ["port", "out", "forward_rf_p"] + [f"{prefix}{node}_{side}" for prefix in ("", "z_")
                                 for node in ("rf", "g", "ba", "out") for side in SIDES]
     missing = [name for name in needed if name not in phasors]
     if missing:
@@ -210,10 +211,17 @@ def main():
     args = parser.parse_args()
 
     phasors, dc = read_nodes(args.nodes)
+    # The transfer impedances come from the output side. Injecting at rf_p
+    # itself must give the same, or the network is not reciprocal enough.
+    mismatch = abs(phasors["forward_rf_p"] - phasors["z_rf_p"]) / abs(phasors["z_rf_p"])
+    if mismatch > RECIPROCITY_TOLERANCE:
+        fail(f"rf_p to output {abs(phasors['forward_rf_p']):.2f} ohm forward against "
+             f"{abs(phasors['z_rf_p']):.2f} ohm reverse, not reciprocal")
     parts = elements(dc)
     reference = TONES_V[-1]
 
     print("Bypass IM3 from the device tables, tt, 5.5 GHz")
+    print(f"reciprocity at rf_p within {100 * mismatch:.2f} %")
     print(f"per volt of EMF: port {abs(phasors['port']):.4f} V, output {abs(phasors['out']):.4f} V")
     for node in ("rf", "g", "ba", "out"):
         print(f"  {node}_p {abs(phasors[node + '_p']):.4f} V, "

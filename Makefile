@@ -7,7 +7,7 @@ BENCHES := ac noise sp sp_vdd0p1_vss0p5 sp_vdd0p1_vss2 sp_vdd2_vss0p5 sp_vdd2_vs
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes_tone bypass_slope bypass_im3
+.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes modes_tone bypass_slope bypass_im3
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -90,6 +90,12 @@ crossings: install
 # four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
+
+# the mode-change sequence at the five corners and its tone bursts at tt on
+# the own extracted core, outside CI
+modes: install extracted
+	$(SIGNOFF) sim tools/modes.toml modes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/modes
+	$(SIGNOFF) sim tools/modes.toml modes_window --corner tt --out build/modes_window
 
 # the modes sequence with the tone on throughout, outside CI: the envelope at
 # the mixer gates after each change settled within 0.5 dB. MODES_TONE_NETLIST

@@ -1122,3 +1122,48 @@ on) with 800 ohm behind the output switch, which also flattens the load that
 the path sees, gave S11 of -13.1 to -14.1 dB in the bypass at the five
 corners with the gate coil unchanged (ac_bypass bench, schematic with wire
 estimates).
+
+Step gain window and noise
+--------------------------
+
+With the dump pair on, the step's noise figure is 6.69 dB at tt and 7.71 dB
+at ff_hot against its 6 dB row (noise_step bench, own extracted netlist). A
+cascode device's noise is held down by the high impedance that M1 leaves at
+d1, and the dump pair takes that away: each of M2 and M3 now sees the other's
+1/gm at its source. At tt M2 gives 54% of the output noise and M3 20% in the
+step, against 43% for M2 in high gain, and the signal is 6 dB smaller. A
+resistive shunt at the tank costs less noise for the same step but tilts
+the gain, and 20 dump units (5.77 dB at tt, 6.78 dB at ff_hot) leave too
+small a step for the 9 to 14 dB window (15.45 dB at ss_cold). The step's
+highest gain is 14.20 dB at ss_cold against 14 dB, because high gain itself
+reaches 19.71 dB there. Lg at 3.5 nH brings it to 13.79 dB but takes the
+bypass S11 to -9.31 dB, and turning the bypass output switch on in the step
+(940 ohm to vdd) brings it to 13.80 dB but drops the bottom of the band to
+8.43 dB at ff_hot. Driving the dump gates from vdd instead of vcas makes
+the split depend on vdd - vcas, which ranges from 45 mV to several hundred
+mV over the corners. Both rows stand on signoff/pending.
+
+Off core nodes in the bypass
+----------------------------
+
+The modes bench first stopped at ff_hot because rep, between xm1r and xm2r
+with both off, drifted 0.9 mV over the bypass dwell's last 20 ns. With the
+core off, rep and sense have only leakage to hold them. They are left out of
+the bypass dwell's own settling and judged on every change out of the
+bypass, which must bring them back within 5 mV.
+
+Bypass two-tone on the extracted core
+-------------------------------------
+
+On the own extracted core with the core off, the two-tone transient stopped
+at 40 fs on a too small time step at three of four tone levels, and so did
+a run with no tone. rshunt=1e9 (1 Gohm from every node to ground) got it
+past the start at -25 and -20 dBm and moves the floating d1 by 2 mV, but at
+-10 dBm the run still stopped at tt. The bypass two-tone deck and its row
+now sit in tools/iip3_bypass.toml, outside CI, and the row stands on
+signoff/pending with the schematic's +8.12 dBm at tt. The device tables
+give about +16 dBm (tools/bypass_im3.py), and the bench's IM3 does not
+follow 3:1 between -25 and -10 dBm a tone. With M1 replaced by linear
+capacitors the slope is 3:1 at about +8 to +9 dBm, so the rest of the path
+(mostly the pin switch's channel and the ESD diodes) limits the intercept
+there.

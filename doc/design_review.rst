@@ -353,12 +353,19 @@ of the drawn core unless a row says otherwise.
        the high-gain current, for each of the six changes, and its tone
        bursts give each mode's gain at the end of its dwell. A continuous
        tone through the sequence is a make target.
-     - modes bench at the five corners and modes_window at tt (rows
-       settle_* and mode gains), make modes_tone.
+     - modes bench (make modes, tools/modes.toml) at the five corners, own
+       extracted netlist: every change settled within 376 ns (ss_hot) where the
+       run finished, ss_cold not within 30 minutes; modes_window
+       at tt; make modes_tone. Outside CI, see row 29.
    * - 29
      - The modes deck would overrun CI.
      - medium
-     - Fixed. The modes deck runs without tone at every corner, its tone
-       bursts at tt only, and the continuous tone and the slope checks are
-       make targets outside CI. Every new bench is timed in the README.
+     - Not fixed as planned. Without tone the modes deck still takes 284 s
+       (ff_hot) to more than 25 minutes (ss_cold) a corner on the own
+       extracted core, because the core's start-ups from EN and from the
+       bypass hold the time step near 2 ps, and its tone bursts at tt take
+       longer. Both run outside CI (make modes), and their rows stand on
+       signoff/pending with the figures of those runs. The bypass two-tone
+       deck is outside CI too (tools/iip3_bypass.toml). Every new bench is
+       timed in the README.
      - The README's CPU table and the CI time of the run on a fresh clone.

@@ -109,6 +109,52 @@ reference holds 100 uA within 0.4% up to 0.79 V, and delivers 99.84 to
 
 ## Results
 
+### The three modes
+
+Figures at tt and at the worst of the five corners (named), from
+`signoff sim signoff/moina.toml BENCH --corner CORNER` on the own extracted
+netlist of the drawn core with moina_step as its schematic (moina_step is not
+drawn yet), Lg 3.4 nH. High gain is judged by the specification's rows, the
+step and the bypass by rows of our own. "Not met" rows stand on
+signoff/pending.
+
+| Row | High gain | Step | Bypass | Benches |
+|---|---|---|---|---|
+| S11 over the band, -10 dB at most | -13.13 dB, -12.38 dB (ss_hot) | -11.89 dB, -11.46 dB (ss_cold) | -11.32 dB, -10.60 dB (ss_cold) | ac, ac_step, ac_bypass |
+| Gain, lowest in the band (15, 9, -3 dB at least) | 17.47 dB, 16.04 dB (ff_hot) | 11.61 dB, 10.29 dB (ff_hot) | -0.09 dB, -1.42 dB (ss_hot) | the same |
+| Gain, highest in the band (20, 14, +3 dB at most) | 18.55 dB, 19.71 dB (ss_cold) | 12.98 dB, 14.20 dB (ss_cold), not met | 1.87 dB, 2.57 dB (ff_cold) | the same |
+| NF at 5.5 GHz (4, 6, 18 dB at most) | 3.07 dB, 3.93 dB (ff_hot); the 3 dB stretch at tt is missed | 6.69 dB, 7.71 dB (ff_hot), not met | 9.95 dB, 12.28 dB (ss_hot) | noise, noise_step, noise_bypass |
+| IIP3 (-12 dBm, -12 dBm at tt, +10 dBm at least) | model bench, not rerun on this core | +5.25 dBm at tt | +8.12 dBm at tt on the schematic, not met, outside CI | model, iip3_step, tools/iip3_bypass.toml |
+| K, differential mode, above 1 | 10.67, 9.55 (ss_cold) | 30.17, 27.01 (ss_cold) | 3.81, 2.96 (ff_cold) | sp, sp_step, sp_bypass |
+| abs(delta), differential mode, below 1 | 0.918, 0.938 (ss_cold) | 0.918, 0.938 (ss_cold) | 0.905, 0.927 (ff_cold) | the same |
+| K, common mode, above 1 | 1.893, 1.797 (ff_cold) | 2.371, 2.221 (ss_cold) | 4.748, 3.699 (ff_cold) | the same |
+| abs(delta), common mode, below 1 | 0.910, 0.928 (ff_cold) | 0.909, 0.928 (ss_cold) | 0.897, 0.918 (ff_cold) | the same |
+| Supply current at the operating point | 5.29 mA | 5.49 mA | 0.03 uA | ac, ac_step, ac_bypass |
+
+| Row of the mode changes | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| Each of the six changes between high gain, step and bypass settled (every bias node and switch gate within 5 mV, supply current within 1% of the high-gain current) | 500 ns at most | 318 ns (bypass to high gain) | 376 ns (ss_hot, bypass to high gain); ss_cold did not finish in 30 minutes | modes, outside CI (make modes) |
+| Gain from a 20 ns tone at the end of each dwell | each mode's window | not finished (the run at tt took more than 28 minutes) | | modes_window, outside CI |
+| Current with EN low, vdd, reference and both pins, every code of step and byp | 10 uA at most | 1.91 uA | 3.32 uA (ff_cold), 1.65 uA of it in each pin driven high | modes_disabled |
+| Current into a mode pin driven to vdd | 2 uA at most | 0.95 uA | 1.65 uA (ff_cold) | modes_disabled |
+
+moina_step adds 4.5 fF and 250 kohm or more at each RF pin and 8.2 fF and
+68 kohm or more at each output in high gain, and 0.02 fF from an output to
+its pin through the off bypass path (step_load bench, moina_step alone, five
+corners), inside the 30 fF, 20 kohm, 10 fF, 10 kohm and 2 fF budgets. The
+first run with moina_step present and every switch off, before the modes
+were sized, gave 15.42 to 17.07 dB at ff_hot (ac bench, own extracted core
+of the last landing, first-cut moina_step with 20 um pin switches). The
+gate coil was searched over both modes at once (3.1 to 3.55 nH, Cb 0.36 to
+0.50 pF, ac, ac_step and ac_bypass at ss_cold and ff_hot): 3.4 nH and
+0.42 pF, unchanged, keep every mode's S11 under -10 dB, where 3.5 nH would
+bring the step's highest gain in but take the bypass S11 to -9.31 dB.
+
+The tables from here on are those of the core before the dump pair and
+moina_step (the last `make datasheet`), and were not rerun on the present
+core. Its high-gain figures are in the table above, and CI's
+`signoff run` judges every row on it.
+
 Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`
 (`signoff sim signoff/moina_crossings.toml` for the crossings). "Extracted" is
 the own extracted netlist of the drawn core (`make extracted`: Magic's netlist
@@ -399,12 +445,17 @@ Other targets, outside CI: `make antenna` (the kit's antenna check on the
 drawn core, layout/antenna.py), `signoff sim tools/loop_step.toml loop_step
 --corner CORNER` (a small step into the vcas loop, to check the loop bench
 against a transient), `make tables` (the gm/ID and fT tables of
-sg13_lv_nmos in tables/), `make netlists` (types out the repeated device
+sg13_lv_nmos in tables/, and the C-V tables of the bypass), `make netlists` (types out the repeated device
 instances with spice/repeat.py), `make crossings` (the ac, noise and sp benches
 at the four crossings on both netlists, written to doc/crossings.rst) and
 `make cn_sensitivity` (the ac bench at ss_hot with Cn 20% small and large,
 written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
-three-netlist table of the Results.
+three-netlist table of the Results. The gain-step version adds `make modes`
+(the mode-change sequence at the five corners and its tone bursts at tt),
+`make modes_tone` (the sequence with a tone throughout, the envelope at the
+mixer gates after each change), `make bypass_slope` (the bypass two-tone
+deck at four tone levels) and `make bypass_im3` (the bypass IM3 estimate
+from the off-state C-V tables that `make tables` now also writes).
 
 `make touchstone` writes the macro's four-port S-parameters at each corner
 (build/touchstone/moina_CORNER.s4p, Touchstone 1.0, ports rf_p, rf_n, out_p
@@ -467,6 +518,14 @@ nothing else running:
 | model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted source coil fault |
 | model | 1306 s of CPU in 1279 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with up to fifteen other runs on the machine) | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
+| ac_step, ac_bypass, noise_step, noise_bypass, sp_step, sp_bypass | 53 to 161 s of wall time each at tt (`signoff sim` of the nine ac, noise and sp benches at once, with up to ten runs on the machine) | 5 corners each |
+| step_load | under 1 s | 5 corners |
+| iip3_step | 832 s of wall time at tt (with about eight other runs on the machine) | tt |
+| modes | 284 s (ff_hot) to 867 s (ff_cold) of wall time, more than 28 minutes at ss_cold, where it did not finish within signoff's 30-minute limit (`signoff sim` of modes and modes_disabled at the five corners at once, ten runs side by side); two core start-ups hold the time step near 2 ps at tt, ss_cold and ff_cold | outside CI (make modes) |
+| modes_window | more than 28 minutes at tt (with about eight other runs on the machine) | outside CI (make modes) |
+| modes_disabled | 90 to 111 s of wall time | 5 corners |
+| iip3_bypass, ac_bypass_nodes | outside CI (tools/iip3_bypass.toml) | none |
+| modes_tone | outside CI (make modes_tone) | none |
 
 A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
 nothing else of ours on the machine) took 1237 s of wall time for

@@ -153,7 +153,9 @@ bring the step's highest gain in but take the bypass S11 to -9.31 dB.
 The tables from here on are those of the core before the dump pair and
 moina_step (the last `make datasheet`), and were not rerun on the present
 core. Its high-gain figures are in the table above, and CI's
-`signoff run` judges every row on it.
+`signoff run` judges every row on it. doc/datasheet.rst was not regenerated
+either, so it still describes the core before the gain-step version, and
+its pin table lacks step and byp.
 
 Every figure below is from `signoff sim signoff/moina.toml BENCH --corner CORNER`
 (`signoff sim signoff/moina_crossings.toml` for the crossings). "Extracted" is

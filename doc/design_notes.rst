@@ -1167,3 +1167,27 @@ follow 3:1 between -25 and -10 dBm a tone. With M1 replaced by linear
 capacitors the slope is 3:1 at about +8 to +9 dBm, so the rest of the path
 (mostly the pin switch's channel and the ESD diodes) limits the intercept
 there.
+
+Mode pin pull-downs
+-------------------
+
+The first pull-downs, 0.15 by 20 um NMOS devices with their gates at vdd,
+drew 2.06 uA at ff_cold from a pin driven high, against 2 uA
+(modes_disabled bench, schematic with wire estimates). At 25 um long they
+draw 1.65 uA at ff_cold on the own extracted core.
+
+Drawing the dump pair
+---------------------
+
+With d1 on the outer diffusions of each M3 unit, as in the M2 units, NF at
+ff_hot was 4.05 dB, over its 4 dB row (noise bench, own extracted core). The
+M3 units are now turned round, with d1 on the middle strip that their two
+fingers share, which halves the junction that the off pair adds to d1:
+3.96 dB at ff_hot. A vdump strap 1 um from the g strap put 3.3 fF on g_p;
+at 3 um it is 1.6 fF. The neutralization array's ring ties came 0.08 um
+from the new end dummies (Metal1 spacing), so they moved out to 29.9 um, and
+the M2 end dummies, which tied themselves upward into the new row, now tie
+downward. core_op in signoff/moina_core.toml stopped on an unknown
+moina_step, since moina now holds it; that configuration includes
+spice/moina_step.spice, which in core_op only buffers EN and holds dump_b
+high.

@@ -7,7 +7,7 @@ BENCHES := ac noise sp sp_vdd0p1_vss0p5 sp_vdd0p1_vss2 sp_vdd2_vss0p5 sp_vdd2_vs
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes modes_tone bypass_slope bypass_im3
+.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes_tone bypass_slope bypass_im3
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -22,12 +22,26 @@ test:
 	$(PYTHON) spice/repeat.py --check $(SPICE)
 	$(PYTHON) -m pytest -q tests
 
+# moina takes most of the time, so the other configurations run beside it on
+# two cores each and print their logs when it ends
+SIDE_JOBS ?= 2
 signoff: extracted
-	@set -e; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+	@mkdir -p build/logs; status=0; side=""; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run -j $(SIDE_JOBS) $$config > build/logs/$$name.log 2>&1 & \
+		side="$$side $$!:$$config"; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for entry in $$side; do \
+		wait $${entry%%:*} || status=1; \
+		config=$${entry#*:}; \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # the drawn core, from the kit's PCells and layout/draw_core.py
 gds:
@@ -90,12 +104,6 @@ crossings: install
 # four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
-
-# the mode-change sequence at the five corners and its tone bursts at tt on
-# the own extracted core, outside CI
-modes: install extracted
-	$(SIGNOFF) sim tools/modes.toml modes --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --out build/modes
-	$(SIGNOFF) sim tools/modes.toml modes_window --corner tt --out build/modes_window
 
 # the modes sequence with the tone on throughout, outside CI: the envelope at
 # the mixer gates after each change settled within 0.5 dB. MODES_TONE_NETLIST

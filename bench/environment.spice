@@ -10,7 +10,7 @@ xdut rf_p rf_n out_p out_n iref en step byp vdd vss moina
 * the pads. The core's real part is about 40 ohm behind Cin, and the pad's
 * shunt C can only lower it, so the step down from 50 ohm is made on the
 * board. Coils Q 30 and capacitors Q 50 at 5.5 GHz, copper at 3900 ppm/K.
-.param lg=3.4n cb=0.42p
+.param lg=3.35n cb=0.42p
 llg_p port_p lg_p {lg}
 rlg_p lg_p rf_p {6.2832*5.5e9*lg/30} tc1=3.9e-3
 llg_n port_n lg_n {lg}

@@ -11,10 +11,7 @@ vrf emf tone_2 sin(0 {tone} 5.50e9)
 vrf_2 tone_2 0 sin(0 {tone} 5.52e9)
 ven en_drive 0 {vdd}
 
-* 1 Gohm from every node to ground. Without it the transient on the extracted
-* core stopped on a too small timestep at 40 fs at three of four tone levels,
-* and 1 Tohm still failed at -10 dBm. It moves d1 of the off core by 2 mV.
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50 rshunt=1e9
+.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
 tran 4p 53n

@@ -23,11 +23,11 @@ vbyp byp_drive 0 pwl(0 0 {t2} 0 {t2+edge} {vdd} {t3} {vdd} {t3+edge} 0
 * No tone unless a run sets tone_window=1 (the last 20 ns of each dwell) or
 * tone_continuous=1 (the whole run). -40 dBm available from 100 ohm is 8.944 mV
 * peak EMF. The bursts are 110 whole periods, so each starts and ends at a zero.
-* The tick sources load nothing. Their pulse corners are breakpoints, 20 to a
-* period, which hold the time step near 9 ps while a burst runs and nowhere
-* else; a count of 550 pulses ends each burst's ticks with the burst. A tone
-* through the whole run caps the time step at a twentieth of a period instead,
-* because ngspice takes about four steps between two breakpoints.
+* The tick sources load nothing. Their pulse corners are breakpoints, 10 to a
+* period, which hold the time step near 4.5 ps while a burst runs and nowhere
+* else, since ngspice takes about four steps between two breakpoints. A count
+* of 275 pulses ends each burst's ticks with the burst. A tone through the
+* whole run caps the time step at a twentieth of a period instead.
 .param tone_window=0 tone_continuous=0
 .param tone=8.944m tone_hz=5.5e9 period={1/tone_hz} burst_s={110*period}
 .csparam step_max={1n - tone_continuous*(1n - period/20)}
@@ -38,13 +38,13 @@ brf emf 0 v = {tone} * sin(6.283185307179586 * tone_hz * time)
 .elseif (tone_window == 1)
 brf emf 0 v = {tone} * (burst(t1) + burst(t2) + burst(t3) + burst(t4) + burst(t5)
 + + burst(t6) + burst(t7))
-vtick_1 tick_1 0 pulse(0 1 {t1-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_2 tick_2 0 pulse(0 1 {t2-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_3 tick_3 0 pulse(0 1 {t3-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_4 tick_4 0 pulse(0 1 {t4-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_5 tick_5 0 pulse(0 1 {t5-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_6 tick_6 0 pulse(0 1 {t6-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
-vtick_7 tick_7 0 pulse(0 1 {t7-burst_s} {period/20} {period/20} {period/20} {period/5} 550)
+vtick_1 tick_1 0 pulse(0 1 {t1-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_2 tick_2 0 pulse(0 1 {t2-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_3 tick_3 0 pulse(0 1 {t3-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_4 tick_4 0 pulse(0 1 {t4-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_5 tick_5 0 pulse(0 1 {t5-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_6 tick_6 0 pulse(0 1 {t6-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
+vtick_7 tick_7 0 pulse(0 1 {t7-burst_s} {period/10} {period/10} {period/10} {2*period/5} 275)
 rtick_1 tick_1 0 1k
 rtick_2 tick_2 0 1k
 rtick_3 tick_3 0 1k

@@ -1158,15 +1158,19 @@ Bypass two-tone on the extracted core
 On the own extracted core with the core off, the two-tone transient stopped
 at 40 fs on a too small time step at three of four tone levels, and so did
 a run with no tone. rshunt=1e9 (1 Gohm from every node to ground) got it
-past the start at -25 and -20 dBm and moves the floating d1 by 2 mV, but at
--10 dBm the run still stopped at tt. The bypass two-tone deck and its row
-now sit in tools/iip3_bypass.toml, outside CI, and the row stands on
-signoff/pending with the schematic's +8.12 dBm at tt. The device tables
-give about +16 dBm (tools/bypass_im3.py), and the bench's IM3 does not
-follow 3:1 between -25 and -10 dBm a tone. With M1 replaced by linear
-capacitors the slope is 3:1 at about +8 to +9 dBm, so the rest of the path
-(mostly the pin switch's channel and the ESD diodes) limits the intercept
-there.
+past the start at -25 and -20 dBm, but at -10 dBm the run still stopped at
+tt. With the dump pair on the kit's plain model the runs at -20, -15 and
+-10 dBm finish without rshunt, which now breaks the start instead, and give
++2.26, +6.59 and +8.04 dBm (IM3 at -44.5, -43.2 and -36.1 dBc; iip3_bypass
+bench, tt, own extracted netlist, about 15 minutes a run). The run at -25
+dBm still stops at 40 fs. IM3 stays near -44 dBc from -20 to -15 dBm, so
+below -10 dBm it does not come from a cubic, and the device tables give
+about +16 dBm (tools/bypass_im3.py). With M1 replaced by linear capacitors
+the slope is 3:1 at about +8 to +9 dBm, so the rest of the path (mostly the
+pin switch's channel and the ESD diodes) limits the intercept there. The
+deck and its row sit in tools/iip3_bypass.toml, outside CI, since five
+corners would add over an hour of CPU time, and the row stands on
+signoff/pending.
 
 Mode pin pull-downs
 -------------------
@@ -1191,3 +1195,42 @@ downward. core_op in signoff/moina_core.toml stopped on an unknown
 moina_step, since moina now holds it; that configuration includes
 spice/moina_step.spice, which in core_op only buffers EN and holds dump_b
 high.
+
+The dump pair's device model and the time step
+----------------------------------------------
+
+With the dump pair drawn, CI ran for 94 minutes and timed out at ss_cold in
+the function, supply_ramp, enable_toggle and startup_held benches, and in
+the model bench at every corner. The power bench at ss_cold took more than
+25 minutes for its 200 ns, against 31 s with the dump pair taken out of the
+same netlist, and a 20 ns run kept the time step near 1 ps throughout
+(20,687 accepted points and 4,787 rejected). The cause was the kit's RF
+model (rfmode=1) on the M3 units, whose non-quasi-static charge node does
+not settle on a device held in cut-off. The same run with M3's gates at
+0.1 V, 0.2 V or on d1 took 60 to 75 s, but gates near d1 were slow at ff_hot
+instead, so no off level cures it at every corner.
+
+The M3 units now use the kit's plain model. The power bench at ss_cold then
+takes 51 s, the modes bench 133 s at ss_cold and 129 s at tt, and the model
+bench 403 s at tt (signoff sim, own extracted netlist, one run each). The
+plain model drops the RF model's gate, junction and bulk resistances, so the
+off pair loads d1 a little more. NF at the ss_hot_bcs crossing rose from
+3.981 to 4.006 dB against the 4 dB row (noise bench, own extracted netlist,
+Lg 3.4 nH). Lg at 3.35 nH brings it to 3.996 dB, with ff_hot at 3.946 dB,
+the highest gain 19.91 dB at ss_cold and S11 at -12.17 dB or better at the
+nine corners and crossings. The step's highest gain rises to 14.44 dB at
+ss_cold and its S11 to -10.79 dB (ac_step bench, own extracted netlist).
+
+Tone bursts in the modes deck
+-----------------------------
+
+With the dump pair on the plain model the modes deck takes about 130 s a
+corner, and it now runs in CI at the five corners. Its tone bursts at tt
+took 1567 s with breakpoints 20 to a period and gear steps (about 80 steps a
+period), too long for CI. With 10 breakpoints a period, gear's damping took
+0.27 dB off the high-gain tone (17.86 against 18.13 dB), and trapezoidal
+steps at the same density gave 18.17, 12.62 and 1.60 dB for high gain, step
+and bypass against 18.13, 12.58 and 1.58 dB, in 858 s. With 5 breakpoints a
+period and trapezoidal steps the tones fell 0.2 to 0.3 dB (modes_window
+bench, tt, own extracted netlist, one run each). The burst deck uses 10
+breakpoints a period with trapezoidal steps.

@@ -71,65 +71,71 @@ xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 * its current falls less than its current (ac_step bench trials on the
 * extracted core). Off, with their gates at vss, they add their source
 * junctions to d1 and cost about 0.1 dB of high gain.
-* repeat 28: xm3p_{i} vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_1 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_2 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_3 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_4 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_5 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_6 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_7 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_8 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_9 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_10 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_11 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_12 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_13 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_14 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_15 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_16 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_17 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_18 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_19 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_20 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_21 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_22 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_23 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_24 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_25 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_26 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_27 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3p_28 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* The kit's plain model, not rfmode=1 as M2 has: the RF model's non-quasi-
+* static charge node, on a device held in cut-off, kept ngspice's time step
+* near 1 ps in every transient bench (the power bench at ss_cold took more
+* than 25 minutes for 200 ns against 37 s). The plain model also drops the
+* RF model's gate, junction and bulk resistances, so it loads d1 a little
+* more: 0.025 dB more noise figure at the ss_hot_bcs crossing, the safe side.
+* repeat 28: xm3p_{i} vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_1 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_2 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_3 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_4 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_5 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_6 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_7 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_8 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_9 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_10 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_11 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_12 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_13 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_14 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_15 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_16 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_17 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_18 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_19 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_20 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_21 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_22 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_23 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_24 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_25 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_26 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_27 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3p_28 vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
 * end repeat
-* repeat 28: xm3n_{i} vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_1 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_2 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_3 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_4 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_5 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_6 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_7 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_8 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_9 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_10 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_11 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_12 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_13 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_14 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_15 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_16 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_17 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_18 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_19 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_20 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_21 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_22 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_23 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_24 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_25 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_26 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_27 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
-xm3n_28 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
+* repeat 28: xm3n_{i} vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_1 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_2 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_3 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_4 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_5 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_6 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_7 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_8 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_9 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_10 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_11 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_12 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_13 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_14 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_15 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_16 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_17 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_18 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_19 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_20 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_21 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_22 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_23 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_24 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_25 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_26 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_27 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
+xm3n_28 vdd vdump d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1
 * end repeat
 
 * dump gate switch: vdump follows vcas while dump_b is low (the step), and

@@ -7,19 +7,18 @@
 ven en_drive 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * -40 dBm available from 100 ohm (8.944 mV peak EMF) at 5.5 GHz from 1.05 us.
-* One period in 20 segments, repeated, because the PWL corners are breakpoints
-* that hold the time step near 9 ps while the tone runs and nowhere else.
+* One period in 10 segments, repeated, because the PWL corners are breakpoints
+* that hold the time step near 4.5 ps while the tone runs and nowhere else.
 .param tone=8.944m period={1/5.5e9}
 vrf emf 0 pwl(
-+ 0 0 {1*period/20} {0.309017*tone} {2*period/20} {0.587785*tone} {3*period/20} {0.809017*tone}
-+ {4*period/20} {0.951057*tone} {5*period/20} {1*tone} {6*period/20} {0.951057*tone} {7*period/20} {0.809017*tone}
-+ {8*period/20} {0.587785*tone} {9*period/20} {0.309017*tone} {10*period/20} 0 {11*period/20} {-0.309017*tone}
-+ {12*period/20} {-0.587785*tone} {13*period/20} {-0.809017*tone} {14*period/20} {-0.951057*tone} {15*period/20} {-1*tone}
-+ {16*period/20} {-0.951057*tone} {17*period/20} {-0.809017*tone} {18*period/20} {-0.587785*tone} {19*period/20} {-0.309017*tone}
-+ {20*period/20} 0)
++ 0 0 {1*period/10} {0.587785*tone} {2*period/10} {0.951057*tone} {3*period/10} {0.951057*tone}
++ {4*period/10} {0.587785*tone} {5*period/10} 0 {6*period/10} {-0.587785*tone} {7*period/10} {-0.951057*tone}
++ {8*period/10} {-0.951057*tone} {9*period/10} {-0.587785*tone} {10*period/10} 0)
 + td=1.05u r=0
 
-.option method=gear
+* Trapezoidal steps, which hold the tone's amplitude at 40 steps a period,
+* where gear's damping needs 80 (Design notes, Tone bursts in the modes deck)
+.option method=trap
 .control
 save v(en) i(vsup) i(vdd_meter) i(vref_meter) v(emf) v(port_p) v(port_n) v(mix_g_p) v(mix_g_n)
 tran 1n 1.07u

@@ -14,7 +14,9 @@ ven en_drive 0 {vdd}
 .option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
-tran 4p 53n
+* A 2 ps print step halves ngspice's first step, which at 40 fs failed on the
+* I/O ring's iovdd at ff_hot. Every later step is the 4 ps maximum.
+tran 2p 53n 0 4p
 let vemf = v(emf)
 let vout_d = v(mix_g_p) - v(mix_g_n)
 write iip3.raw vemf vout_d

@@ -15,19 +15,18 @@
 ven en_drive 0 pwl(0 0 {supply_ramp} {vdd})
 
 * the function bench's tone, from 3.1 us
-* -40 dBm available from 100 ohm, one period in 20 PWL segments, so that the
-* time step is held near 9 ps only while the tone runs.
+* -40 dBm available from 100 ohm, one period in 10 PWL segments, so that the
+* time step is held near 4.5 ps only while the tone runs.
 .param tone=8.944m period={1/5.5e9}
 vrf emf 0 pwl(
-+ 0 0 {1*period/20} {0.309017*tone} {2*period/20} {0.587785*tone} {3*period/20} {0.809017*tone}
-+ {4*period/20} {0.951057*tone} {5*period/20} {1*tone} {6*period/20} {0.951057*tone} {7*period/20} {0.809017*tone}
-+ {8*period/20} {0.587785*tone} {9*period/20} {0.309017*tone} {10*period/20} 0 {11*period/20} {-0.309017*tone}
-+ {12*period/20} {-0.587785*tone} {13*period/20} {-0.809017*tone} {14*period/20} {-0.951057*tone} {15*period/20} {-1*tone}
-+ {16*period/20} {-0.951057*tone} {17*period/20} {-0.809017*tone} {18*period/20} {-0.587785*tone} {19*period/20} {-0.309017*tone}
-+ {20*period/20} 0)
++ 0 0 {1*period/10} {0.587785*tone} {2*period/10} {0.951057*tone} {3*period/10} {0.951057*tone}
++ {4*period/10} {0.587785*tone} {5*period/10} 0 {6*period/10} {-0.587785*tone} {7*period/10} {-0.951057*tone}
++ {8*period/10} {-0.951057*tone} {9*period/10} {-0.587785*tone} {10*period/10} 0)
 + td=3.1u r=0
 
-.option method=gear
+* Trapezoidal steps, which hold the tone's amplitude at 40 steps a period,
+* where gear's damping needs 80 (Design notes, Tone bursts in the modes deck)
+.option method=trap
 .control
 * ngspice stalls on the kit's antenna diode at the vdd clamp's gate once its
 * reverse bias passes about 80 mV, which it does as vdd rises, so its area part

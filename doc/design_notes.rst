@@ -1234,3 +1234,20 @@ and bypass against 18.13, 12.58 and 1.58 dB, in 858 s. With 5 breakpoints a
 period and trapezoidal steps the tones fell 0.2 to 0.3 dB (modes_window
 bench, tt, own extracted netlist, one run each). The burst deck uses 10
 breakpoints a period with trapezoidal steps.
+
+The function and supply_ramp benches carry the same 20 ns tone, so they
+now use the same 10 breakpoints a period with trapezoidal steps. At tt the
+gain moved from 18.136 to 18.170 dB (function) and from 18.136 to 18.176 dB
+(supply_ramp), the start-up and settling times by less than 0.1 ns, and each
+run took about half the time (134 s and 164 s against 292 s and 302 s).
+
+First step of the two-tone decks
+--------------------------------
+
+With Lg at 3.35 nH the model bench's two-tone deck stopped at ff_hot on a
+too small time step at 40 fs, on the I/O ring's iovdd, and so did the
+bypass two-tone at -25 dBm. ngspice's first step is a hundredth of the
+print step. A run to 0.2 ns, whose first step is half as long, passed, and
+so did 10 ns runs with a print step of 2 or 1 ps. The two-tone decks now
+print every 2 ps with a 4 ps maximum step, which keeps every later step as
+before. Raising itl4 to 500, gmin, abstol and dropping vntol did not help.

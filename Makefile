@@ -7,7 +7,7 @@ BENCHES := ac noise sp sp_vdd0p1_vss0p5 sp_vdd0p1_vss2 sp_vdd2_vss0p5 sp_vdd2_vs
 SPICE := $(wildcard spice/*.spice)
 CORE := signoff/moina_core.toml
 
-.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes_tone bypass_slope bypass_im3
+.PHONY: run check test signoff install netlists tables crossings rules antenna clean gds extracted estimated layout_png cn_sensitivity touchstone datasheet pad modes_window modes_tone bypass_slope bypass_im3
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -104,6 +104,11 @@ crossings: install
 # four-port S-parameters of the macro at each corner, build/touchstone/moina_CORNER.s4p
 touchstone: install extracted
 	$(PYTHON) tools/touchstone.py --out build/touchstone
+
+# the mode sequence with a 20 ns tone burst at the end of each dwell, at tt on
+# the own extracted core, outside CI
+modes_window: install extracted
+	$(SIGNOFF) sim tools/modes_window.toml modes_window --corner tt -j 1 --out build/modes_window
 
 # the modes sequence with the tone on throughout, outside CI: the envelope at
 # the mixer gates after each change settled within 0.5 dB. MODES_TONE_NETLIST

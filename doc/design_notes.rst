@@ -1233,7 +1233,9 @@ steps at the same density gave 18.17, 12.62 and 1.60 dB for high gain, step
 and bypass against 18.13, 12.58 and 1.58 dB, in 858 s. With 5 breakpoints a
 period and trapezoidal steps the tones fell 0.2 to 0.3 dB (modes_window
 bench, tt, own extracted netlist, one run each). The burst deck uses 10
-breakpoints a period with trapezoidal steps.
+breakpoints a period with trapezoidal steps. In CI signoff started it some
+19 minutes in, after the specification's benches, and the whole run then
+took about 35 minutes, so the bursts run outside CI (make modes_window).
 
 The function and supply_ramp benches carry the same 20 ns tone, so they
 now use the same 10 breakpoints a period with trapezoidal steps. At tt the

@@ -314,8 +314,8 @@ of the drawn core unless a row says otherwise.
        the output switch, which lowers the output's source resistance and so
        the available loss.
      - ac_bypass and noise_bypass benches at the five corners, own
-       extracted netlist: gain -1.42 dB (ss_hot) to +2.57 dB (ff_cold), NF
-       9.95 dB at tt and 12.28 dB at worst (ss_hot).
+       extracted netlist, Lg 3.35 nH (CI): gain -1.11 dB (ss_hot) to
+       +2.74 dB (ff_cold), NF 9.91 dB at tt and 12.24 dB at worst (ss_hot).
    * - 26
      - The off switches load high gain with loss, not only capacitance.
      - high
@@ -325,26 +325,33 @@ of the drawn core unless a row says otherwise.
        the core (Design notes, Gain step as a tank shunt), so the tank
        carries only the bypass's 14 um output switch. The dump pair's
        junctions and wiring add 26 fF to d1 and cost 0.3 dB of NF at tt,
-       which takes the stretch NF at tt to 3.07 dB against 3 dB.
+       which takes the stretch NF at tt to 3.09 dB against 3 dB. The dump
+       pair is on the kit's plain model, whose off units load d1 a little
+       more than the RF model's (Design notes, The dump pair's device model
+       and the time step), and Lg moved to 3.35 nH for the NF row at the
+       ss_hot_bcs crossing.
      - step_load bench at the five corners (moina_step alone): 4.5 fF and
        250 kohm or more at each pin, 8.2 fF and 68 kohm or more at each
        output, 0.02 fF from output to pin. ac, noise and sp at the five
-       corners with moina_step present and off, own extracted netlist:
-       every high-gain row met, lowest gain 16.04 dB (ff_hot), NF 3.93 dB
-       (ff_hot), K_cm 1.797 (ff_cold).
+       corners with moina_step present and off, own extracted netlist, Lg
+       3.35 nH (CI): every high-gain row met, lowest gain 16.32 dB (ff_hot),
+       NF 3.95 dB (ff_hot), K_cm 1.796 (ff_cold); noise at the ss_hot_bcs
+       crossing 3.996 dB.
    * - 27
      - The bypass match and linearity rest on the off input pair.
      - high
      - Partly fixed. The match is budgeted with the off core included: with
        the core off the pad keeps its high-gain susceptance and loses its
-       conductance, and the path brings back 4.3 mS, so Lg stays at 3.4 nH
-       for both modes (a search of Lg and Cb over both modes is in the
-       design notes). The IIP3 is set by M1's off-state C-V with the gates at
+       conductance, and the path brings back 4.3 mS, so one Lg serves both
+       modes (a search of Lg and Cb over both modes is in the design notes;
+       3.35 nH since the dump pair's model change). The IIP3 is set by M1's off-state C-V with the gates at
        0 V. Holding the gates in inversion linearizes it but loads the pads
        with the channel, and the row stands on signoff/pending.
-     - ac_bypass at the five corners, own extracted netlist: S11 -11.32 dB
-       at tt, -10.60 dB at worst (ss_cold). iip3_bypass, tools/bypass_im3.py
-       and make bypass_slope for the intercept.
+     - ac_bypass at the five corners, own extracted netlist (CI): S11
+       -12.15 dB at tt, -11.29 dB at worst (ss_cold). iip3_bypass at tt on
+       the own extracted netlist (tools/iip3_bypass.toml): +2.26, +6.59 and
+       +8.04 dBm at -20, -15 and -10 dBm a tone; tools/bypass_im3.py for the
+       estimate from the device tables.
    * - 28
      - Settling read from the supply current cannot show a mode change.
      - medium
@@ -353,19 +360,23 @@ of the drawn core unless a row says otherwise.
        the high-gain current, for each of the six changes, and its tone
        bursts give each mode's gain at the end of its dwell. A continuous
        tone through the sequence is a make target.
-     - modes bench (make modes, tools/modes.toml) at the five corners, own
-       extracted netlist: every change settled within 376 ns (ss_hot) where the
-       run finished, ss_cold not within 30 minutes; modes_window
-       at tt; make modes_tone. Outside CI, see row 29.
+     - modes bench at the five corners, own extracted netlist, in CI: every
+       change settled within 383 ns (ss_cold, bypass to high gain), 317 ns
+       at tt. modes_window at tt (make modes_window, outside CI): tone gains
+       18.17, 12.62 and 1.60 dB. make modes_tone has no recorded run
+       (signoff/pending).
    * - 29
      - The modes deck would overrun CI.
      - medium
-     - Not fixed as planned. Without tone the modes deck still takes 284 s
-       (ff_hot) to more than 25 minutes (ss_cold) a corner on the own
-       extracted core, because the core's start-ups from EN and from the
-       bypass hold the time step near 2 ps, and its tone bursts at tt take
-       longer. Both run outside CI (make modes), and their rows stand on
-       signoff/pending with the figures of those runs. The bypass two-tone
-       deck is outside CI too (tools/iip3_bypass.toml). Every new bench is
-       timed in the README.
+     - Fixed for the modes deck. The slow time step came from the kit's RF
+       model on the off dump pair, not from the start-ups. On the plain
+       model the modes deck takes about 130 s a corner and runs in CI at the
+       five corners. Its tone bursts at tt take 858 s with trapezoidal
+       steps, and signoff started them some 19 minutes into CI, which took
+       the run to about 35 minutes, so they run outside CI (make
+       modes_window) with their rows on signoff/pending. The bypass two-tone
+       deck (about 15 minutes a run) stays
+       outside CI (tools/iip3_bypass.toml) with its unmet row on
+       signoff/pending, and so does the continuous-tone run (make
+       modes_tone). Every new bench is timed in the README.
      - The README's CPU table and the CI time of the run on a fresh clone.

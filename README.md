@@ -26,7 +26,7 @@ enable pin shuts the whole macro down to a few nA.
                            |
                           vss -- sg13g2_IOPadVss, on the chip
 
-  off chip, at each RF pin:  port --+-- Lg 3.4 nH, Q 30 --> rf pad
+  off chip, at each RF pin:  port --+-- Lg 3.35 nH, Q 30 --> rf pad
                                     Cb 0.42 pF, Q 50, to ground
 
   iref, en --> moina_bias --Rb--> g_p, g_n   and   vcas --> M2 gates
@@ -53,7 +53,7 @@ enable pin shuts the whole macro down to a few nA.
 | vss | ground | 0 V | the chip puts the kit's sg13g2_IOPadVss here; one 1 nH bond wire in the benches |
 
 The integrator places the input match on the board, at each RF pin: a gate
-coil of 3.4 nH at Q 30 (5.5 GHz) with the RF bond wire counted in it, from
+coil of 3.35 nH at Q 30 (5.5 GHz) with the RF bond wire counted in it, from
 the connector to the pad, and a 0.42 pF capacitor of Q 50 from the connector
 side to ground. The core's real part behind Cin is about 40 ohm, and the
 pad's shunt capacitance can only lower it, so the step down from 50 ohm is
@@ -111,32 +111,43 @@ reference holds 100 uA within 0.4% up to 0.79 V, and delivers 99.84 to
 
 ### The three modes
 
-Figures at tt and at the worst of the five corners (named), from
-`signoff sim signoff/moina.toml BENCH --corner CORNER` on the own extracted
-netlist of the drawn core with moina_step as its schematic (moina_step is not
-drawn yet), Lg 3.4 nH. High gain is judged by the specification's rows, the
-step and the bypass by rows of our own. "Not met" rows stand on
-signoff/pending.
+Figures at tt and at the worst of the five corners (named), from CI's
+`signoff run signoff/moina.toml` on a fresh clone (each bench as
+`signoff sim signoff/moina.toml BENCH --corner CORNER`), on the own
+extracted netlist of the drawn core with moina_step as its schematic
+(moina_step is not drawn yet), Lg 3.35 nH. High gain is judged by the
+specification's rows, the step and the bypass by rows of our own. "Not met"
+rows stand on signoff/pending.
 
 | Row | High gain | Step | Bypass | Benches |
 |---|---|---|---|---|
-| S11 over the band, -10 dB at most | -13.13 dB, -12.38 dB (ss_hot) | -11.89 dB, -11.46 dB (ss_cold) | -11.32 dB, -10.60 dB (ss_cold) | ac, ac_step, ac_bypass |
-| Gain, lowest in the band (15, 9, -3 dB at least) | 17.47 dB, 16.04 dB (ff_hot) | 11.61 dB, 10.29 dB (ff_hot) | -0.09 dB, -1.42 dB (ss_hot) | the same |
-| Gain, highest in the band (20, 14, +3 dB at most) | 18.55 dB, 19.71 dB (ss_cold) | 12.98 dB, 14.20 dB (ss_cold), not met | 1.87 dB, 2.57 dB (ff_cold) | the same |
-| NF at 5.5 GHz (4, 6, 18 dB at most) | 3.07 dB, 3.93 dB (ff_hot); the 3 dB stretch at tt is missed | 6.69 dB, 7.71 dB (ff_hot), not met | 9.95 dB, 12.28 dB (ss_hot) | noise, noise_step, noise_bypass |
-| IIP3 (-12 dBm, -12 dBm at tt, +10 dBm at least) | model bench, not rerun on this core | +5.25 dBm at tt | +8.12 dBm at tt on the schematic, not met, outside CI | model, iip3_step, tools/iip3_bypass.toml |
-| K, differential mode, above 1 | 10.67, 9.55 (ss_cold) | 30.17, 27.01 (ss_cold) | 3.81, 2.96 (ff_cold) | sp, sp_step, sp_bypass |
+| S11 over the band, -10 dB at most | -12.98 dB, -12.56 dB (ss_cold) | -11.19 dB, -10.79 dB (ss_cold) | -12.15 dB, -11.29 dB (ss_cold) | ac, ac_step, ac_bypass |
+| Gain, lowest in the band (15, 9, -3 dB at least) | 17.75 dB, 16.32 dB (ff_hot) | 11.95 dB, 10.63 dB (ff_hot) | 0.21 dB, -1.11 dB (ss_hot) | the same |
+| Gain, highest in the band (20, 14, +3 dB at most) | 18.74 dB, 19.91 dB (ss_cold) | 13.19 dB, 14.43 dB (ss_cold), not met | 2.06 dB, 2.74 dB (ff_cold) | the same |
+| NF at 5.5 GHz (4, 6, 18 dB at most) | 3.09 dB, 3.95 dB (ff_hot); the 3 dB stretch at tt is missed | 6.65 dB, 7.66 dB (ff_hot), not met | 9.91 dB, 12.24 dB (ss_hot) | noise, noise_step, noise_bypass |
+| IIP3 (-12 dBm, -12 dBm at tt, +10 dBm at least) | +0.83 dBm, -2.73 dBm (ss_cold) | +5.23 dBm at tt | +8.04 dBm at tt, not met, outside CI | model, iip3_step, tools/iip3_bypass.toml |
+| K, differential mode, above 1 | 10.68, 9.56 (ss_cold) | 30.07, 26.94 (ss_cold) | 3.80, 2.96 (ff_cold) | sp, sp_step, sp_bypass |
 | abs(delta), differential mode, below 1 | 0.918, 0.938 (ss_cold) | 0.918, 0.938 (ss_cold) | 0.905, 0.927 (ff_cold) | the same |
-| K, common mode, above 1 | 1.893, 1.797 (ff_cold) | 2.371, 2.221 (ss_cold) | 4.748, 3.699 (ff_cold) | the same |
+| K, common mode, above 1 | 1.892, 1.796 (ff_cold) | 2.368, 2.219 (ss_cold) | 4.730, 3.687 (ff_cold) | the same |
 | abs(delta), common mode, below 1 | 0.910, 0.928 (ff_cold) | 0.909, 0.928 (ss_cold) | 0.897, 0.918 (ff_cold) | the same |
 | Supply current at the operating point | 5.29 mA | 5.49 mA | 0.03 uA | ac, ac_step, ac_bypass |
 
+The ss_hot_bcs crossing gives NF 3.996 dB against the 4 dB row (noise
+bench, `signoff sim signoff/moina_crossings.toml`).
+
 | Row of the mode changes | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
-| Each of the six changes between high gain, step and bypass settled (every bias node and switch gate within 5 mV, supply current within 1% of the high-gain current) | 500 ns at most | 318 ns (bypass to high gain) | 376 ns (ss_hot, bypass to high gain); ss_cold did not finish in 30 minutes | modes, outside CI (make modes) |
-| Gain from a 20 ns tone at the end of each dwell | each mode's window | not finished (the run at tt took more than 28 minutes) | | modes_window, outside CI |
+| Each of the six changes between high gain, step and bypass settled (every bias node and switch gate within 5 mV, supply current within 1% of the high-gain current) | 500 ns at most | 317 ns (bypass to high gain) | 383 ns (ss_cold, bypass to high gain) | modes |
+| Gain of a 20 ns tone at the end of each dwell, lowest and highest of each mode | 15 to 20, 9 to 14, -3 to +3 dB | 18.16 to 18.17, 12.62, 1.60 dB | run at tt only | modes_window, outside CI (make modes_window) |
 | Current with EN low, vdd, reference and both pins, every code of step and byp | 10 uA at most | 1.91 uA | 3.32 uA (ff_cold), 1.65 uA of it in each pin driven high | modes_disabled |
 | Current into a mode pin driven to vdd | 2 uA at most | 0.95 uA | 1.65 uA (ff_cold) | modes_disabled |
+
+The six changes at tt settle in 78 ns (high gain to step), 228 ns (step to
+bypass), 317 ns (bypass to high gain), 229 ns (high gain to bypass), 317 ns
+(bypass to step) and 41 ns (step to high gain). The longest are the core's
+start-ups out of the bypass, 264 ns at ff_cold to 383 ns at ss_cold. The
+tone gains sit 0.18 to 0.23 dB below the ac benches' 5.5 GHz figures at tt
+(18.35, 12.82 and 1.83 dB).
 
 moina_step adds 4.5 fF and 250 kohm or more at each RF pin and 8.2 fF and
 68 kohm or more at each output in high gain, and 0.02 fF from an output to
@@ -146,9 +157,12 @@ first run with moina_step present and every switch off, before the modes
 were sized, gave 15.42 to 17.07 dB at ff_hot (ac bench, own extracted core
 of the last landing, first-cut moina_step with 20 um pin switches). The
 gate coil was searched over both modes at once (3.1 to 3.55 nH, Cb 0.36 to
-0.50 pF, ac, ac_step and ac_bypass at ss_cold and ff_hot): 3.4 nH and
-0.42 pF, unchanged, keep every mode's S11 under -10 dB, where 3.5 nH would
-bring the step's highest gain in but take the bypass S11 to -9.31 dB.
+0.50 pF, ac, ac_step and ac_bypass at ss_cold and ff_hot), which gave
+3.4 nH and 0.42 pF. With the dump pair on the kit's plain model (Design
+notes, The dump pair's device model and the time step) the NF at the
+ss_hot_bcs crossing rose to 4.006 dB, and 3.35 nH brings it back to
+3.996 dB with every mode's S11 under -10 dB. 3.5 nH would bring the step's
+highest gain in but take the bypass S11 to -9.31 dB.
 
 The tables from here on are those of the core before the dump pair and
 moina_step (the last `make datasheet`), and were not rerun on the present
@@ -296,7 +310,7 @@ at every corner (own extracted netlist):
 
 | Bench | What it does | Row and limit | Worst corner |
 |---|---|---|---|
-| supply_ramp | every source of the vdd rail from 0 to vdd in 1 us with EN tied to it, then the function bench's tone | supply current within 1% 3000 ns after the ramp starts at most; gain 15 to 20 dB | 1083 ns (ss_cold); 16.26 dB (ff_hot) to 18.75 dB (ss_cold) |
+| supply_ramp | 164 s (the same way, at tt) | 5 corners |
 | enable_toggle | EN high at 50 ns, low at 1.2 us and high at 1.7 us | current with EN low after it was high 10 uA at most; second start-up 1000 ns at most | 0.198 uA (ff_hot); 384 ns (ss_cold) |
 | startup_held | vcas held at vdd or at vss through the operating point and released at 0 | supply current within 1% and vcas within 3 mV of the free start, within 2000 ns | 381 ns from vss (ss_hot), 141 ns from vdd (tt); both end within 1e-8 % of the free start's current |
 
@@ -452,8 +466,9 @@ instances with spice/repeat.py), `make crossings` (the ac, noise and sp benches
 at the four crossings on both netlists, written to doc/crossings.rst) and
 `make cn_sensitivity` (the ac bench at ss_hot with Cn 20% small and large,
 written to doc/cn_sensitivity.rst). `python3 tools/compare.py` prints the
-three-netlist table of the Results. The gain-step version adds `make modes`
-(the mode-change sequence at the five corners and its tone bursts at tt),
+three-netlist table of the Results. The mode-change bench (modes) runs in
+CI at the five corners. The gain-step version adds `make modes_window` (the
+mode sequence with a tone burst at the end of each dwell, at tt),
 `make modes_tone` (the sequence with a tone throughout, the envelope at the
 mixer gates after each change), `make bypass_slope` (the bypass two-tone
 deck at four tone levels) and `make bypass_im3` (the bypass IM3 estimate
@@ -510,7 +525,7 @@ nothing else running:
 | sp | 153 s for the tt run and its ten mismatch samples | 5 corners and 10 samples, and 5 corners again under the planted tail coil fault; 4 crossings (moina_crossings) |
 | sp_vdd0p1_vss0p5, sp_vdd0p1_vss2, sp_vdd2_vss0p5, sp_vdd2_vss2 | 13 s each (`time signoff sim signoff/moina.toml sp_vdd0p1_vss0p5 --corner tt`, nothing else running) | 5 corners each, and sp_vdd0p1_vss2 5 corners again under the planted tail coil decimal fault |
 | power | 47 s | tt |
-| function | 292 s | 5 corners |
+| function | 134 s (`/usr/bin/time signoff sim signoff/moina.toml function --corner tt`, with four other runs on the machine) | 5 corners |
 | supply_ramp | 302 s (`/usr/bin/time ngspice -b` of the deck that signoff writes at tt, with eight other runs on the machine) | 5 corners |
 | enable_toggle | 127 s (the same way, at tt) | 5 corners |
 | startup_held | 187 s (the same way, at ff_cold) | 5 corners |
@@ -518,16 +533,16 @@ nothing else running:
 | loop_replica | 24.7 s (the same way, at tt) | 5 corners and 10 samples |
 | iip3 | 619 s (`/usr/bin/time ngspice -b` of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | none; the model bench runs its deck, and tools/iip3.toml runs it alone for the datasheet |
 | model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted source coil fault |
-| model | 1306 s of CPU in 1279 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with up to fifteen other runs on the machine) | 5 corners |
+| model | 645 s of CPU in 403 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with six other runs on the machine) | 5 corners |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 | ac_step, ac_bypass, noise_step, noise_bypass, sp_step, sp_bypass | 53 to 161 s of wall time each at tt (`signoff sim` of the nine ac, noise and sp benches at once, with up to ten runs on the machine) | 5 corners each |
 | step_load | under 1 s | 5 corners |
-| iip3_step | 832 s of wall time at tt (with about eight other runs on the machine) | tt |
-| modes | 284 s (ff_hot) to 867 s (ff_cold) of wall time, more than 28 minutes at ss_cold, where it did not finish within signoff's 30-minute limit (`signoff sim` of modes and modes_disabled at the five corners at once, ten runs side by side); two core start-ups hold the time step near 2 ps at tt, ss_cold and ff_cold | outside CI (make modes) |
-| modes_window | more than 28 minutes at tt (with about eight other runs on the machine) | outside CI (make modes) |
+| iip3_step | 372 s at tt (the same way, with seven other runs on the machine) | tt |
+| modes | 129 s at tt, 134 s at ss_cold (the same way, with six other runs on the machine) | 5 corners |
+| modes_window | 858 s at tt (the same way, with four other runs on the machine) | outside CI (make modes_window) |
 | modes_disabled | 90 to 111 s of wall time | 5 corners |
-| iip3_bypass, ac_bypass_nodes | outside CI (tools/iip3_bypass.toml) | none |
-| modes_tone | outside CI (make modes_tone) | none |
+| iip3_bypass, ac_bypass_nodes | 877 s for iip3_bypass at tt and -10 dBm (`time ngspice -b` of the deck that signoff writes, with seven other runs on the machine) | outside CI (tools/iip3_bypass.toml) |
+| modes_tone | not finished: the tone caps the step at a twentieth of a period through the whole 4.3 us, about 470,000 steps, an estimated 2.5 hours at tt | outside CI (make modes_tone) |
 
 A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
 nothing else of ours on the machine) took 1237 s of wall time for

@@ -502,14 +502,14 @@ budget and how to load the Touchstone files.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_inductors, moina |
+| spice/ | one block a file: moina_input, moina_cascode, moina_neutral, moina_bias, moina_core, moina_step, moina_inductors, moina |
 | bench/ | ngspice decks, the bench environment and the RF source |
 | layout/ | the gdstk script that draws the core, its PCell step and its plot, our own rule measures and the antenna check |
 | moina/ | measurement code (raw-file reader, S11 and gain, NF, mixed-mode K and delta, two-tone IIP3, the function sequence, the start-up benches, loop gain by Tian's method) and the behavioural model with its benches |
 | tables/ | device tables and their generator |
 | signoff/ | the configurations (moina, moina_crossings, and moina_core for the drawn core), the locked limits (a copy) and the pending list |
 | tests/ | pytest tests, their cases and the planted faults (tests/faults/README.md) |
-| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity, the Touchstone files, the datasheet, and the configurations of the two-tone deck and the loop step |
+| tools/ | record runs outside CI: the results table, the three-netlist table, the crossings, the Cn sensitivity, the Touchstone files, the datasheet, and the configurations of the two-tone deck, the loop step, the bypass two-tone, the mode tone bursts and the continuous-tone mode run |
 | doc/ | the datasheet and its plots (generated), design review table, design notes, drawn core, crossings and Cn sensitivity records, layout plot |
 
 ## CPU time
@@ -544,14 +544,15 @@ nothing else running:
 | iip3_bypass, ac_bypass_nodes | 877 s for iip3_bypass at tt and -10 dBm (`time ngspice -b` of the deck that signoff writes, with seven other runs on the machine) | outside CI (tools/iip3_bypass.toml) |
 | modes_tone | not finished: the tone caps the step at a twentieth of a period through the whole 4.3 us, about 470,000 steps, an estimated 2.5 hours at tt | outside CI (make modes_tone) |
 
-A whole CI run (`bash .ci/run` on a fresh clone, with an empty HOME and
-nothing else of ours on the machine) took 1237 s of wall time for
-`make check`, inside the 30 minutes that CI aims at, with signoff spreading
-the runs over the 8 cores. `signoff run signoff/moina.toml` took most of it
-(1115 s for its spec check and 56 s for the three planted faults). The
-two-tone run inside the model bench at each corner is still the longest
-(Design notes, CI time with the model bench). The CI script prints this time
-as its last line. In that run moina_core and moina_crossings ended SIGNOFF
-PASS, and moina SIGNOFF OPEN: 61 of its 62 rows met, the SFDR stretch row
-included, all three planted faults caught, and model_iip3 missed at ss_cold
-and ff_cold, which stands on signoff/pending.
+A whole CI run (`bash .ci/run` on a fresh clone of commit b96f918, with an
+empty HOME and nothing else of ours on the machine) took 1534 s of wall time
+for `make check`, inside the 30 minutes that CI aims at. `make signoff` runs
+moina_core and moina_crossings beside moina, and `signoff run
+signoff/moina.toml` took most of the time (1463 s for its spec check and
+49 s for the four planted faults). The CI script prints this time as its
+last line. In that run moina_core and moina_crossings ended SIGNOFF PASS,
+and moina SIGNOFF OPEN: 89 of its 92 items met, all four planted faults
+caught, and model_iip3, gain_max_step and nf_step missed, each on
+signoff/pending. The run before it, with the tone bursts of the mode
+sequence still in CI, took 2104 s, because signoff started them about 19
+minutes in.

@@ -74,7 +74,7 @@ xm2n_26 out_n vcas d1_n vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1 pre_layout=1
 * The kit's plain model, not rfmode=1 as M2 has: the RF model's non-quasi-
 * static charge node, on a device held in cut-off, kept ngspice's time step
 * near 1 ps in every transient bench (the power bench at ss_cold took more
-* than 25 minutes for 200 ns against 37 s). The plain model also drops the
+* than 25 minutes for 200 ns, and 51 s on the plain model). It also drops the
 * RF model's gate, junction and bulk resistances, so it loads d1 a little
 * more: 0.025 dB more noise figure at the ss_hot_bcs crossing, the safe side.
 * repeat 28: xm3p_{i} vdd vdump d1_p vss sg13_lv_nmos w=4u l=0.13u ng=2 pre_layout=1

@@ -380,3 +380,9 @@ of the drawn core unless a row says otherwise.
        signoff/pending, and so does the continuous-tone run (make
        modes_tone). Every new bench is timed in the README.
      - The README's CPU table and the CI time of the run on a fresh clone.
+   * - 30
+     - A reference able to rise above vdd lifts the opened iref pin until
+       the vb switch sinks its 100 uA.
+     - medium
+     - Documented. The iref row asks for compliance ending at vdd.
+     - README, Ports and Modes; datasheet, Pins.

@@ -55,7 +55,7 @@ xmbo_p out_p bypass_b bb_p vdd sg13_lv_pmos w=14u l=0.13u ng=7
 xmbo_n out_n bypass_b bb_n vdd sg13_lv_pmos w=14u l=0.13u ng=7
 * 800 ohm behind the output switch, which flattens the load that the path
 * sees against the tank's rise over the band and takes the bypass gain down
-* to about 1 dB. It also holds bb at vdd while the path is off.
+* to about 2 dB. It also holds bb at vdd while the path is off.
 xrbb_p bb_p vdd vss rppd w=2u l=6u
 xrbb_n bb_n vdd vss rppd w=2u l=6u
 * keeps ba at vss while its switch is off

@@ -831,8 +831,11 @@ def write(runs, samples, points, models, plots):
               "bond wire in the testbenches is 1 nH with a loss that rises as the square root of frequency, Q 20 "
               "at 5.5 GHz (bench/bond_wire.spice).")
     paragraph(f"The iref range is the pin voltage that the power bench prints at each corner (extracted), so the "
-              f"reference source must stay in saturation up to {pin_v[high]:.2f} V. The testbenches drive EN "
-              f"from 0 V to vdd through 1 kohm with a 100 ps edge. With EN low the macro draws "
+              f"reference source must stay in saturation up to {pin_v[high]:.2f} V. Its compliance must end at "
+              "vdd, or it must be turned off with EN. With EN low (and in the bypass) the pin is opened, so a "
+              "source that can rise above vdd lifts the pin until the vb switch conducts, and its current then "
+              "flows through the macro to vss. The testbenches drive EN from 0 V to vdd through 1 kohm with a "
+              f"100 ps edge. With EN low the macro draws "
               f"{disabled['tt'] * 1e3:.1f} nA at tt and {disabled[worst_disabled] * 1e3:.0f} nA at "
               f"{worst_disabled} from vdd and iref together (function bench, extracted).")
 
@@ -847,7 +850,7 @@ def write(runs, samples, points, models, plots):
         ["Load", "the mixer input on out_p and out_n"],
     ]))
     least, greatest = spread(reference, ".2f")
-    paragraph(f"The testbench reference is a cascoded PMOS mirror on its own supply, and it delivers "
+    paragraph(f"The testbench reference is a cascoded PMOS mirror on its own supply at vdd, and it delivers "
               f"{least} to {greatest} uA at the pin (power bench). The load is the mixer input as the "
               f"testbenches hold it: a cap_cmim coupling capacitor and an rppd bias resistor on each side into "
               f"an sg13_lv_nmos RF pair of 20 um by 0.13 um at about 0.9 mA a device, whose drains feed a "

@@ -6,7 +6,8 @@ differential antenna port and drives the RF pair of an on-chip active mixer.
 The core is an inductively source-degenerated cascode pair with cross-coupled
 MIM capacitors that neutralize the gate-drain capacitance of the input pair.
 A mirror replica of the input stack biases it from a 100 uA reference, and an
-enable pin shuts the whole macro down to a few nA.
+enable pin shuts the whole macro down to its leakage and the mode pins'
+pull-down current (Modes).
 
 ```
                  vdd -- sg13g2_IOPadVdd (RC rail clamp to iovss), on the chip
@@ -45,8 +46,8 @@ enable pin shuts the whole macro down to a few nA.
 |---|---|---|---|
 | rf_p, rf_n | in | 100 ohm differential through the off-chip match, DC 0 | the RF pads themselves, each a 60 um TopMetal2 octagon (18.9 fF with its feed) with the kit's diodevdd_2kv and diodevss_2kv to vdd and vss |
 | out_p, out_n | out | DC at vdd through Ld | to the mixer's coupling capacitors and RF pair |
-| iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V; opened from vb when en is low |
-| en | in | CMOS levels of vdd, high enables | no pull resistor; en low draws a few nA |
+| iref | in | 100 uA sunk; the pin sits at 0.56 V (ff_hot) to 0.73 V (ss_cold), 0.65 V at tt | the source must stay in saturation up to 0.73 V. Its compliance must end at vdd, or it must be turned off with en. With en low (and in the bypass) the pin is opened, so a source that can rise above vdd lifts the pin until the vb switch conducts, and its current then flows through the macro to vss. |
+| en | in | CMOS levels of vdd, high enables | no pull resistor; the current with en low is given under Modes |
 | step | in | CMOS levels of vdd, high selects the gain step | weak pull-down (an NMOS 0.15 by 25 um), so that a floating pin means high gain |
 | byp | in | CMOS levels of vdd, high selects the RF bypass | weak pull-down as on step; byp wins over step |
 | vdd | supply | 1.08 to 1.32 V | the chip puts the kit's sg13g2_IOPadVdd here; one 1 nH bond wire in the benches |
@@ -73,10 +74,10 @@ gain control. The decoder in moina_step is static CMOS with no clock.
 
 | en | step | byp | Mode | Gain at 5.5 GHz |
 |---|---|---|---|---|
-| 0 | x | x | off | everything off, a few nA |
+| 0 | x | x | off | everything off, 3.32 uA at most |
 | 1 | 0 | 0 | high gain | about 18 dB, the circuit that the specification's rows judge |
 | 1 | 1 | 0 | step | about 6 dB below high gain |
-| 1 | x | 1 | bypass | about 1 dB, input still matched |
+| 1 | x | 1 | bypass | about 2 dB, input still matched |
 
 In the step the dump pair M3 (28 units of M2's device a side, drain on vdd,
 source on d1) takes its gates from vss to vcas and shares M1's signal
@@ -87,6 +88,15 @@ the core is off and a switched path runs from each RF pad to its output: a
 vdd behind it. With the core off the pad keeps the susceptance it has in high
 gain but loses its conductance, and the path brings back about 4.3 mS, so
 the same gate coil matches both modes.
+
+With en, step and byp low the macro draws 4.1 nA at tt and 0.18 uA at ff_hot
+from vdd and iref (function bench, extracted; its last recorded run is of the
+core before the gain-step version, which had no mode pins). A mode pin driven
+high adds the current of its pull-down, so with both pins high the macro
+draws 1.91 uA at tt and 3.32 uA at ff_cold, 1.65 uA of it in each pin
+(modes_disabled bench, extracted, every code of step and byp). Both figures
+hold with a reference whose compliance ends at vdd, as the iref row of the
+port table asks.
 
 ### ESD path
 

@@ -12,12 +12,13 @@ vlevel level 0 pwl(0 0.089443 2n 0.089443 2.001n 0.17846 4n 0.17846 4.001n 0.252
 brf emf 0 v = v(level) * sin(2 * pi * 5.5e9 * time)
 ven en_drive 0 {vdd}
 
-* 4 ps steps as in the iip3 bench. reltol 1e-4 takes half the points of
-* 1e-5 and moves the model's IIP3 at tt by 0.1 dB.
+* Gear steps held at the 1 ps maximum by trtol=50. Gear's damping at 2 ps
+* still moved the cubic's IIP3 by 0.12 dB at ss_cold, and trapezoidal steps
+* stopped there on a too small time step.
 .option method=gear reltol=1e-4 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
-tran 4p 12n
+tran 2p 12n 0 1p
 let vemf = v(emf)
 let vout_d = v(mix_g_p) - v(mix_g_n)
 write compression.raw vemf vout_d

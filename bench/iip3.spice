@@ -12,12 +12,11 @@ ven en_drive 0 {vdd}
 
 * 3 ns to settle, then one 50 ns beat period for the FFT. 10 ns of settling
 * gave the same IIP3 within 0.02 dB at tt on the own extracted netlist.
-* trtol=50 keeps every time step at the 4 ps maximum. Steps that follow the
-* signal made IM3 of their own, 8 dB above the circuit's. With even steps,
-* 1 and 2 ps agree within 0.05 dB, and so do reltol 1e-5 and 1e-6; 4 ps
-* agrees with 2 ps within 0.09 dB at the five corners on the own extracted
-* netlist, in half the run time.
-.option method=gear reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
+* trtol=50 keeps every time step at the 4 ps maximum, because steps that
+* follow the signal make IM3 of their own. Trapezoidal steps, because gear's
+* damping at 4 ps moved IIP3 by up to 3.9 dB. At 4 ps the trapezoidal
+* figure is within 0.02 dB of the one at 2 ps at the five corners.
+.option method=trap reltol=1e-5 vntol=1e-9 abstol=1e-12 trtol=50
 .control
 save v(emf) v(mix_g_p) v(mix_g_n)
 * A 2 ps print step halves ngspice's first step, which at 40 fs failed on the

@@ -90,6 +90,60 @@ machine, and the two steps agree within 0.09 dB at the four other corners
 on the own extracted netlist (ss_cold +1.52 against +1.60 dBm), so the bench
 now steps at 4 ps.
 
+That check was not repeated after the dump pair and moina_step went in, and
+on the present core 4 ps with gear's formula no longer converges. At ss_cold
+the two-tone deck gave -2.73 dBm at 4 ps and +1.19 dBm at 2 ps, and the
+compression deck's cubic +0.68 and +1.11 dBm. The time_step bench now runs
+both decks at their own maximum step and at half of it at ss_cold, and two
+rows of our own (two_tone_time_step and compression_time_step) hold each
+change within 0.1 dB. With gear at 4 ps it printed 3.92 and 0.43 dB, and
+both rows failed.
+
+Trial copies of the two-tone deck at each corner (own extracted netlist,
+one ngspice run each, only the method and the maximum step changed) gave
+the transistors' IIP3 in dBm below. The gear 4 ps column is the model
+bench's figure from CI, and ss_hot was not rerun there.
+
+=======  ==========  ==========  ==========  ==========  ==========
+Corner   gear 4 ps   gear 2 ps   gear 1 ps   trap 4 ps   trap 2 ps
+=======  ==========  ==========  ==========  ==========  ==========
+tt       +0.83       +2.403      +2.407      +2.398      +2.406
+ss_cold  -2.729      +1.186      +1.200      +1.180      +1.199
+ss_hot   not rerun   +2.478      +2.475      +2.473      +2.474
+ff_cold  -1.61       +2.273      +2.280      +2.267      +2.280
+ff_hot   +3.58       +3.552      +3.549      +3.547      +3.548
+=======  ==========  ==========  ==========  ==========  ==========
+
+Gear's second-order formula damps what it integrates, and more at larger
+steps, while the trapezoidal rule does not. Trapezoidal steps at 4 ps come
+within 0.02 dB of every smaller step at the five corners, in half the time
+of gear at 2 ps (545 s of CPU at tt against 1085 s, and 2109 s for gear at
+1 ps, with up to eight runs on the machine). The two-tone decks of high gain
+and of the step (iip3 and iip3_step) now use them. In the step at tt, 4 and
+2 ps give +5.134 and +5.125 dBm, where gear at 4 ps gave +5.235 dBm.
+
+The cubic's IIP3 in dBm from trial copies of the compression deck, all with
+gear:
+
+=======  ==========  ==========  ==========  ==========
+Corner   4 ps        2 ps        1 ps        0.5 ps
+=======  ==========  ==========  ==========  ==========
+tt       +1.174      +1.547      +1.582      +1.587
+ss_cold  +0.682      +1.111      +1.229      +1.233
+ss_hot   +1.997      +2.319      +2.318      +2.318
+ff_cold  +0.762      +0.515      +0.582      +0.587
+ff_hot   +1.431      +1.641      +1.656      +1.661
+=======  ==========  ==========  ==========  ==========
+
+Trapezoidal steps stopped the compression deck at ss_cold on a too small
+time step (8.9 ns, node iovdd), so it keeps gear and now steps at 1 ps,
+where halving moves the cubic by 0.006 dB at most. Its run time hardly
+depends on the step (421 s of CPU at 4 ps and 524 s at 1 ps, at ss_cold).
+reltol 1e-5 in place of 1e-4 moves the cubic at ss_cold by 0.035 dB at 1 ps.
+The time_step bench at ss_cold then prints 0.019 dB for the two-tone deck
+and 0.003 dB for the compression deck. It took 24 minutes of wall time
+there with other runs on the machine, most of it the two-tone run at 2 ps.
+
 Gain spread over the corners
 ----------------------------
 
@@ -698,6 +752,13 @@ networks, own extracted netlist, ss_cold):
 shunt at the gate it took S11 to -3.1 dB and the gain to 11.6 dB, so it would
 need the match searched again. The model_iip3 row stays on the pending list
 with these figures.
+
+Every figure of this note comes from the two-tone deck with gear at 4 ps,
+which was not checked at a smaller step on that core. On the present core,
+with steps that have converged (Two-tone IIP3 and the time step), the
+transistors and the cubic agree within 0.05 dB at ss_cold, and the row
+misses at ff_cold and ff_hot instead. So the common-mode cause above and the
+three trials made against it do not bear on the present miss.
 
 Gate resistance of M1 and M2 as drawn
 -------------------------------------

@@ -386,3 +386,10 @@ of the drawn core unless a row says otherwise.
      - medium
      - Documented. The iref row asks for compliance ending at vdd.
      - README, Ports and Modes; datasheet, Pins.
+   * - 31
+     - Gear steps of 4 ps had not converged: halving moved IIP3 by 3.9 dB
+       at ss_cold.
+     - high
+     - Fixed. Trapezoidal two-tone steps of 4 ps, gear compression steps of
+       1 ps.
+     - time_step bench at ss_cold, two rows of our own.

@@ -21,6 +21,9 @@ COMPRESSION_DECK = ROOT / "bench" / "compression.spice"
 TWO_TONE_DECK = ROOT / "bench" / "iip3.spice"
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# tran with print step, stop, start and a maximum step in ps
+TRAN = re.compile(r"^(tran\s+\S+\s+\S+\s+\S+\s+)(\d+(?:\.\d+)?)p[ \t]*$", re.MULTILINE)
+HALF_STEP_FOLDER = "half_step"
 TROUBLE = re.compile(r"^\s*(error|fatal)|\berror:|timestep too small", re.IGNORECASE | re.MULTILINE)
 # the compression bench's steps, and the last 5 periods of 5.5 GHz in each
 COMPRESSION_STEP_S = 2e-9
@@ -43,11 +46,19 @@ def compose(template, header, netlist):
     return f"{title}\n{body}\n.include {header}\n.include {netlist}\n"
 
 
-def launch(template, folder, header, netlist):
+def halve_step(text, where):
+    """The deck with the maximum step of its one transient halved."""
+    if len(TRAN.findall(text)) != 1:
+        raise MeasureError(f"{where}: one tran line with a maximum step in ps is needed")
+    return TRAN.sub(lambda match: f"{match.group(1)}{float(match.group(2)) / 2:g}p", text)
+
+
+def launch(template, folder, header, netlist, halved=False):
     """Start one deck in the run folder; ngspice reads signoff's start-up file."""
     deck = folder / f"{template.stem}.sp"
     log = folder / f"{template.stem}.log"
-    deck.write_text(compose(template, header, netlist))
+    text = compose(template, header, netlist)
+    deck.write_text(halve_step(text, template) if halved else text)
     with open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                    stderr=subprocess.STDOUT)
@@ -65,9 +76,16 @@ def finish(run):
         raise MeasureError(f"ngspice failed on {deck} ({reason}), see {log}")
 
 
-def simulate(templates, folder, header, netlist):
-    """Run decks side by side, one ngspice thread each, and fail if any fails."""
+def simulate(templates, folder, header, netlist, halved_folder=None):
+    """Run decks side by side, one ngspice thread each, and fail if any fails.
+
+    With halved_folder each deck runs a second time there, at half its
+    maximum step.
+    """
     runs = [launch(template, folder, header, netlist) for template in templates]
+    if halved_folder is not None:
+        halved_folder.mkdir(exist_ok=True)
+        runs += [launch(template, halved_folder, header, netlist, halved=True) for template in templates]
     for process, _, _ in runs:
         process.wait()
     for run in runs:
@@ -217,9 +235,28 @@ def whole(folder, header, netlist, temperature):
         report.emit()
 
 
+def time_step(folder, header, netlist):
+    """The two-tone and compression decks at their own step and at half of it."""
+    halved = folder / HALF_STEP_FOLDER
+    simulate([TWO_TONE_DECK, COMPRESSION_DECK], folder, header, netlist, halved)
+    report = Report()
+    for name, run in (("", folder), ("_half_step", halved)):
+        iip3, _ = transistors_two_tone(run)
+        amplitude, fundamental = read_compression(run)
+        cubic, _, _ = model.fit_cubic(amplitude, fundamental)
+        report.figure(f"iip3_transistors{name}_dbm", iip3)
+        report.figure(f"iip3_model{name}_dbm", model.cubic_two_tone(cubic))
+    figures = report.figures()
+    for part in ("transistors", "model"):
+        change = figures[f"iip3_{part}_half_step_dbm"] - figures[f"iip3_{part}_dbm"]
+        report.figure(f"iip3_{part}_step_change_db", abs(change))
+    return report
+
+
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("small_signal", "model"):
-        print("usage: python3 -m moina.model_bench {small_signal|model}, under signoff", file=sys.stderr)
+    modes = ("small_signal", "model", "time_step")
+    if len(arguments) != 1 or arguments[0] not in modes:
+        print(f"usage: python3 -m moina.model_bench {{{'|'.join(modes)}}}, under signoff", file=sys.stderr)
         return 2
     try:
         folder = Path(signoff_setting("SIGNOFF_DIR"))
@@ -229,8 +266,11 @@ def main(arguments):
         if arguments[0] == "model":
             whole(folder, header, netlist, temperature)
             return 0
-        simulate([SMALL_SIGNAL_DECK], folder, header, netlist)
-        _, _, report = small_signal(folder, temperature)
+        if arguments[0] == "time_step":
+            report = time_step(folder, header, netlist)
+        else:
+            simulate([SMALL_SIGNAL_DECK], folder, header, netlist)
+            _, _, report = small_signal(folder, temperature)
     except MeasureError as error:
         print(f"moina {arguments[0]}: {error}", file=sys.stderr)
         return 1

@@ -157,12 +157,12 @@ def test_sfdr_closed_form():
 
 # Files
 
-def compression_record(path, levels, step=2e-9):
+def compression_record(path, levels, step=2e-9, a3=A3):
     """The cubic driven by a tone that rises in steps of 11 periods, on 4 ps."""
     time = np.arange(0, len(levels) * step + 1e-15, 4e-12)
     level = np.asarray(levels)[np.minimum((time / step).astype(int), len(levels) - 1)]
     emf = level * np.sin(2 * np.pi * 5.5e9 * time)
-    write_raw(path, "Transient Analysis", {"time": time, "v(vemf)": emf, "v(vout_d)": A1 * emf + A3 * emf ** 3},
+    write_raw(path, "Transient Analysis", {"time": time, "v(vemf)": emf, "v(vout_d)": A1 * emf + a3 * emf ** 3},
               kinds={"time": "time"})
 
 
@@ -284,3 +284,55 @@ def test_failed_two_tone_fails_the_bench(tmp_path, monkeypatch, capsys):
     status, figures, errors = run_model_bench(tmp_path, monkeypatch, capsys)
     assert status == 1 and figures == {}
     assert "iip3.raw" in errors
+
+
+# The time-step check
+
+def test_halve_step_halves_the_maximum_step():
+    deck = "* title\n.control\ntran 2p 53n 0 4p\nwrite iip3.raw\n.endc\n"
+    assert model_bench.halve_step(deck, "deck") == deck.replace("0 4p", "0 2p")
+    assert model_bench.halve_step("tran 2p 12n 0 3p", "deck") == "tran 2p 12n 0 1.5p"
+
+
+@pytest.mark.parametrize("deck", ["tran 4p 12n", "tran 2p 53n 0 4n", "tran 2p 53n 0 4p\ntran 2p 53n 0 4p"],
+                         ids=["no_maximum", "not_in_ps", "two_transients"])
+def test_halve_step_without_one_maximum_step_fails(deck):
+    with pytest.raises(MeasureError, match="one tran line"):
+        model_bench.halve_step(deck, "deck")
+
+
+@pytest.mark.parametrize("template", [model_bench.TWO_TONE_DECK, model_bench.COMPRESSION_DECK],
+                         ids=["two_tone", "compression"])
+def test_bench_decks_have_a_step_to_halve(template):
+    model_bench.halve_step(template.read_text(), template)
+
+
+def time_step_folder(folder, a3_halved):
+    """Both runs of the time-step check, the half-step one with another a3."""
+    levels = model.emf_amplitude(np.array(LEVELS_DBM, dtype=float))
+    for run, two_tone_a3, cubic_a3 in ((folder, TWO_TONE_A3, A3),
+                                       (folder / model_bench.HALF_STEP_FOLDER, a3_halved[0], a3_halved[1])):
+        run.mkdir(exist_ok=True)
+        time, emf, out = record(TWO_TONE_A1, two_tone_a3)
+        write_raw(run / "iip3.raw", "Transient Analysis", {"time": time, "v(vemf)": emf, "v(vout_d)": out},
+                  kinds={"time": "time"})
+        compression_record(run / "compression.raw", levels, a3=cubic_a3)
+
+
+def test_time_step_change_follows_a3(tmp_path, monkeypatch):
+    # doubled a3 lowers the transistors' IIP3 by 3.01 dB; a3 at 1.5 times
+    # lowers the cubic's by 1.76 dB
+    time_step_folder(tmp_path, (2 * TWO_TONE_A3, 1.5 * A3))
+    monkeypatch.setattr(model_bench, "simulate", lambda *arguments: None)
+    figures = model_bench.time_step(tmp_path, "header.spice", "netlist.spice").figures()
+    assert figures["iip3_transistors_step_change_db"] == pytest.approx(10 * np.log10(2), abs=0.05)
+    assert figures["iip3_model_step_change_db"] == pytest.approx(10 * np.log10(1.5), abs=0.05)
+    assert figures["iip3_transistors_half_step_dbm"] < figures["iip3_transistors_dbm"]
+
+
+def test_time_step_with_garbled_half_step_run_fails(tmp_path, monkeypatch):
+    time_step_folder(tmp_path, (TWO_TONE_A3, A3))
+    (tmp_path / model_bench.HALF_STEP_FOLDER / "iip3.raw").write_bytes(GARBLED)
+    monkeypatch.setattr(model_bench, "simulate", lambda *arguments: None)
+    with pytest.raises(MeasureError):
+        model_bench.time_step(tmp_path, "header.spice", "netlist.spice")

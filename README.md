@@ -135,7 +135,8 @@ rows stand on signoff/pending.
 | Gain, lowest in the band (15, 9, -3 dB at least) | 17.75 dB, 16.32 dB (ff_hot) | 11.95 dB, 10.63 dB (ff_hot) | 0.21 dB, -1.11 dB (ss_hot) | the same |
 | Gain, highest in the band (20, 14, +3 dB at most) | 18.74 dB, 19.91 dB (ss_cold) | 13.19 dB, 14.43 dB (ss_cold), not met | 2.06 dB, 2.74 dB (ff_cold) | the same |
 | NF at 5.5 GHz (4, 6, 18 dB at most) | 3.09 dB, 3.95 dB (ff_hot); the 3 dB stretch at tt is missed | 6.65 dB, 7.66 dB (ff_hot), not met | 9.91 dB, 12.24 dB (ss_hot) | noise, noise_step, noise_bypass |
-| IIP3 (-12 dBm, -12 dBm at tt, +10 dBm at least) | +0.83 dBm, -2.73 dBm (ss_cold) | +5.23 dBm at tt | +8.04 dBm at tt, not met, outside CI | model, iip3_step, tools/iip3_bypass.toml |
+| IIP3 (-12 dBm, -12 dBm at tt, +10 dBm at least) | +2.40 dBm, +1.18 dBm (ss_cold) | +5.13 dBm at tt | +8.04 dBm at tt, not met, outside CI | model, iip3_step, tools/iip3_bypass.toml |
+| Model IIP3 against the transistors' (1.5 dB at most) | 0.82 dB, 1.89 dB (ff_hot), not met | | | model |
 | K, differential mode, above 1 | 10.68, 9.56 (ss_cold) | 30.07, 26.94 (ss_cold) | 3.80, 2.96 (ff_cold) | sp, sp_step, sp_bypass |
 | abs(delta), differential mode, below 1 | 0.918, 0.938 (ss_cold) | 0.918, 0.938 (ss_cold) | 0.905, 0.927 (ff_cold) | the same |
 | K, common mode, above 1 | 1.892, 1.796 (ff_cold) | 2.368, 2.219 (ss_cold) | 4.730, 3.687 (ff_cold) | the same |
@@ -174,9 +175,9 @@ ss_hot_bcs crossing rose to 4.006 dB, and 3.35 nH brings it back to
 3.996 dB with every mode's S11 under -10 dB. 3.5 nH would bring the step's
 highest gain in but take the bypass S11 to -9.31 dB.
 
-The tables from here on are those of the core before the dump pair and
-moina_step (the last `make datasheet`), and were not rerun on the present
-core. Its high-gain figures are in the table above, and CI's
+The tables from here on, except the behavioural model's, are those of the
+core before the dump pair and moina_step (the last `make datasheet`), and
+were not rerun on the present core. Its high-gain figures are in the table above, and CI's
 `signoff run` judges every row on it. doc/datasheet.rst was not regenerated
 either, so it still describes the core before the gain-step version, and
 its pin table lacks step and byp.
@@ -219,10 +220,10 @@ vdd pin. The rail clamp in the bench's supply pad leaks 18 pA at tt and
 
 The IIP3 row reads the transistors' two-tone run inside the model bench, on
 the extracted netlist, and the schematic column is the same deck run alone.
-The model_iip3 row, which holds the model's cubic to the transistors' IIP3
-within 1.5 dB, misses at ss_cold (1.95 dB) and ff_cold (2.67 dB) and stands
-on signoff/pending (Design notes, IIP3 of the model with the large tail
-coil). The other model rows are met at every corner (Behavioural model).
+The IIP3 and model IIP3 figures of this table were made with gear steps of
+4 ps, which had been checked against 2 ps on an earlier core only (Design
+notes, Two-tone IIP3 and the time step). The present core's are in the
+three-mode table and under Behavioural model.
 
 ### Stability on other supply networks
 
@@ -414,25 +415,35 @@ four rows of our own in signoff/moina.toml hold to the specification's
 limits. `model` adds the compression sweep and the iip3 bench's own
 two-tone deck, and prints iip3_error_db and sfdr_db.
 
-Figures of `signoff sim signoff/moina.toml model --corner CORNER` on the own
-extracted netlist (the model's gain, S11 and NF are those of
+The two-tone deck runs with trapezoidal steps held at 4 ps and the
+compression deck with gear steps held at 1 ps. A third command bench,
+`time_step`, runs both decks again at half their maximum step at ss_cold,
+and two rows of our own hold each IIP3 within 0.1 dB of its half-step run.
+It prints 0.019 dB for the two-tone deck and 0.003 dB for the compression
+deck (`signoff sim signoff/moina.toml time_step --corner ss_cold`, own
+extracted netlist). Halving either step moves its IIP3 by 0.02 dB at most
+at every corner (Design notes, Two-tone IIP3 and the time step).
+
+Figures of `signoff sim signoff/moina.toml model --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot` on the own extracted netlist of the
+present core, Lg 3.35 nH (the model's gain, S11 and NF are those of
 `model_small_signal`, which runs the same fit):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model gain over the band, dB | 17.02 to 18.13 | 18.43 to 19.18 | 16.20 to 17.47 | 17.55 to 18.55 | 15.65 to 17.05 |
-| Model S11, worst in the band, dB | -13.37 | -13.18 | -12.53 | -13.36 | -13.08 |
-| Model NF at 5.5 GHz, dB | 2.72 | 1.93 | 3.44 | 2.01 | 3.50 |
-| Worst residual in the band: gain, S11, NF (dB) | 0.14, 0.96, 0.007 | 0.16, 0.98, 0.005 | 0.11, 0.90, 0.009 | 0.13, 0.94, 0.005 | 0.09, 0.89, 0.008 |
-| IIP3 of the cubic, dBm | +2.54 | +1.03 | +2.29 | +2.56 | +3.73 |
-| IIP3 of the transistors (same bench), dBm | +1.42 | -0.92 | +2.44 | -0.11 | +3.63 |
-| iip3_error_db (model_iip3 row, 1.5 dB at most) | 1.12 | 1.95 | 0.15 | 2.67 | 0.10 |
-| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 75.87 | 75.39 | 75.22 | 76.35 | 76.14 |
+| Model gain over the band, dB | 17.79 to 18.58 | 19.35 to 19.74 | 16.91 to 17.91 | 18.31 to 19.04 | 16.28 to 17.44 |
+| Model S11, worst in the band, dB | -13.29 | -12.94 | -13.42 | -13.00 | -13.68 |
+| Model NF at 5.5 GHz, dB | 3.09 | 2.20 | 3.89 | 2.29 | 3.95 |
+| Worst residual in the band: gain, S11, NF (dB) | 0.17, 1.25, 0.004 | 0.23, 1.39, 0.002 | 0.11, 1.15, 0.005 | 0.18, 1.23, 0.003 | 0.09, 1.11, 0.005 |
+| IIP3 of the cubic, dBm | +1.58 | +1.23 | +2.32 | +0.58 | +1.66 |
+| IIP3 of the transistors (same bench), dBm | +2.40 | +1.18 | +2.47 | +2.27 | +3.55 |
+| iip3_error_db (model_iip3 row, 1.5 dB at most) | 0.82 | 0.05 | 0.15 | 1.69 | 1.89 |
+| sfdr_db in 1 MHz (stretch row, 66 dB at least) | 74.98 | 75.34 | 74.94 | 74.85 | 74.45 |
 
-The S11 residual is largest at the notch of the match (near -20 dB), where a
-small error in impedance is a large one in dB. At the band edges, where S11
-is worst, model and circuit agree within 0.35 dB at every corner. The
-model_iip3 row misses at ss_cold and ff_cold (Results).
+The S11 residual is largest at the notch of the match, where a small error
+in impedance is a large one in dB. The model_iip3 row misses at ff_cold and
+ff_hot, where the cubic sits 1.7 to 1.9 dB below the transistors' two-tone
+IIP3, and stands on signoff/pending.
 
 ## Tools
 
@@ -541,13 +552,14 @@ nothing else running:
 | startup_held | 187 s (the same way, at ff_cold) | 5 corners |
 | loop_vcas | 21.5 s (the same way, at tt) | 5 corners and 10 samples |
 | loop_replica | 24.7 s (the same way, at tt) | 5 corners and 10 samples |
-| iip3 | 619 s (`/usr/bin/time ngspice -b` of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | none; the model bench runs its deck, and tools/iip3.toml runs it alone for the datasheet |
+| iip3 | 545 s (`/usr/bin/time ngspice -b` of a copy of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | none; the model bench runs its deck, and tools/iip3.toml runs it alone for the datasheet |
 | model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted source coil fault |
-| model | 645 s of CPU in 403 s of wall time (`/usr/bin/time signoff sim signoff/moina.toml model --corner tt`, its three decks side by side, with six other runs on the machine) | 5 corners |
+| model | about 1090 s of CPU at tt: 545 s for the two-tone deck and 524 s for the compression deck (each timed as the iip3 row), which run side by side; the five corners took 41.6 minutes of wall time (`time signoff sim signoff/moina.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, with other runs on the machine) | 5 corners |
+| time_step | 55 minutes of CPU in 24.4 minutes of wall time at ss_cold (`time signoff sim signoff/moina.toml time_step --corner ss_cold`, its four decks side by side, with other runs on the machine) | ss_cold |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 | ac_step, ac_bypass, noise_step, noise_bypass, sp_step, sp_bypass | 53 to 161 s of wall time each at tt (`signoff sim` of the nine ac, noise and sp benches at once, with up to ten runs on the machine) | 5 corners each |
 | step_load | under 1 s | 5 corners |
-| iip3_step | 372 s at tt (the same way, with seven other runs on the machine) | tt |
+| iip3_step | 512 s at tt (`time signoff sim signoff/moina.toml iip3_step --corner tt`, with other runs on the machine) | tt |
 | modes | 129 s at tt, 134 s at ss_cold (the same way, with six other runs on the machine) | 5 corners |
 | modes_window | 858 s at tt (the same way, with four other runs on the machine) | outside CI (make modes_window) |
 | modes_disabled | 90 to 111 s of wall time | 5 corners |

@@ -144,6 +144,16 @@ The time_step bench at ss_cold then prints 0.019 dB for the two-tone deck
 and 0.003 dB for the compression deck. It took 24 minutes of wall time
 there with other runs on the machine, most of it the two-tone run at 2 ps.
 
+In the first CI run with these steps the model bench at ss_hot overran
+signoff's 30-minute time-out. The two-tone deck takes about 25 minutes of
+CPU there (1510 s with trapezoidal steps at 4 ps, against 545 s at tt).
+Short runs of 4 ns show the same time points and Newton iterations at tt and
+at ss_hot, but 2.7 times the CPU time for each. The cost appears only with
+both MOS libraries at ss and the die at 85 C: ss at 27 C, or either library
+at tt at 85 C, runs about as fast as tt at 85 C. We did not find which
+device evaluation slows down. The model and time_step benches now allow 60
+minutes a run.
+
 Gain spread over the corners
 ----------------------------
 

@@ -554,8 +554,8 @@ nothing else running:
 | loop_replica | 24.7 s (the same way, at tt) | 5 corners and 10 samples |
 | iip3 | 545 s (`/usr/bin/time ngspice -b` of a copy of the deck that the model bench writes at tt, the same deck as this bench's, with seven other runs on the machine) | none; the model bench runs its deck, and tools/iip3.toml runs it alone for the datasheet |
 | model_small_signal | 23 s (`time signoff sim ... --corner tt`, with other runs on the machine) | 5 corners, and 5 corners again under the planted source coil fault |
-| model | about 1090 s of CPU at tt: 545 s for the two-tone deck and 524 s for the compression deck (each timed as the iip3 row), which run side by side; the five corners took 41.6 minutes of wall time (`time signoff sim signoff/moina.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, with other runs on the machine) | 5 corners |
-| time_step | 55 minutes of CPU in 24.4 minutes of wall time at ss_cold (`time signoff sim signoff/moina.toml time_step --corner ss_cold`, its four decks side by side, with other runs on the machine) | ss_cold |
+| model | about 1090 s of CPU at tt: 545 s for the two-tone deck and 524 s for the compression deck (each timed as the iip3 row), which run side by side; at ss_hot the two-tone deck alone takes 1510 s; the five corners took 41.6 minutes of wall time (`time signoff sim signoff/moina.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2`, with other runs on the machine) | 5 corners, 60 minutes allowed a run |
+| time_step | 55 minutes of CPU in 24.4 minutes of wall time at ss_cold (`time signoff sim signoff/moina.toml time_step --corner ss_cold`, its four decks side by side, with other runs on the machine) | ss_cold, 60 minutes allowed a run |
 | core_op | 8 s (signoff sim signoff/moina_core.toml core_op --corner tt) | 5 corners (moina_core) |
 | ac_step, ac_bypass, noise_step, noise_bypass, sp_step, sp_bypass | 53 to 161 s of wall time each at tt (`signoff sim` of the nine ac, noise and sp benches at once, with up to ten runs on the machine) | 5 corners each |
 | step_load | under 1 s | 5 corners |
@@ -566,15 +566,18 @@ nothing else running:
 | iip3_bypass, ac_bypass_nodes | 877 s for iip3_bypass at tt and -10 dBm (`time ngspice -b` of the deck that signoff writes, with seven other runs on the machine) | outside CI (tools/iip3_bypass.toml) |
 | modes_tone | not finished: the tone caps the step at a twentieth of a period through the whole 4.3 us, about 470,000 steps, an estimated 2.5 hours at tt | outside CI (make modes_tone) |
 
-A whole CI run (`bash .ci/run` on a fresh clone of commit b96f918, with an
-empty HOME and nothing else of ours on the machine) took 1534 s of wall time
-for `make check`, inside the 30 minutes that CI aims at. `make signoff` runs
+A whole CI run (`bash .ci/run` on a fresh clone of commit 2754451, with an
+empty HOME and nothing else of ours on the machine) took 2963 s of wall time
+for `make check`, past the 30 minutes that CI aims at. `make signoff` runs
 moina_core and moina_crossings beside moina, and `signoff run
-signoff/moina.toml` took most of the time (1463 s for its spec check and
-49 s for the four planted faults). The CI script prints this time as its
-last line. In that run moina_core and moina_crossings ended SIGNOFF PASS,
-and moina SIGNOFF OPEN: 89 of its 92 items met, all four planted faults
-caught, and model_iip3, gain_max_step and nf_step missed, each on
-signoff/pending. The run before it, with the tone bursts of the mode
-sequence still in CI, took 2104 s, because signoff started them about 19
-minutes in.
+signoff/moina.toml` took most of the time (2872 s for its spec check and
+64 s for the four planted faults). With the decks' earlier steps, and no
+time_step bench, CI took 1534 s. Now the model bench at ss_hot runs for
+35 minutes beside the other benches, and signoff started time_step
+28 minutes in, which then ran for 21 minutes (Design notes, Two-tone IIP3
+and the time step). The CI script prints this time as its last line. In that run moina_core and
+moina_crossings ended SIGNOFF PASS, and moina SIGNOFF OPEN: 91 of its 94
+items met, all four planted faults caught, and model_iip3, gain_max_step and
+nf_step missed, each on signoff/pending. The run before it, of the same
+benches under the default 30-minute time-out of a run, stopped the model
+bench at ss_hot and failed.

@@ -102,7 +102,8 @@ both rows failed.
 Trial copies of the two-tone deck at each corner (own extracted netlist,
 one ngspice run each, only the method and the maximum step changed) gave
 the transistors' IIP3 in dBm below. The gear 4 ps column is the model
-bench's figure from CI, and ss_hot was not rerun there.
+bench's figure from CI (at ss_cold also from signoff sim), and ss_hot was
+not rerun there.
 
 =======  ==========  ==========  ==========  ==========  ==========
 Corner   gear 4 ps   gear 2 ps   gear 1 ps   trap 4 ps   trap 2 ps
@@ -137,8 +138,9 @@ ff_hot   +1.431      +1.641      +1.656      +1.661
 
 Trapezoidal steps stopped the compression deck at ss_cold on a too small
 time step (8.9 ns, node iovdd), so it keeps gear and now steps at 1 ps,
-where halving moves the cubic by 0.006 dB at most. Its run time hardly
-depends on the step (421 s of CPU at 4 ps and 524 s at 1 ps, at ss_cold).
+where halving moves the cubic by 0.006 dB at most. Its run time grows far
+less than the number of steps (421 s of CPU at 4 ps and 524 s at 1 ps at
+ss_cold, 252 s and 506 s at ss_hot).
 reltol 1e-5 in place of 1e-4 moves the cubic at ss_cold by 0.035 dB at 1 ps.
 The time_step bench at ss_cold then prints 0.019 dB for the two-tone deck
 and 0.003 dB for the compression deck. It took 24 minutes of wall time
